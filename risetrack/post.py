@@ -1,0 +1,147 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from risetrack import measure
+
+CENTRE = 1.5e-6
+SETTLE_AT = 600e-9
+LEVEL_LEAD = 1e-9
+FINAL_LEAD = 50e-9
+SFDR_POINTS = 32
+
+
+def clock_threshold(waves):
+    top = float(np.max(waves["clk"]))
+    if not top > 0:
+        raise measure.MeasureError("clk never rises above 0 V")
+    return top / 2
+
+
+def function(directory, skip):
+    waves = measure.read_waveforms(directory / "function.txt", ("time", "vdiff", "vin", "clk"))
+    time = waves["time"]
+    intervals = measure.hold_intervals(time, waves["clk"], clock_threshold(waves))
+    holds = measure.select_holds(intervals, CENTRE, skip)
+    if not holds:
+        raise measure.MeasureError(f"no hold interval after skipping {skip}")
+
+    instants = [hold.start + CENTRE for hold in holds]
+    held = measure.sample(time, waves["vdiff"], instants, intervals)
+    levels = measure.value_at(time, waves["vin"], [hold.start - LEVEL_LEAD for hold in holds])
+    figures = {"sample_error_pct": measure.sample_error_pct(held, levels)}
+
+    if "vcm" in waves:
+        figures["hold_cm_v"] = float(np.mean(measure.sample(time, waves["vcm"], instants, intervals)))
+    return figures
+
+
+def sfdr(directory, skip):
+    waves = measure.read_waveforms(directory / "sfdr.txt", ("time", "vdiff", "clk"))
+    samples = measure.hold_centre_samples(waves["time"], waves["clk"], waves["vdiff"], clock_threshold(waves),
+                                          offset=CENTRE, skip=skip, count=SFDR_POINTS)
+    return {"sfdr3_dbc": measure.sfdr3_dbc(samples)}
+
+
+def settling(directory, skip):
+    waves = measure.read_waveforms(directory / "settling.txt", ("time", "vdiff", "clk"))
+    time, vdiff = waves["time"], waves["vdiff"]
+    intervals = measure.hold_intervals(time, waves["clk"], clock_threshold(waves))
+
+    # only complete holds have a known end, so a trailing open one is left out
+    rise, fall = [], []
+    for hold in intervals[skip:]:
+        if not hold.complete:
+            continue
+        final_time = hold.end - FINAL_LEAD
+        error = measure.settling_error_pct(time, vdiff, hold.start, final_time, at=SETTLE_AT)
+        final = measure.value_at(time, vdiff, [final_time])[0]
+        (rise if final > 0 else fall).append(error)
+
+    if not rise:
+        raise measure.MeasureError(f"no rising step after skipping {skip} hold intervals")
+    if not fall:
+        raise measure.MeasureError(f"no falling step after skipping {skip} hold intervals")
+
+    error_rise = measure.worst(rise)
+    error_fall = measure.worst(fall)
+    return {
+        "error_pct": measure.worst([error_rise, error_fall]),
+        "error_rise_pct": error_rise,
+        "error_fall_pct": error_fall,
+    }
+
+
+def wakeup(directory, skip):
+    waves = measure.read_waveforms(directory / "wakeup.txt", ("time", "vdiff", "clk", "enable", "ready"))
+    time, vdiff, clk = waves["time"], waves["vdiff"], waves["clk"]
+    threshold = clock_threshold(waves)
+
+    # settled value from the last two hold centres
+    intervals = measure.hold_intervals(time, clk, threshold)
+    holds = measure.select_holds(intervals, CENTRE)
+    if len(holds) < 2:
+        raise measure.MeasureError(f"{len(holds)} hold intervals, 2 are needed for the settled value")
+    centre = measure.sample(time, vdiff, [hold.start + CENTRE for hold in holds[-2:]], intervals)
+    settled = float(np.mean(centre))
+
+    result = measure.wakeup_time(time, waves["enable"], waves["ready"], clk, vdiff, settled, threshold,
+                                 offset=SETTLE_AT)
+    return {
+        "wakeup_us": result.seconds * 1e6,
+        "ready_early_error_pct": result.error_after_ready_pct,
+    }
+
+
+BENCHES = {
+    "function": (function, 0),
+    "sfdr": (sfdr, 2),
+    "settling": (settling, 1),
+    "wakeup": (wakeup, None),
+}
+
+
+def skip_count(text):
+    number = int(text)
+    if number < 0:
+        raise argparse.ArgumentTypeError(f"{text} is negative")
+    return number
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m risetrack.post",
+                                     description="Print the figures of one risetrack bench from its ngspice output.")
+    parser.add_argument("bench", choices=list(BENCHES))
+    parser.add_argument("directory", help="folder holding the wrdata file of the bench")
+    parser.add_argument("--skip", type=skip_count, help="hold intervals to ignore at the start of the record")
+    args = parser.parse_args(argv)
+
+    run, default_skip = BENCHES[args.bench]
+    if default_skip is None and args.skip is not None:
+        parser.error(f"--skip does not apply to {args.bench}")
+    skip = default_skip if args.skip is None else args.skip
+
+    # an unset SIGNOFF_DIR arrives as an empty string and would read the working folder
+    if not args.directory:
+        parser.error("the directory argument is empty")
+
+    try:
+        figures = run(Path(args.directory), skip)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise measure.MeasureError(f"{name} is not finite")
+    except (ValueError, OSError) as error:
+        print(f"risetrack.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        text = np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="0")
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+* risetrack
+
+.include core.spice
+.include buffer.spice
+.include clock_driver.spice
+.include bias.spice
+
+.subckt risetrack vdd vss inp inn outp outn clk ibias bias_en clamp
+
+xcore holdp holdn inp inn track track_b mute mute_b clamp vcas_gm vbn vref bias_en vdd vss core
+
+* hold buffers at unity gain
+xbufferp outp holdp outp vbn vbp vbpc bias_en vdd vss buffer
+xbuffern outn holdn outn vbn vbp vbpc bias_en vdd vss buffer
+
+xclock track track_b mute mute_b clk bias_en vcas_sw vdd vss clock_driver
+xbias vbn vbp vbpc vcas_gm vcas_sw vref ibias bias_en vdd vss bias
+
+* estimated wire loads between blocks
+cwholdp holdp vss 15f
+cwholdn holdn vss 15f
+cwoutp outp vss 30f
+cwoutn outn vss 30f
+cwtrack track vss 25f
+cwtrackb track_b vss 25f
+cwmute mute vss 20f
+cwmuteb mute_b vss 20f
+cwvbn vbn vss 30f
+cwvbp vbp vss 20f
+cwvbpc vbpc vss 20f
+cwcasgm vcas_gm vss 15f
+cwcassw vcas_sw vss 20f
+cwvref vref vss 15f
+cwclamp clamp vss 10f
+
+.ends risetrack

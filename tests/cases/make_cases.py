@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""Write the synthetic waveform files of the measure and post tests."""
+
+import argparse
+import math
+from pathlib import Path
+
+# times in integer picoseconds, so that phases and hold indices are exact
+PERIOD = 4_000_000
+TRACK = 1_000_000
+EDGE = 1_000
+HOLD_EDGE = TRACK + EDGE // 2
+CLK_HIGH = 1.8
+
+SFDR_AMPLITUDE = 0.4
+SFDR_DBC = 62.0
+SFDR_PHASE = 0.3
+
+FUNCTION_LEVELS = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4]
+FUNCTION_GAIN = 0.99
+FUNCTION_OFFSET = 0.002
+FUNCTION_CM = 0.905
+
+SETTLING_STEP = 0.4
+SETTLING_ERRORS = {
+    "settling_rise_worse": [1.0, 0.030, 0.036, 0.025, 0.040, 0.028, 0.031],
+    "settling_fall_worse": [1.0, 0.045, 0.020, 0.041, 0.030, 0.044, 0.025],
+}
+
+WAKEUP_SETTLED = 0.3
+WAKEUP_ERRORS = [None, -20.0, -2.0, -0.2, -0.12, 0.08, -0.03, 0.04, -0.02, 0.015, -0.015]
+WAKEUP_ENABLE = 2_000_000
+WAKEUP_READY = {"wakeup_ready_early": 18_000_000, "wakeup_ready_late": 30_000_000}
+WAKEUP_END = 43_500_000
+
+README = """\
+Test cases
+==========
+
+The files in this folder are written by ``make_cases.py`` and are read by
+``tests/test_measure.py`` and ``tests/test_post.py``. They must not be edited
+by hand. After a change to the script, the cases are written again with::
+
+    python3 tests/cases/make_cases.py
+
+Every record uses a 4 us clock that is high (track) for the first 1 us of each
+period, with 1 ns edges, so the hold edge of period k is at k * 4 us + 1.0005 us.
+Time steps are not uniform. Each folder holds the file that its bench reads.
+
+==========================  ============  ===============================================
+Folder                      File          Content
+==========================  ============  ===============================================
+sfdr_62dbc                  sfdr.txt      Tracked and held tone at 15/32 of fs with a third
+                                          harmonic 62.0 dBc down, 34 holds and an open
+                                          last hold (sfdr3_dbc = 62.0 with skip 2).
+function_gain               function.txt  Staircase from -0.4 V to 0.4 V held with a gain
+                                          of 0.99 and a 2 mV offset (sample_error_pct =
+                                          0.75, hold_cm_v = 0.905).
+settling_rise_worse         settling.txt  Exponential steps between -0.4 V and 0.4 V
+                                          (error_rise_pct = 0.040, error_fall_pct = 0.030,
+                                          first hold 1.0 %).
+settling_fall_worse         settling.txt  As above (error_rise_pct = 0.030,
+                                          error_fall_pct = 0.045).
+wakeup_ready_early          wakeup.txt    Enable at 2.0005 us, ready at 18.0005 us, outputs
+                                          settled from 25.6005 us (wakeup_us = 23.6,
+                                          ready_early_error_pct = 0.08).
+wakeup_ready_late           wakeup.txt    As above with ready at 30.0005 us (wakeup_us =
+                                          28.0, ready_early_error_pct = 0.02).
+garbled_field               sfdr.txt      sfdr_62dbc with a field that is not a number.
+garbled_truncated           sfdr.txt      sfdr_62dbc cut inside a row, no final newline.
+garbled_ragged              sfdr.txt      sfdr_62dbc with a row that lost its last field.
+garbled_nan                 sfdr.txt      sfdr_62dbc with a NaN value.
+bad_empty                   sfdr.txt      Empty file.
+bad_header                  sfdr.txt      Rows without the wr_vecnames header line.
+bad_time                    sfdr.txt      A repeated row, so time does not increase.
+bad_single_row              sfdr.txt      Header and one row.
+bad_inf                     sfdr.txt      An infinite value.
+bad_column                  wakeup.txt    wakeup_ready_late without the ready column.
+==========================  ============  ===============================================
+"""
+
+
+def seconds(picoseconds):
+    return picoseconds * 1e-12
+
+
+def hold_of(picoseconds):
+    """Index of the hold interval that contains the instant, or None in track."""
+    period, phase = divmod(picoseconds, PERIOD)
+    if phase >= TRACK + EDGE:
+        return period
+    if phase == 0 and period > 0:
+        return period - 1
+    return None
+
+
+def clk(picoseconds):
+    return 0.0 if hold_of(picoseconds) is not None else CLK_HIGH
+
+
+def hold_edge(index):
+    return index * PERIOD + HOLD_EDGE
+
+
+def grid(phases, end, extra=()):
+    periods = end // PERIOD + 1
+    points = {period * PERIOD + phase for period in range(periods) for phase in phases}
+    points.update(extra)
+    points.add(end)
+    return sorted(point for point in points if 0 <= point <= end)
+
+
+def wrdata(names, rows):
+    lines = ["".join(f" {name:<15}" for name in names).rstrip()]
+    for row in rows:
+        lines.append("".join(f"{value + 0.0: .8e} " for value in row))
+    return "\n".join(lines) + "\n"
+
+
+def record(names, points, columns):
+    rows = [[seconds(point)] + [column(point) for column in columns] for point in points]
+    return wrdata(["time"] + names, rows)
+
+
+def sfdr_case():
+    frequency = 15 / 32 / seconds(PERIOD)
+    harmonic = SFDR_AMPLITUDE * 10 ** (-SFDR_DBC / 20)
+
+    def tone(time):
+        angle = 2 * math.pi * frequency * time + SFDR_PHASE
+        return SFDR_AMPLITUDE * math.sin(angle) + harmonic * math.sin(3 * angle)
+
+    def vdiff(point):
+        index = hold_of(point)
+        return tone(seconds(point)) if index is None else tone(seconds(hold_edge(index)))
+
+    phases = [0, EDGE, 250_000, 500_000, 750_000, TRACK, TRACK + EDGE, 1_700_000, HOLD_EDGE + 1_500_000, 3_300_000]
+    points = grid(phases, 34 * PERIOD + 2_000_000)
+    return record(["vdiff", "clk"], points, [vdiff, clk])
+
+
+def function_case():
+    last = len(FUNCTION_LEVELS) - 1
+    targets = [FUNCTION_GAIN * level + FUNCTION_OFFSET for level in FUNCTION_LEVELS]
+    tau = 20_000
+
+    def vin(point):
+        period, phase = divmod(point, PERIOD)
+        if phase < EDGE and period > 0:
+            period -= 1
+        return FUNCTION_LEVELS[min(period, last)]
+
+    def tracked(period, phase):
+        previous = targets[period - 1] if period > 0 else 0.0
+        target = targets[min(period, last)]
+        return target + (previous - target) * math.exp(-phase / tau)
+
+    def vdiff(point):
+        index = hold_of(point)
+        if index is None:
+            period, phase = divmod(point, PERIOD)
+            return tracked(period, phase)
+        return tracked(index, HOLD_EDGE)
+
+    def vcm(point):
+        index = hold_of(point)
+        return 0.95 if index is None else FUNCTION_CM + 0.002 * FUNCTION_LEVELS[index]
+
+    phases = [0, EDGE, 100_000, 300_000, TRACK, TRACK + EDGE, HOLD_EDGE + 1_500_000, 3_300_000]
+    points = grid(phases, len(FUNCTION_LEVELS) * PERIOD + 250_000)
+    return record(["vdiff", "vin", "clk", "vcm"], points, [vdiff, vin, clk, vcm])
+
+
+def settling_case(errors):
+    targets = [SETTLING_STEP if index % 2 == 0 else -SETTLING_STEP for index in range(len(errors))]
+    starts = [0.0] + targets[:-1]
+    taus = [600_000 / math.log(abs(target - start) / abs(target) * 100 / error)
+            for target, start, error in zip(targets, starts, errors)]
+
+    def settled(index, point):
+        elapsed = max(point - hold_edge(index), 0)
+        return targets[index] + (starts[index] - targets[index]) * math.exp(-elapsed / taus[index])
+
+    def vdiff(point):
+        index = hold_of(point)
+        if index is not None:
+            return settled(index, point)
+        period = point // PERIOD
+        return 0.0 if period == 0 else settled(period - 1, period * PERIOD + EDGE // 2)
+
+    after = [50_000, 100_000, 200_000, 400_000, 600_000, 1_000_000, 1_500_000, 2_200_000, 2_950_000]
+    phases = [0, EDGE, 500_000, TRACK, TRACK + EDGE] + [HOLD_EDGE + delay for delay in after]
+    points = grid(phases, len(errors) * PERIOD + 500_000)
+    return record(["vdiff", "clk"], points, [vdiff, clk])
+
+
+def wakeup_case(ready_at):
+    def vdiff(point):
+        index = hold_of(point)
+        if point < WAKEUP_ENABLE:
+            return 0.0
+        if index is None or WAKEUP_ERRORS[index] is None:
+            return WAKEUP_SETTLED / 2
+        return WAKEUP_SETTLED * (1 + WAKEUP_ERRORS[index] / 100)
+
+    def enable(point):
+        return CLK_HIGH if point >= WAKEUP_ENABLE + EDGE else 0.0
+
+    def ready(point):
+        return CLK_HIGH if point >= ready_at + EDGE else 0.0
+
+    phases = [0, EDGE, 500_000, TRACK, TRACK + EDGE, HOLD_EDGE + 600_000, HOLD_EDGE + 1_500_000, 3_300_000]
+    extra = [WAKEUP_ENABLE, WAKEUP_ENABLE + EDGE, ready_at, ready_at + EDGE]
+    points = grid(phases, WAKEUP_END, extra)
+    return record(["vdiff", "clk", "enable", "ready"], points, [vdiff, clk, enable, ready])
+
+
+def replace_field(text, line, column, field):
+    lines = text.split("\n")
+    fields = lines[line].split()
+    fields[column] = field
+    lines[line] = " " + " ".join(fields)
+    return "\n".join(lines)
+
+
+def remove_column(text, column):
+    lines = text.rstrip("\n").split("\n")
+    kept = []
+    for line in lines:
+        fields = line.split()
+        del fields[column]
+        kept.append(" " + " ".join(fields))
+    return "\n".join(kept) + "\n"
+
+
+def cases():
+    sfdr = sfdr_case()
+    sfdr_lines = sfdr.split("\n")
+    wakeup = {name: wakeup_case(ready_at) for name, ready_at in WAKEUP_READY.items()}
+
+    files = {
+        "sfdr_62dbc/sfdr.txt": sfdr,
+        "function_gain/function.txt": function_case(),
+        "wakeup_ready_early/wakeup.txt": wakeup["wakeup_ready_early"],
+        "wakeup_ready_late/wakeup.txt": wakeup["wakeup_ready_late"],
+        "garbled_field/sfdr.txt": replace_field(sfdr, 120, 1, "3.1O415927e-01"),
+        "garbled_truncated/sfdr.txt": "\n".join(sfdr_lines[:200]) + "\n" + sfdr_lines[200][:24],
+        "garbled_ragged/sfdr.txt": "\n".join(sfdr_lines[:80] + [sfdr_lines[80][:32]] + sfdr_lines[81:]),
+        "garbled_nan/sfdr.txt": replace_field(sfdr, 150, 1, "nan"),
+        "bad_empty/sfdr.txt": "",
+        "bad_header/sfdr.txt": "\n".join(sfdr_lines[1:21]) + "\n",
+        "bad_time/sfdr.txt": "\n".join(sfdr_lines[:11] + sfdr_lines[10:21]) + "\n",
+        "bad_single_row/sfdr.txt": "\n".join(sfdr_lines[:2]) + "\n",
+        "bad_inf/sfdr.txt": replace_field("\n".join(sfdr_lines[:21]) + "\n", 7, 2, "inf"),
+        "bad_column/wakeup.txt": remove_column(wakeup["wakeup_ready_late"], 4),
+        "README.rst": README,
+    }
+    for name, errors in SETTLING_ERRORS.items():
+        files[f"{name}/settling.txt"] = settling_case(errors)
+    return files
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent,
+                        help="folder to write into (default: the folder of this script)")
+    args = parser.parse_args()
+
+    for name, text in sorted(cases().items()):
+        path = args.out / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+
+if __name__ == "__main__":
+    main()
