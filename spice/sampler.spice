@@ -2,18 +2,18 @@
 
 .subckt sampler holdp holdn inp inn track track_b clamp vdd vss
 
-* p side gate, the pfet alone carries the signal at ss_cold
+* p side gate, pfet halved from 60 um because its charge injection set hd3
 xswnp inp track holdp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xswpp inp track_b holdp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xswpp inp track_b holdp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xdumnp holdp track_b holdp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdumpp holdp track holdp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xdumpp holdp track holdp vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xholdp holdp vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * n side
 xswnn inn track holdn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xswpn inn track_b holdn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xswpn inn track_b holdn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xdumnn holdn track_b holdn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdumpn holdn track holdn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xdumpn holdn track holdn vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xholdn holdn vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * clamp, shorts the hold nodes while the bias settles

@@ -192,7 +192,10 @@ def main_wrapper(body, description, argv=None):
         body(options.out, workdir)
     except SimulationError as problem:
         print(f"error: {problem}", file=sys.stderr)
-        print(f"decks and logs kept in {workdir}", file=sys.stderr)
+        if any(workdir.iterdir()):
+            print(f"decks and logs kept in {workdir}", file=sys.stderr)
+        elif options.work is None:
+            workdir.rmdir()
         return 1
     if options.work is None:
         shutil.rmtree(workdir, ignore_errors=True)

@@ -7,7 +7,7 @@ from .spice import CORNERS, SimulationError, arguments, read_table
 THRESHOLD_LENGTHS_UM = (0.15, 0.5)
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
 REFERENCE_LENGTH_UM = {"nfet_01v8_lvt": 0.5, "nfet_01v8": 1.0, "pfet_01v8": 1.0}
-REFERENCE_CURRENT = 1.0
+REFERENCE_CURRENT_UA_PER_UM = 1.0
 GM_ID_TARGETS = (15.0, 20.0)
 DELAY_LOAD_FF = 200.0
 
@@ -80,7 +80,7 @@ def operating_points(out):
             saturation = [at_gm_id(data, target, "vdsat") for target in GM_ID_TARGETS]
             rows.append([
                 model, f"{length:g}", corner.name,
-                f"{gm_id_at_current(data, REFERENCE_CURRENT):.1f}",
+                f"{gm_id_at_current(data, REFERENCE_CURRENT_UA_PER_UM):.1f}",
                 number(at_gm_id(data, GM_ID_TARGETS[0], "id_per_w")),
                 *[number(None if value is None else value * 1e3) for value in saturation],
             ])
