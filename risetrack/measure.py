@@ -331,3 +331,36 @@ def wakeup_time(time, enable, ready, clk, value, settled, threshold, offset=600e
         error_after_ready_pct=error_after_ready,
         valid_after_ready=error_after_ready <= tolerance_pct,
     )
+
+
+def tone_amplitude(time, value, frequency, start, cycles, points_per_cycle=200):
+    """Peak amplitude of one tone over whole cycles, after the mean and a linear drift are removed.
+
+    The trace is resampled on a uniform grid, because transient steps are not
+    uniform. The drift is removed because a held value droops during the window.
+    """
+    time, value = _trace(time, value)
+    if not (frequency > 0 and cycles >= 1):
+        raise MeasureError("the tone needs a positive frequency and at least one cycle")
+    stop = start + cycles / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.6e} s to {stop:.6e} s lies outside the record")
+
+    count = int(round(cycles * points_per_cycle))
+    grid = start + np.arange(count) / (points_per_cycle * frequency)
+    trace = np.interp(grid, time, value)
+    phase = 2 * np.pi * frequency * (grid - start)
+    basis = np.column_stack([np.ones(count), grid - start, np.sin(phase), np.cos(phase)])
+    fit = np.linalg.lstsq(basis, trace, rcond=None)[0]
+    return float(np.hypot(fit[2], fit[3]))
+
+
+def feedthrough_db(time, output, source, frequency, start, cycles):
+    """Output tone over source tone, in dB."""
+    leak = tone_amplitude(time, output, frequency, start, cycles)
+    drive = tone_amplitude(time, source, frequency, start, cycles)
+    if drive < MIN_FINAL:
+        raise MeasureError(f"source tone of {drive:.6e} V is below {MIN_FINAL:g} V")
+    if leak <= 0:
+        raise MeasureError("output tone is exactly zero")
+    return 20 * math.log10(leak / drive)

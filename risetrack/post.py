@@ -12,6 +12,10 @@ SETTLE_AT = 600e-9
 LEVEL_LEAD = 1e-9
 FINAL_LEAD = 50e-9
 SFDR_POINTS = 32
+FEEDTHROUGH_TONE = 100e3
+FEEDTHROUGH_START = 11e-6
+FEEDTHROUGH_CYCLES = 3
+ENABLE_LEAD = 10e-9
 
 
 def clock_threshold(waves):
@@ -75,31 +79,67 @@ def settling(directory, skip):
     }
 
 
+def feedthrough(directory, skip):
+    waves = measure.read_waveforms(directory / "feedthrough.txt", ("time", "vdiff", "vin", "clk"))
+    time = waves["time"]
+    stop = FEEDTHROUGH_START + FEEDTHROUGH_CYCLES / FEEDTHROUGH_TONE
+
+    # the clock must stay in hold over the window
+    window = (time >= FEEDTHROUGH_START) & (time <= stop)
+    if not np.any(window) or np.max(waves["clk"][window]) >= clock_threshold(waves):
+        raise measure.MeasureError("clk is not held low over the feedthrough window")
+
+    return {"feedthrough_db": measure.feedthrough_db(time, waves["vdiff"], waves["vin"], FEEDTHROUGH_TONE,
+                                                     FEEDTHROUGH_START, FEEDTHROUGH_CYCLES)}
+
+
 def wakeup(directory, skip):
     waves = measure.read_waveforms(directory / "wakeup.txt", ("time", "vdiff", "clk", "enable", "ready"))
-    time, vdiff, clk = waves["time"], waves["vdiff"], waves["clk"]
+    time = waves["time"]
     threshold = clock_threshold(waves)
+
+    # each enable pulse is a wake-up of its own, judged up to the fall of enable
+    rises = measure.crossings(time, waves["enable"], threshold, rising=True)
+    falls = measure.crossings(time, waves["enable"], threshold, rising=False)
+    if rises.size == 0:
+        raise measure.MeasureError("enable never rises")
+
+    times, errors = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        stop = later[0] if later.size else time[-1]
+        keep = (time >= rise - ENABLE_LEAD) & (time <= stop)
+        episode = {name: values[keep] for name, values in waves.items()}
+        result = wake(episode, threshold)
+        times.append(result.seconds)
+        errors.append(result.error_after_ready_pct)
+
+    return {
+        "wakeup_us": measure.worst(times) * 1e6,
+        "ready_early_error_pct": measure.worst(errors),
+    }
+
+
+def wake(waves, threshold):
+    time, vdiff, clk = waves["time"], waves["vdiff"], waves["clk"]
 
     # settled value from the last two hold centres
     intervals = measure.hold_intervals(time, clk, threshold)
     holds = measure.select_holds(intervals, CENTRE)
     if len(holds) < 2:
-        raise measure.MeasureError(f"{len(holds)} hold intervals, 2 are needed for the settled value")
+        raise measure.MeasureError(f"{len(holds)} hold intervals after enable, 2 are needed for the settled value")
     centre = measure.sample(time, vdiff, [hold.start + CENTRE for hold in holds[-2:]], intervals)
     settled = float(np.mean(centre))
 
-    result = measure.wakeup_time(time, waves["enable"], waves["ready"], clk, vdiff, settled, threshold,
-                                 offset=SETTLE_AT)
-    return {
-        "wakeup_us": result.seconds * 1e6,
-        "ready_early_error_pct": result.error_after_ready_pct,
-    }
+    return measure.wakeup_time(time, waves["enable"], waves["ready"], clk, vdiff, settled, threshold,
+                               offset=SETTLE_AT)
 
 
 BENCHES = {
     "function": (function, 0),
     "sfdr": (sfdr, 2),
     "settling": (settling, 1),
+    "feedthrough": (feedthrough, None),
     "wakeup": (wakeup, None),
 }
 

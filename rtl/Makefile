@@ -4,11 +4,13 @@ YOSYS    ?= yosys
 build   := ../build/rtl
 sources := sequencer.sv sequencer_cosim.sv
 
-.PHONY: all synth clean
+.PHONY: all cosim synth clean
 
-all: $(build)/sequencer.vvp
+all: cosim synth
 
 # d_cosim takes the first top-level module as the cosimulation boundary
+cosim: $(build)/sequencer.vvp
+
 $(build)/sequencer.vvp: $(sources) | $(build)
 	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(sources)
 

@@ -10,23 +10,23 @@ module sequencer (
 );
 
     logic       run_n;
-    logic [1:0] sync;
+    logic       sync;
     logic [1:0] count;
 
     assign run_n = reset_n & enable;
 
-    // bias_en is a gate, not a flop, so the bias starts with enable and no clk is needed
+    // bias_en comes straight from the inputs because the bias must start with enable, before any clk edge
     assign bias_en = run_n;
 
-    // enable synchroniser and clamp release on the track edge
-    // enable arrives through the asynchronous clear, so only sync[0] can go metastable.
+    // two-flop synchroniser on the track edge, whose second stage is the clamp
+    // release of run_n can upset only sync, because clamp then loads its reset value
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            sync  <= 2'b00;
+            sync  <= 1'b0;
             clamp <= 1'b1;
         end else begin
-            sync  <= {sync[0], 1'b1};
-            clamp <= ~sync[1];
+            sync  <= 1'b1;
+            clamp <= ~sync;
         end
     end
 

@@ -259,3 +259,23 @@ def test_wakeup_refused():
         wakeup("wakeup_ready_late", ready=low)
     with pytest.raises(MeasureError, match="last held output"):
         wakeup("wakeup_ready_late", settled=0.31)
+
+
+def test_tone_amplitude_ignores_drift():
+    time = np.linspace(0, 40e-6, 4001)
+    value = 0.25 + 3e3 * time + 2e-4 * np.sin(2 * np.pi * 100e3 * time + 1.1)
+    assert measure.tone_amplitude(time, value, 100e3, 5e-6, 3) == pytest.approx(2e-4, rel=1e-4)
+
+
+def test_feedthrough_is_output_over_source():
+    time = np.linspace(0, 40e-6, 4001)
+    source = 0.4 * np.sin(2 * np.pi * 100e3 * time)
+    output = 0.4 * 10 ** (-3.5) * np.sin(2 * np.pi * 100e3 * time + 0.2)
+    assert measure.feedthrough_db(time, output, source, 100e3, 5e-6, 3) == pytest.approx(-70.0, abs=0.01)
+    assert measure.feedthrough_db(time, source, source / 10, 100e3, 5e-6, 3) == pytest.approx(20.0, abs=0.01)
+
+
+def test_feedthrough_window_outside_record_is_refused():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, np.sin(2 * np.pi * 100e3 * time), 100e3, 5e-6, 3)

@@ -83,6 +83,22 @@ def test_wakeup(case, wakeup_us, error_pct):
     }
 
 
+@pytest.mark.parametrize("case", ["wakeup_second_worse", "wakeup_first_worse"])
+def test_wakeup_takes_the_worst_pulse(case):
+    assert figures("wakeup", case) == {
+        "wakeup_us": pytest.approx(28.0, abs=1e-6),
+        "ready_early_error_pct": pytest.approx(0.08, abs=1e-6),
+    }
+
+
+def test_feedthrough():
+    assert figures("feedthrough", "feedthrough_80db") == {"feedthrough_db": pytest.approx(-80.0, abs=0.01)}
+
+
+def test_feedthrough_needs_a_stopped_clock():
+    assert "not held low" in refused("feedthrough", CASES / "feedthrough_clocked")
+
+
 # refusals
 
 @pytest.mark.parametrize("bench, case, message", [
@@ -102,7 +118,7 @@ def test_damaged_input_fails(bench, case, message):
 
 
 def test_missing_file_fails(tmp_path):
-    for bench in ("function", "sfdr", "settling", "wakeup"):
+    for bench in ("function", "sfdr", "settling", "feedthrough", "wakeup"):
         assert "file not found" in refused(bench, tmp_path)
 
 

@@ -5,7 +5,7 @@ import numpy as np
 from . import summary
 from .spice import CORNERS, SimulationError, deck, main_wrapper, mos, read_wrdata, run, write_table
 
-PFET_WIDTH_UM = 60.0
+PFET_WIDTH_UM = 30
 NFET_WIDTH_UM = 10.0
 LENGTH_UM = 0.15
 NODE_LOW_V = 0.6

@@ -32,6 +32,16 @@ WAKEUP_ERRORS = [None, -20.0, -2.0, -0.2, -0.12, 0.08, -0.03, 0.04, -0.02, 0.015
 WAKEUP_ENABLE = 2_000_000
 WAKEUP_READY = {"wakeup_ready_early": 18_000_000, "wakeup_ready_late": 30_000_000}
 WAKEUP_END = 43_500_000
+WAKEUP_REPEAT = 44_000_000
+
+FEEDTHROUGH_TONE = 100e3
+FEEDTHROUGH_SOURCE = 0.4
+FEEDTHROUGH_DB = -80.0
+FEEDTHROUGH_HELD = 0.3
+FEEDTHROUGH_DROOP = -2e3
+FEEDTHROUGH_STOP = 1_000_000
+FEEDTHROUGH_END = 42_000_000
+FEEDTHROUGH_STEP = 50_000
 
 README = """\
 Test cases
@@ -47,36 +57,44 @@ Every record uses a 4 us clock that is high (track) for the first 1 us of each
 period, with 1 ns edges, so the hold edge of period k is at k * 4 us + 1.0005 us.
 Time steps are not uniform. Each folder holds the file that its bench reads.
 
-==========================  ============  ===============================================
-Folder                      File          Content
-==========================  ============  ===============================================
-sfdr_62dbc                  sfdr.txt      Tracked and held tone at 15/32 of fs with a third
-                                          harmonic 62.0 dBc down, 34 holds and an open
-                                          last hold (sfdr3_dbc = 62.0 with skip 2).
-function_gain               function.txt  Staircase from -0.4 V to 0.4 V held with a gain
-                                          of 0.99 and a 2 mV offset (sample_error_pct =
-                                          0.75, hold_cm_v = 0.905).
-settling_rise_worse         settling.txt  Exponential steps between -0.4 V and 0.4 V
-                                          (error_rise_pct = 0.040, error_fall_pct = 0.030,
-                                          first hold 1.0 %).
-settling_fall_worse         settling.txt  As above (error_rise_pct = 0.030,
-                                          error_fall_pct = 0.045).
-wakeup_ready_early          wakeup.txt    Enable at 2.0005 us, ready at 18.0005 us, outputs
-                                          settled from 25.6005 us (wakeup_us = 23.6,
-                                          ready_early_error_pct = 0.08).
-wakeup_ready_late           wakeup.txt    As above with ready at 30.0005 us (wakeup_us =
-                                          28.0, ready_early_error_pct = 0.02).
-garbled_field               sfdr.txt      sfdr_62dbc with a field that is not a number.
-garbled_truncated           sfdr.txt      sfdr_62dbc cut inside a row, no final newline.
-garbled_ragged              sfdr.txt      sfdr_62dbc with a row that lost its last field.
-garbled_nan                 sfdr.txt      sfdr_62dbc with a NaN value.
-bad_empty                   sfdr.txt      Empty file.
-bad_header                  sfdr.txt      Rows without the wr_vecnames header line.
-bad_time                    sfdr.txt      A repeated row, so time does not increase.
-bad_single_row              sfdr.txt      Header and one row.
-bad_inf                     sfdr.txt      An infinite value.
-bad_column                  wakeup.txt    wakeup_ready_late without the ready column.
-==========================  ============  ===============================================
+==========================  ===============  ===============================================
+Folder                      File             Content
+==========================  ===============  ===============================================
+sfdr_62dbc                  sfdr.txt         Tracked and held tone at 15/32 of fs with a third
+                                             harmonic 62.0 dBc down, 34 holds and an open
+                                             last hold (sfdr3_dbc = 62.0 with skip 2).
+function_gain               function.txt     Staircase from -0.4 V to 0.4 V held with a gain
+                                             of 0.99 and a 2 mV offset (sample_error_pct =
+                                             0.75, hold_cm_v = 0.905).
+settling_rise_worse         settling.txt     Exponential steps between -0.4 V and 0.4 V
+                                             (error_rise_pct = 0.040, error_fall_pct = 0.030,
+                                             first hold 1.0 %).
+settling_fall_worse         settling.txt     As above (error_rise_pct = 0.030,
+                                             error_fall_pct = 0.045).
+wakeup_ready_early          wakeup.txt       Enable at 2.0005 us, ready at 18.0005 us, outputs
+                                             settled from 25.6005 us (wakeup_us = 23.6,
+                                             ready_early_error_pct = 0.08).
+wakeup_ready_late           wakeup.txt       As above with ready at 30.0005 us (wakeup_us =
+                                             28.0, ready_early_error_pct = 0.02).
+garbled_field               sfdr.txt         sfdr_62dbc with a field that is not a number.
+garbled_truncated           sfdr.txt         sfdr_62dbc cut inside a row, no final newline.
+garbled_ragged              sfdr.txt         sfdr_62dbc with a row that lost its last field.
+garbled_nan                 sfdr.txt         sfdr_62dbc with a NaN value.
+bad_empty                   sfdr.txt         Empty file.
+bad_header                  sfdr.txt         Rows without the wr_vecnames header line.
+bad_time                    sfdr.txt         A repeated row, so time does not increase.
+bad_single_row              sfdr.txt         Header and one row.
+bad_inf                     sfdr.txt         An infinite value.
+bad_column                  wakeup.txt       wakeup_ready_late without the ready column.
+wakeup_second_worse         wakeup.txt       wakeup_ready_early, then enable low, then
+                                             wakeup_ready_late 44 us later (wakeup_us = 28.0,
+                                             ready_early_error_pct = 0.08).
+wakeup_first_worse          wakeup.txt       The same two pulses in the other order.
+feedthrough_80db            feedthrough.txt  Clock stopped low at 1 us, 0.4 V tone at 100 kHz
+                                             and a held output that droops 2 mV/ms with a leak
+                                             80 dB below the tone (feedthrough_db = -80.0).
+feedthrough_clocked         feedthrough.txt  As above with the clock still running, refused.
+==========================  ===============  ===============================================
 """
 
 
@@ -215,6 +233,43 @@ def wakeup_case(ready_at):
     return record(["vdiff", "clk", "enable", "ready"], points, [vdiff, clk, enable, ready])
 
 
+def two_wakeups(first_ready, second_ready):
+    """Two enable pulses, the second 44 us after the first, with enable low in between."""
+    first = wakeup_case(first_ready).rstrip("\n").split("\n")
+    second = wakeup_case(second_ready).rstrip("\n").split("\n")
+    rows = [[float(field) for field in line.split()] for line in first[1:]]
+
+    # enable falls 1 ns after the end of the first record
+    fall = seconds(WAKEUP_END + EDGE)
+    rows.append([fall, rows[-1][1], rows[-1][2], 0.0, 0.0])
+    for line in second[1:]:
+        row = [float(field) for field in line.split()]
+        row[0] += seconds(WAKEUP_REPEAT)
+        rows.append(row)
+    return wrdata(first[0].split(), rows)
+
+
+def feedthrough_case(stopped=True):
+    leak = FEEDTHROUGH_SOURCE * 10 ** (FEEDTHROUGH_DB / 20)
+
+    def phase(point):
+        return 2 * math.pi * FEEDTHROUGH_TONE * seconds(point)
+
+    def vdiff(point):
+        return FEEDTHROUGH_HELD + FEEDTHROUGH_DROOP * seconds(point) * 1e-3 + leak * math.sin(phase(point) + 0.7)
+
+    def vin(point):
+        return FEEDTHROUGH_SOURCE * math.sin(phase(point))
+
+    def clock(point):
+        if stopped:
+            return CLK_HIGH if point < FEEDTHROUGH_STOP else 0.0
+        return clk(point)
+
+    points = sorted(set(range(0, FEEDTHROUGH_END + 1, FEEDTHROUGH_STEP)) | {FEEDTHROUGH_STOP + EDGE})
+    return record(["vdiff", "vin", "clk"], points, [vdiff, vin, clock])
+
+
 def replace_field(text, line, column, field):
     lines = text.split("\n")
     fields = lines[line].split()
@@ -253,6 +308,10 @@ def cases():
         "bad_single_row/sfdr.txt": "\n".join(sfdr_lines[:2]) + "\n",
         "bad_inf/sfdr.txt": replace_field("\n".join(sfdr_lines[:21]) + "\n", 7, 2, "inf"),
         "bad_column/wakeup.txt": remove_column(wakeup["wakeup_ready_late"], 4),
+        "wakeup_second_worse/wakeup.txt": two_wakeups(WAKEUP_READY["wakeup_ready_early"], WAKEUP_READY["wakeup_ready_late"]),
+        "wakeup_first_worse/wakeup.txt": two_wakeups(WAKEUP_READY["wakeup_ready_late"], WAKEUP_READY["wakeup_ready_early"]),
+        "feedthrough_80db/feedthrough.txt": feedthrough_case(),
+        "feedthrough_clocked/feedthrough.txt": feedthrough_case(stopped=False),
         "README.rst": README,
     }
     for name, errors in SETTLING_ERRORS.items():

@@ -1,0 +1,31 @@
+* power: mean supply power at 250 ks/s with a full-scale tone
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include harness.spice
+.param vdd=1.8
+.param cm=1.0 amplitude=0.2 tone=117.1875k
+
+vdd vdd 0 {vdd}
+vddref vdd_ref 0 {vdd}
+vss vss 0 0
+vibias ref_out ibias 0
+vclk clk_drive 0 pulse({vdd} 0 1u 2n 2n 3u 4u)
+venable enable_drive 0 {vdd}
+vclamp clamp_drive 0 0
+vinp drive_p 0 sin({cm} {amplitude} {tone})
+vinn drive_n 0 sin({cm} {-amplitude} {tone})
+
+xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp outn ibias ref_out harness
+
+.control
+set num_threads=1
+save vdd vdd#branch vibias#branch
+tran 2n 20u
+meas tran supply_a avg vdd#branch from=4u to=20u
+meas tran reference_a avg vibias#branch from=4u to=20u
+meas tran supply_v avg v(vdd) from=4u to=20u
+let power_uw = supply_v * (reference_a - supply_a) * 1e6
+print power_uw
+.endc
+
+.end

@@ -1,0 +1,31 @@
+* powerdown: supply and reference pin current with bias_en low
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include harness.spice
+.param vdd=1.8
+.param cm=1.0
+
+vdd vdd 0 {vdd}
+vddref vdd_ref 0 {vdd}
+vss vss 0 0
+vibias ref_out ibias 0
+vclk clk_drive 0 0
+venable enable_drive 0 0
+vclamp clamp_drive 0 {vdd}
+vinp drive_p 0 {cm}
+vinn drive_n 0 {cm}
+
+xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp outn ibias ref_out harness
+
+* the op of a powered-down macro leaves nodes floating, so the figure comes from a transient
+.control
+set num_threads=1
+save vdd#branch vibias#branch
+tran 10n 30u
+meas tran supply_a avg vdd#branch from=20u to=30u
+meas tran reference_a avg vibias#branch from=20u to=30u
+let current_na = (reference_a - supply_a) * 1e9
+print current_na
+.endc
+
+.end

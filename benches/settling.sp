@@ -1,0 +1,33 @@
+* settling: full-scale differential steps at track edges
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include harness.spice
+.param vdd=1.8
+.param cm=1.0 half=0.2
+
+vdd vdd 0 {vdd}
+vddref vdd_ref 0 {vdd}
+vss vss 0 0
+vibias ref_out ibias 0
+vclk clk_drive 0 pulse({vdd} 0 1u 2n 2n 3u 4u)
+venable enable_drive 0 {vdd}
+vclamp clamp_drive 0 0
+
+* -0.4 v and +0.4 v differential in turn, 10 ns edges at each track edge
+vinp drive_p 0 pulse({cm-half} {cm+half} 3.995u 10n 10n 3.99u 8u)
+vinn drive_n 0 pulse({cm+half} {cm-half} 3.995u 10n 10n 3.99u 8u)
+
+xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp outn ibias ref_out harness
+
+.control
+set num_threads=1
+save outp outn clk_drive
+tran 2n 24u
+let vdiff = v(outp) - v(outn)
+let clk = v(clk_drive)
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt vdiff clk
+.endc
+
+.end
