@@ -23,8 +23,8 @@ venable enable 0 pwl(0 0 8.05u 0 8.052u {vdd} 30u {vdd} 30.002u 0 43.95u 0 43.95
 aadc [ reset_n enable clk_drive ] [ reset_n_d enable_d clk_d ] adc
 asequencer [ reset_n_d enable_d clk_d ] [ ready_d clamp_d bias_en_d ] sequencer
 adac [ ready_d clamp_d bias_en_d ] [ ready clamp_drive enable_drive ] dac
-.model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=100p
+.model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1n
 .model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
 
 xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp outn ibias ref_out harness
