@@ -39,7 +39,7 @@ With 100 ps delays on the digital bridges, ngspice stopped at ss_cold, ff_cold a
 Noise estimate of 696 uV
 ------------------------
 
-The noise estimate is 696 uV at tt (638 uV to 742 uV over the corners) against about 220 uV in the plan and 150 uV in the stretch row. Most of it (637 uV) is track-mode noise on the hold capacitors, integrated from 1 kHz, where the bleeds and the split tails put their current noise straight into the differential path and the 1/f noise of the input pairs adds to it. The buffers add 289 uV in hold. The stretch row gates nothing and stays open; lower-noise bleeds (longer and degenerated) and a noise budget per device are the next steps.
+The noise estimate is 696 uV at tt (638 uV to 742 uV over the corners) against about 220 uV in the plan and 150 uV in the stretch row. Most of it (637 uV) is track-mode noise on the hold capacitors, integrated from 1 kHz, and the buffers add 289 uV in hold. No breakdown by device has been run yet. The likely sources are the bleeds and the split tails, whose current noise goes straight into the differential path, and the 1/f noise of the input pairs. The stretch row gates nothing and stays open until that breakdown has been run and the bleeds have been reworked.
 
 Corners not yet closed
 ----------------------
