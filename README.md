@@ -44,11 +44,27 @@ Every figure below comes from the schematic, simulated in ngspice with the kit's
 | power: power_uw | at most 220 uW at tt | 151 uW | 161.7 uW | | met |
 | powerdown: current_na | at most 500 nA | 250 nA | 2.2 nA | 532 nA (ff_hot) | open |
 | wakeup: wakeup_us | at most 16 us | 13.6 us | 12.95 us | 12.95 us | met |
-| wakeup: ready_early_error_pct | at most 0.05 % (own row) | | 0.0016 % | 0.025 % (ff_hot) | met |
+| wakeup: ready_early_error_pct | at most 0.05 % (own row) | | 0.0027 % | 0.025 % (ff_hot) | met |
 | stability: phase_margin_deg | at least 60 deg | 60 deg | 73.5 deg | 67.3 deg (ss_cold) | met |
 | noise: input_noise_uvrms | at most 150 uV (stretch) | 220 uV | 696 uV | 742 uV (ss_hot) | unmet, stretch |
 | model: sfdr3_error_db | at most 3 dB at tt | | | | not built |
 | sequencer, flow | failures 0, slack 0, violations 0 | | | | not built |
+
+Per corner, from the same run (tt 1.8 V 27 C, ss 1.7 V with high R and C, ff 1.9 V with low R and C):
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| function (%) | at most 5 | 0.25 | 4.18 | 0.73 | 0.12 | 4.83 |
+| sfdr3 (dBc) | at least 60 | 72.4 | 55.4 | 62.7 | 72.0 | 35.0 |
+| feedthrough (dB) | at most -75 | -178.6 | -169.7 | -186.7 | -200.0 | -170.3 |
+| settling (%) | at most 0.05 | 0.0012 | 0.0011 | 0.0017 | 0.0013 | 0.039 |
+| powerdown (nA) | at most 500 | 2.2 | 0.08 | 5.2 | 0.57 | 532 |
+| wakeup (us) | at most 16 | 12.95 | 12.95 | 12.95 | 12.95 | 12.95 |
+| wakeup_ready_valid (%) | at most 0.05 | 0.0027 | 0.0011 | 0.0015 | 0.0036 | 0.025 |
+| stability (deg) | at least 60 | 73.5 | 67.3 | 68.6 | 79.2 | 79.2 |
+| noise (uV, stretch) | at most 150 | 696 | 720 | 742 | 638 | 701 |
+
+Mismatch is drawn only for the feedthrough rows so far (10 fixed-seed samples at tt), so no 3-sigma column is given yet.
 
 The feedthrough figures lie below the resolution of the simulation, because the schematic has no drain-to-source capacitance across the open switch beyond the device models' own. The layout's extraction will set the real figure. The noise figure is an estimate from .noise in track and in hold, integrated from 1 kHz, and ngspice has no periodic noise analysis. Power is 7 % over the plan's budget. The rows that are not met stand in signoff/pending with their best figures and reasons, and doc/failures.rst explains each design failure met so far.
 
