@@ -28,8 +28,20 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp o
 
 .control
 set num_threads=1
-save outp outn drive_p drive_n clk_drive xbench.xdut.holdp xbench.xdut.holdn
+save outp outn drive_p drive_n clk_drive vdd xbench.xdut.holdp xbench.xdut.holdn xbench.xdut.track xbench.xdut.mute
 tran 5n 32u
+
+* the switch must open before the mute edge and close before the unmute edge
+let switch_level = 0.5 * v(vdd)[0]
+let mute_level = 0.45 * v(vdd)[0]
+meas tran switch_open when v(xbench.xdut.track)=$&switch_level fall=2
+meas tran mute_on when v(xbench.xdut.mute)=$&mute_level rise=2
+meas tran switch_close when v(xbench.xdut.track)=$&switch_level rise=2
+meas tran mute_off when v(xbench.xdut.mute)=$&mute_level fall=2
+let mute_lag_hold_ns = (mute_on - switch_open) * 1e9
+let mute_lag_track_ns = (mute_off - switch_close) * 1e9
+print mute_lag_hold_ns mute_lag_track_ns
+
 let vdiff = v(outp) - v(outn)
 let vin = v(drive_p) - v(drive_n)
 let clk = v(clk_drive)

@@ -21,6 +21,11 @@ The first sfdr run gave 50.1 dBc at tt. Two causes were separated by sampling th
 - The preamp alone gave 63.9 dBc. Its input devices had their bulk at vss, so their threshold moved with the source, which follows the input. This added an expanding third-order term (62 dBc from the transconductor alone). The input pairs now sit in isolated p-wells tied to their sources, which gave 73.5 dBc for the transconductor and 71 dBc for the preamp.
 - The pedestal on the hold capacitors carried a cubic term of 0.064 V/V^3 (about 52 dBc). It came from the charge of the 60 um sampling pfet, whose threshold and so whose channel charge bend with the held voltage through body effect, and from its slow gate edge. The pfet was halved to 30 um (dummies 15 um) and the switch drivers were made stronger, which gave 72.4 dBc at tt. The on-resistance stays below 1.1 kOhm in the hold-node window at every corner, against 45 kOhm of RL.
 
+Mute edge too close to the switch edge
+--------------------------------------
+
+A review of the clock driver found that the mute delay had never been measured. The function bench now prints it: with 1 um delay inverters the mute edge came 2.0 ns to 3.1 ns after the switch edge, under the 3 ns to 10 ns of the plan. The delay inverters were lengthened to 1.5 um, which gives 3.2 ns (ff_cold) to 6.3 ns (ss_hot). SFDR3 at tt rose from 72.4 dBc to 83.0 dBc, while ff_cold fell from 72.0 dBc to 62.6 dBc. The figure therefore still depends on what happens within a few nanoseconds of the hold edge, and that dependence has not been analysed yet.
+
 Sense capacitor outside the model bins
 --------------------------------------
 

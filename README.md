@@ -35,16 +35,17 @@ Every figure below comes from the schematic, simulated in ngspice with the kit's
 
 | bench: figure | limit | budget | tt | worst corner | status |
 |---|---|---|---|---|---|
-| function: sample_error_pct | 2 % at tt, 5 % at every corner | | 0.25 % | 4.83 % (ff_hot) | met |
+| function: sample_error_pct | 2 % at tt, 5 % at every corner | | 0.52 % | 4.78 % (ff_hot) | met |
 | function: hold_cm_v | | 0.79 vdd | 1.400 V | | printed |
-| sfdr: sfdr3_dbc | at least 60 dBc | 64 dBc | 72.4 dBc | 35.0 dBc (ff_hot), 55.4 dBc (ss_cold) | open |
-| feedthrough: feedthrough_db | at most -75 dB | -85 dB | -178.6 dB | -169.7 dB (ss_cold) | met |
-| feedthrough under mismatch, 10 samples at tt | at most -75 dB (stretch -85 dB) | -80 dB | | -170.0 dB | met |
-| settling: error_pct | at most 0.05 % | 0.05 % at 250 ns | 0.0012 % | 0.039 % (ff_hot) | met |
+| function: mute_lag_hold_ns, mute_lag_track_ns | | 3 ns to 10 ns | 4.5 ns, 4.6 ns | 3.2 ns (ff_cold) to 6.3 ns (ss_hot) | printed |
+| sfdr: sfdr3_dbc | at least 60 dBc | 64 dBc | 83.0 dBc | 35.0 dBc (ff_hot), 55.5 dBc (ss_cold) | open |
+| feedthrough: feedthrough_db | at most -75 dB | -85 dB | -196.6 dB | -170.5 dB (ff_hot) | met |
+| feedthrough under mismatch, 10 samples at tt | at most -75 dB (stretch -85 dB) | -80 dB | | -168.3 dB | met |
+| settling: error_pct | at most 0.05 % | 0.05 % at 250 ns | 0.0012 % | 0.037 % (ff_hot) | met |
 | power: power_uw | at most 220 uW at tt | 151 uW | 161.7 uW | | met |
 | powerdown: current_na | at most 500 nA | 250 nA | 2.2 nA | 532 nA (ff_hot) | open |
 | wakeup: wakeup_us | at most 16 us | 13.6 us | 12.95 us | 12.95 us | met |
-| wakeup: ready_early_error_pct | at most 0.05 % (own row) | | 0.0027 % | 0.025 % (ff_hot) | met |
+| wakeup: ready_early_error_pct | at most 0.05 % (own row) | | 0.0013 % | 0.022 % (ff_hot) | met |
 | stability: phase_margin_deg | at least 60 deg | 60 deg | 73.5 deg | 67.3 deg (ss_cold) | met |
 | noise: input_noise_uvrms | at most 150 uV (stretch) | 220 uV | 696 uV | 742 uV (ss_hot) | unmet, stretch |
 | model: sfdr3_error_db | at most 3 dB at tt | | | | not built |
@@ -54,13 +55,13 @@ Per corner, from the same run (tt 1.8 V 27 C, ss 1.7 V with high R and C, ff 1.9
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function (%) | at most 5 | 0.25 | 4.18 | 0.73 | 0.12 | 4.83 |
-| sfdr3 (dBc) | at least 60 | 72.4 | 55.4 | 62.7 | 72.0 | 35.0 |
-| feedthrough (dB) | at most -75 | -178.6 | -169.7 | -186.7 | -200.0 | -170.3 |
-| settling (%) | at most 0.05 | 0.0012 | 0.0011 | 0.0017 | 0.0013 | 0.039 |
+| function (%) | at most 5 | 0.52 | 3.98 | 0.72 | 0.12 | 4.78 |
+| sfdr3 (dBc) | at least 60 | 83.0 | 55.5 | 63.1 | 62.6 | 35.0 |
+| feedthrough (dB) | at most -75 | -196.6 | -184.3 | -184.4 | -175.6 | -170.5 |
+| settling (%) | at most 0.05 | 0.0012 | 0.0011 | 0.0017 | 0.0013 | 0.037 |
 | powerdown (nA) | at most 500 | 2.2 | 0.08 | 5.2 | 0.57 | 532 |
 | wakeup (us) | at most 16 | 12.95 | 12.95 | 12.95 | 12.95 | 12.95 |
-| wakeup_ready_valid (%) | at most 0.05 | 0.0027 | 0.0011 | 0.0015 | 0.0036 | 0.025 |
+| wakeup_ready_valid (%) | at most 0.05 | 0.0013 | 0.0072 | 0.0021 | 0.0005 | 0.022 |
 | stability (deg) | at least 60 | 73.5 | 67.3 | 68.6 | 79.2 | 79.2 |
 | noise (uV, stretch) | at most 150 | 696 | 720 | 742 | 638 | 701 |
 
