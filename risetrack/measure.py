@@ -234,6 +234,35 @@ def sfdr3_dbc(samples, signal_bin=15, harmonic_bin=13):
     return float(20 * math.log10(fundamental / harmonic))
 
 
+def floor_dbc(samples, signal_bin=15):
+    """Largest even bin (2 to 16) against the signal bin, in dBc, floored at -240 dBc.
+
+    The 15/32 tone puts every even harmonic in an even bin, and a balanced
+    differential circuit cancels them, so these bins show the numerical floor.
+    """
+    magnitude = _dft_magnitude(samples)
+    fundamental = magnitude[signal_bin]
+    if fundamental == 0:
+        raise MeasureError(f"signal bin {signal_bin} is empty")
+    even = magnitude[2:DFT_POINTS // 2 + 1:2]
+    largest = max(float(np.max(even)), HARMONIC_FLOOR * fundamental)
+    return float(20 * math.log10(largest / fundamental))
+
+
+def gain_error_pct(held, levels):
+    """Slope of held against applied levels by least squares, as an error from unity in %."""
+    held = np.asarray(held, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if held.ndim != 1 or held.shape != levels.shape or held.size < 2:
+        raise MeasureError("held and levels must be 1-D arrays of the same length, at least 2")
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(levels))):
+        raise MeasureError("held and levels must be finite")
+    if np.ptp(levels) == 0:
+        raise MeasureError("levels must not all be equal")
+    slope = np.polyfit(levels, held, 1)[0]
+    return float((slope - 1) * 100)
+
+
 def spectrum_db(samples, signal_bin=15):
     """Magnitude of bins 0 to 16 in dB relative to the signal bin, floored at -240 dB."""
     magnitude = _dft_magnitude(samples)[:DFT_POINTS // 2 + 1]

@@ -36,18 +36,25 @@ def function(directory, skip):
     instants = [hold.start + CENTRE for hold in holds]
     held = measure.sample(time, waves["vdiff"], instants, intervals)
     levels = measure.value_at(time, waves["vin"], [hold.start - LEVEL_LEAD for hold in holds])
-    figures = {"sample_error_pct": measure.sample_error_pct(held, levels)}
+    figures = {
+        "sample_error_pct": measure.sample_error_pct(held, levels),
+        "gain_error_pct": measure.gain_error_pct(held, levels),
+    }
 
     if "vcm" in waves:
         figures["hold_cm_v"] = float(np.mean(measure.sample(time, waves["vcm"], instants, intervals)))
     return figures
 
 
-def sfdr(directory, skip):
-    waves = measure.read_waveforms(directory / "sfdr.txt", ("time", "vdiff", "clk"))
+def sfdr(directory, skip, record="sfdr.txt"):
+    waves = measure.read_waveforms(directory / record, ("time", "vdiff", "clk"))
     samples = measure.hold_centre_samples(waves["time"], waves["clk"], waves["vdiff"], clock_threshold(waves),
                                           offset=CENTRE, skip=skip, count=SFDR_POINTS)
-    return {"sfdr3_dbc": measure.sfdr3_dbc(samples)}
+    return {"sfdr3_dbc": measure.sfdr3_dbc(samples), "floor_dbc": measure.floor_dbc(samples)}
+
+
+def core_sfdr(directory, skip):
+    return sfdr(directory, skip, record="core_sfdr.txt")
 
 
 def settling(directory, skip):
@@ -138,6 +145,7 @@ def wake(waves, threshold):
 BENCHES = {
     "function": (function, 0),
     "sfdr": (sfdr, 2),
+    "core_sfdr": (core_sfdr, 2),
     "settling": (settling, 1),
     "feedthrough": (feedthrough, None),
     "wakeup": (wakeup, None),

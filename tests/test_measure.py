@@ -167,6 +167,41 @@ def test_sfdr3_refuses_wrong_record():
         measure.sfdr3_dbc(np.zeros(32))
 
 
+def test_floor_reads_even_bins():
+    angle = 2 * np.pi * 15 / 32 * np.arange(32)
+    samples = 0.4 * np.sin(angle) + 0.4 * 10 ** (-70 / 20) * np.sin(2 * angle + 0.2)
+    assert measure.floor_dbc(samples) == pytest.approx(-70.0, abs=1e-6)
+    samples = samples + 0.4 * 10 ** (-55 / 20) * np.sin(4 * angle)
+    assert measure.floor_dbc(samples) == pytest.approx(-55.0, abs=1e-6)
+
+
+def test_floor_ignores_odd_bins_and_offset():
+    samples = tone(32, 50.0) + 0.1
+    assert measure.floor_dbc(samples) == pytest.approx(-240.0, abs=1e-6)
+
+
+def test_floor_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.floor_dbc(tone(31, 62.0))
+    with pytest.raises(measure.MeasureError):
+        measure.floor_dbc(np.zeros(32))
+
+
+@pytest.mark.parametrize("gain, expected", [(0.99, -1.0), (1.02, 2.0)])
+def test_gain_error_is_the_slope(gain, expected):
+    levels = np.array([0.1, -0.4, 0.3, 0.0, -0.2, 0.4])
+    assert measure.gain_error_pct(gain * levels + 0.002, levels) == pytest.approx(expected, abs=1e-9)
+
+
+def test_gain_error_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error_pct([0.1, 0.1], [0.2, 0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error_pct([0.1, 0.2, 0.3], [0.1, 0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error_pct([0.1, float("nan")], [0.1, 0.2])
+
+
 def test_spectrum_db():
     spectrum = measure.spectrum_db(tone(32, 62.0))
     assert spectrum.shape == (17,)

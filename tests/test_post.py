@@ -38,7 +38,10 @@ def refused(bench, directory, *options):
 # figures
 
 def test_sfdr():
-    assert figures("sfdr", "sfdr_62dbc") == {"sfdr3_dbc": pytest.approx(62.0, abs=0.01)}
+    result = figures("sfdr", "sfdr_62dbc")
+    assert result.keys() == {"sfdr3_dbc", "floor_dbc"}
+    assert result["sfdr3_dbc"] == pytest.approx(62.0, abs=0.01)
+    assert result["floor_dbc"] < -150
 
 
 def test_sfdr_needs_32_samples():
@@ -48,6 +51,7 @@ def test_sfdr_needs_32_samples():
 def test_function():
     assert figures("function", "function_gain") == {
         "sample_error_pct": pytest.approx(0.75, abs=1e-6),
+        "gain_error_pct": pytest.approx(-1.0, abs=1e-6),
         "hold_cm_v": pytest.approx(0.905, abs=1e-6),
     }
 
