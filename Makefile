@@ -1,26 +1,43 @@
 PYTHON ?= python3
 CONFIG := signoff/risetrack.toml
-BENCHES := function sfdr settling feedthrough power powerdown wakeup stability noise
+BENCHES := function sfdr settling feedthrough power powerdown wakeup stability noise offset
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+TIGHT := build/converge/risetrack.toml
 
-.PHONY: all rtl test sizing clean $(addprefix sim-,$(BENCHES))
+.PHONY: all rtl layout test sizing converge clean $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
 
-# whole macro at tt, one bench after another (make -j runs them side by side)
-all: $(addprefix sim-,$(BENCHES))
+# layout, then the whole macro at tt, one bench after another (make -j runs them side by side)
+all: layout $(addprefix sim-,$(BENCHES))
 
-$(addprefix sim-,$(BENCHES)): sim-%: rtl
-	signoff sim $(CONFIG) $* --corner tt --out build/sim/$*
+$(addprefix sim-,$(BENCHES)): sim-%: rtl layout
+	signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/sim/$*
 
 rtl:
 	$(MAKE) -C rtl
 
-test: rtl
+layout:
+	$(PYTHON) layout/core.py
+
+test: rtl layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 sizing:
 	$(PYTHON) -m risetrack.sizing
+
+# sfdr at every corner with reltol ten times tighter, to show that the figures have converged
+converge: $(addprefix converge-,$(CORNERS))
+
+$(TIGHT): $(CONFIG)
+	mkdir -p $(dir $@)
+	sed 's/reltol=1e-4 vntol=1e-8 abstol=1e-14/reltol=1e-5 vntol=1e-9 abstol=1e-15/' $< > $@
+	grep -q 'reltol=1e-5' $@
+
+$(addprefix converge-,$(CORNERS)): converge-%: $(TIGHT) rtl layout
+	signoff sim $(TIGHT) sfdr --corner $* --samples 0 --out build/converge/$*
 
 clean:
 	rm -rf build

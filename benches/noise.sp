@@ -22,18 +22,77 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp o
 * 1024-sample record
 .control
 set num_threads=1
+
+* klu gives wrong .noise results
+option sparse
+
 ac lin 1 1k 1k
 let gain_track = mag(v(xbench.xdut.holdp) - v(xbench.xdut.holdn))
-noise v(xbench.xdut.holdp, xbench.xdut.holdn) vinp dec 20 1k 1g
+
+* the trailing 1 adds a per-device summary to the integrated plots (noise2, noise4)
+noise v(xbench.xdut.holdp, xbench.xdut.holdn) vinp dec 20 1k 1g 1
+setplot noise2
+print all > noise_track.txt
 alter vclk dc=0
-noise v(outp, outn) vinp dec 20 1k 1g
+noise v(outp, outn) vinp dec 20 1k 1g 1
+setplot noise4
+print all > noise_hold.txt
+
+* device groups, first match on the instance path wins
+* a device that no pattern names (an extracted layout renames them) falls to other
+set groups = ( tails input_pairs bleeds cascodes resistors cm_loop sampler buffer_input_pairs buffer_tails buffer_folding buffer_cascodes buffer_mirrors buffer_output_stage bias clock bench other )
+set patterns = ( "xpreamp[.]x[ab][.]xtail" "xpreamp[.]x[ab][.]xin" "xpreamp[.]xbleed[ab]" "xpreamp[.]x(cas[pn]|straight|cross)" "xpreamp[.](xrl[pn]|x[ab][.]xre)[.]" "xpreamp[.]x(sense|cm|bleeddiode|bleedoff)" "xsampler[.]" "xbuffer[pn][.]xin[pn]" "xbuffer[pn][.]xtail" "xbuffer[pn][.]xsource" "xbuffer[pn][.]xcasc" "xbuffer[pn][.]xmirror" "xbuffer[pn][.]x(drive|sink|null|off)" "xdut[.]xbias[.]" "xdut[.]xclock[.]" "xbench[.](r|xref)" "." )
+
+* one rms voltage a device: mos totals without their .1overf, .id and other parts, resistor
+* totals without _1overf and _thermal
+shell sh -c "echo '* noise groups' > noise_groups.cir; echo .control >> noise_groups.cir"
+foreach mode track hold
+  shell sh -c "grep -E '^onoise_total[._]' noise_{$mode}.txt | grep -v -E '^onoise_total[.]m[.].*[.](1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs) ' | grep -v -E '^onoise_total_r[.].*_(1overf|thermal) ' > noise_{$mode}_rest.txt"
+  let index = 1
+  while index <= $#groups
+    set group = $groups[$&index]
+    set pattern = $patterns[$&index]
+    shell sh -c "grep -E '$pattern' noise_{$mode}_rest.txt | sed 's/.* //' | paste -sd ' ' - | sed 's/^/compose {$mode}_{$group} values 0 /' >> noise_groups.cir; grep -v -E '$pattern' noise_{$mode}_rest.txt > noise_{$mode}_next.txt; mv noise_{$mode}_next.txt noise_{$mode}_rest.txt"
+    let index = index + 1
+  end
+end
+shell sh -c "echo .endc >> noise_groups.cir"
+
+* sourcing loads an empty circuit, so this comes after both analyses
 setplot const
+source noise_groups.cir
+setplot const
+let track_groups_square = 0
+let hold_groups_square = 0
+foreach mode track hold
+  foreach group $groups
+    let {$mode}_{$group}_uvrms = 1e6 * sqrt(mean({$mode}_{$group}^2) * length({$mode}_{$group}))
+    let {$mode}_groups_square = {$mode}_groups_square + {$mode}_{$group}_uvrms^2
+  end
+end
+
 let differential_gain = ac1.gain_track
 let track_uvrms = noise2.onoise_total * 1e6
 let hold_uvrms = noise4.onoise_total * 1e6
+let track_groups_uvrms = sqrt(track_groups_square)
+let hold_groups_uvrms = sqrt(hold_groups_square)
 let ktc_uvrms = sqrt(2 * 1.380649e-23 * 300 / 1.46e-12) * 1e6
 let input_noise_uvrms = sqrt(track_uvrms^2 + hold_uvrms^2) / differential_gain
-print differential_gain track_uvrms hold_uvrms ktc_uvrms input_noise_uvrms
+print differential_gain track_uvrms hold_uvrms ktc_uvrms
+foreach mode track hold
+  foreach group $groups
+    print {$mode}_{$group}_uvrms
+  end
+end
+print track_groups_uvrms hold_groups_uvrms
+
+* the estimate stands only if the groups add up to the totals and the poly resistors make noise
+let sum_error = abs(track_groups_uvrms / track_uvrms - 1) + abs(hold_groups_uvrms / hold_uvrms - 1)
+if sum_error < 1e-3 & track_resistors_uvrms > 0
+  print input_noise_uvrms
+else
+  echo noise breakdown does not add up, or the poly resistors are silent
+end
 .endc
 
 .end

@@ -14,7 +14,7 @@ rclamp clamp_drive clamp 1k
 iref ref_gate vss 1u
 xrefdiode ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefout ibias ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias vbn vbp vbpc vcas_gm vcas_sw vref ibias bias_en vdd vss bias
+xbias vbn vbp vbpc vbt vref ibias bias_en vdd vss bias
 
 * hold buffer at unity gain into its load, broken between output and inverting input
 vhold hold 0 {0.79*vdd}
@@ -32,12 +32,10 @@ rinp inp_drive inp 1k
 rinn inn_drive inn 1k
 vtrack clk_track 0 {vdd}
 vhold_clk clk_hold 0 0
-xclocktrack track_t track_bt mute_t mute_bt clk_track bias_en vcas_sw vdd vss clock_driver
-xclockhold track_h track_bh mute_h mute_bh clk_hold bias_en vcas_sw vdd vss clock_driver
-xpreamptrack pre_pt pre_nt inp inn mute_t mute_bt vcas_gm vbn vref sense_t trim_t bias_en vdd vss preamp
-xsamplertrack holdp_t holdn_t pre_pt pre_nt track_t track_bt clamp vdd vss sampler
-xpreamphold pre_ph pre_nh inp inn mute_h mute_bh vcas_gm vbn vref sense_h trim_h bias_en vdd vss preamp
-xsamplerhold holdp_h holdn_h pre_ph pre_nh track_h track_bh clamp vdd vss sampler
+xclocktrack track_t track_bt mute_t mute_bt clk_track bias_en vdd vss clock_driver
+xclockhold track_h track_bh mute_h mute_bh clk_hold bias_en vdd vss clock_driver
+xcoretrack holdp_t holdn_t inp inn track_t track_bt mute_t mute_bt clamp vbt vref sense_t trim_t bias_en vdd vss core
+xcorehold holdp_h holdn_h inp inn track_h track_bh mute_h mute_bh clamp vbt vref sense_h trim_h bias_en vdd vss core
 ltrack sense_t trim_t 1e6
 vtrackinject track_inject 0 dc 0 ac 1
 ctrackinject track_inject trim_t 1

@@ -2,19 +2,19 @@
 
 .include transconductor.spice
 
-.subckt preamp outp outn inp inn mute mute_b vcas_gm vbn vref sense trim bias_en vdd vss
+.subckt preamp outp outn inp inn mute mute_b vbt vref sense trim bias_en vdd vss
 
-* a: cascoded, never switched
-xa drain_ap drain_an inp inn vbn vss transconductor
-xcasp outn vcas_gm drain_ap vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 4 ua after the bleed
-xcasn outp vcas_gm drain_an vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcasp
+* a: cascoded, never switched; gates on vdd, which the cascodes stand down to the bottom of the output swing
+xa drain_ap drain_an inp inn vbt vss transconductor
+xcasp outn vdd drain_ap vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, so that its vgs leaves the input drain 0.14 v of margin at the top of the range at ss_hot
+xcasn outp vdd drain_an vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xcasp
 
 * b: current-switch quad, straight in track, crossed in hold
-xb drain_bp drain_bn inp inn vbn vss transconductor
-xstraightp outn mute_b drain_bp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as the cascodes, phase replica
-xstraightn outp mute_b drain_bn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xstraightp
-xcrossp outp mute drain_bp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xstraightp
-xcrossn outn mute drain_bn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xstraightp
+xb drain_bp drain_bn inp inn vbt vss transconductor
+xstraightp outn mute_b drain_bp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same size as the cascodes, phase replica
+xstraightn outp mute_b drain_bn vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xstraightp
+xcrossp outp mute drain_bp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xstraightp
+xcrossn outn mute drain_bn vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xstraightp
 
 * loads, about 45 kohm
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=1 l=137 $ about 45 kohm, it rl near 1 v
@@ -38,7 +38,7 @@ xsensecap vss sense vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7
 * cm comparator, the reference side feeds the bleed mirror
 xcmsense cm_dummy trim cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion for gain
 xcmref vbleed vref cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcmsense
-xcmtail cm_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua
+xcmtail cm_tail vbt vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=2.32 pd=2.58 ps=2.58 $ two fingers of the tail master, 2 ua
 xcmload cm_dummy cm_dummy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balances the reference side
 xbleeddiode vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bleed mirror master
 

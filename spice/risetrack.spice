@@ -7,14 +7,15 @@
 
 .subckt risetrack vdd vss inp inn outp outn clk ibias bias_en clamp
 
-xcore holdp holdn inp inn track track_b mute mute_b clamp vcas_gm vbn vref bias_en vdd vss core
+* the cm loop of the preamp closes at the core pins, sense to trim, so that it can be broken for ac
+xcore holdp holdn inp inn track track_b mute mute_b clamp vbt vref sense sense bias_en vdd vss core
 
 * hold buffers at unity gain
 xbufferp outp holdp outp vbn vbp vbpc bias_en vdd vss buffer
 xbuffern outn holdn outn vbn vbp vbpc bias_en vdd vss buffer
 
-xclock track track_b mute mute_b clk bias_en vcas_sw vdd vss clock_driver
-xbias vbn vbp vbpc vcas_gm vcas_sw vref ibias bias_en vdd vss bias
+xclock track track_b mute mute_b clk bias_en vdd vss clock_driver
+xbias vbn vbp vbpc vbt vref ibias bias_en vdd vss bias
 
 * estimated wire loads between blocks
 cwholdp holdp vss 15f
@@ -28,8 +29,7 @@ cwmuteb mute_b vss 20f
 cwvbn vbn vss 30f
 cwvbp vbp vss 20f
 cwvbpc vbpc vss 20f
-cwcasgm vcas_gm vss 15f
-cwcassw vcas_sw vss 20f
+cwvbt vbt vss 20f
 cwvref vref vss 15f
 cwclamp clamp vss 10f
 

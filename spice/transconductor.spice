@@ -1,16 +1,16 @@
 * transconductor
 
-.subckt transconductor drain_p drain_n inp inn vbn vss
+.subckt transconductor drain_p drain_n inp inn vbt vss
 
 * input pair in isolated p-wells tied to the sources, so that body effect adds no hd3
-xinp drain_p inp source_p source_p sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id near 20 at 12 ua, long for match
-xinn drain_n inn source_n source_n sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xinp
+xinp drain_p inp source_p source_p sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ l of 1 um keeps the drain's pull on the current off hd3
+xinn drain_n inn source_n source_n sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xinp
 
-* degeneration, about 450 squares so that gm re / 2 stays above 16
-xre source_p source_n vss sky130_fd_pr__res_high_po w=1 l=552 $ sets 4 rl / (re + 2/gm) = 1
+* degeneration, gm re / 2 near 20
+xre source_p source_n vss sky130_fd_pr__res_high_po w=1 l=517 $ sets 4 rl / (re + 2/gm) = 1 at tt
 
-* split tails of it/2, 11x the bias diode
-xtailp source_p vbn vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 11x the bias diode, vdsat near 0.1 v
-xtailn source_n vbn vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ as xtailp
+* split tails of it/2, eleven fingers of the tail master each
+xtailp source_p vbt vss vss sky130_fd_pr__nfet_01v8 w=88 l=8 nf=11 ad=13.92 as=13.92 pd=7.66 ps=7.66 $ 8 um long, so their output resistance stays far above re/2 down to the bottom of the input range at ss_cold
+xtailn source_n vbt vss vss sky130_fd_pr__nfet_01v8 w=88 l=8 nf=11 ad=13.92 as=13.92 pd=7.66 ps=7.66 $ as xtailp
 
 .ends transconductor
