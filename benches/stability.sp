@@ -14,7 +14,7 @@ rclamp clamp_drive clamp 1k
 iref ref_gate vss 1u
 xrefdiode ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefout ibias ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias vbn vbp vbpc vbt vref ibias bias_en vdd vss bias
+xbias vbn vbp vbpc vbt vref ibias bias_en clamp vdd vss bias
 
 * hold buffer at unity gain into its load, broken between output and inverting input
 vhold hold 0 {0.79*vdd}

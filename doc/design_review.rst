@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reading and hand calculation, with no simulation, and a second reading of the plan added DR8. Each row gives the failing case, its severity, the fix taken into the design and the run that covers it now.
+The plan was reviewed before circuit work by reading and hand calculation, with no simulation, and a second reading of the plan added DR8. The first cut was then reviewed by reading its netlists and benches and by running its decks again, which gave DR9 to DR14. Each row gives the failing case, its severity, the fix taken into the design and the run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,33 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
      - serious
      - The wakeup bench wakes twice in one run, enable 50 ns after and 50 ns before a track edge, and the project's own row wakeup_ready_valid fails if any held output from the ready edge onward (hold edge + 600 ns) is more than 0.05 % from its settled value.
      - wakeup bench, rows wakeup and wakeup_ready_valid at every corner
+   * - DR9
+     - The benches ran at ngspice's default tolerances. The 32-point spectrum then had a floor of -64 dBc to -77 dBc in every bin, so SFDR3 figures near the limit were read off the floor, and the mute-delay sensitivity noted among the design failures was that floor.
+     - serious
+     - reltol 1e-4, vntol 1e-8 and abstol 1e-14 in the [spice] options of every configuration. The sfdr bench prints floor_dbc, the largest even bin, which the balanced circuit cancels, and the project's row sfdr_floor holds it at or under -80 dBc. ``make converge`` runs the sfdr bench at every corner with reltol 1e-5.
+     - sfdr bench, rows sfdr3 and sfdr_floor at every corner; ``make converge``
+   * - DR10
+     - At ff_hot the input device at the top of the input range left saturation (VDS 0.05 V at 1.2 V input), because vcas_gm came from a replica that followed the nfet threshold down while the lvt source rose. SFDR3 read 34.7 dBc.
+     - serious
+     - The cascode gates of A and the high level of the quad gates are vdd. A sweep of the cascode gate voltage showed that SFDR3 rises with it at every corner up to the supply, and the cascodes stay saturated down to the bottom of the output swing, because their threshold with body effect exceeds 0.21 vdd + 0.2 V. The cascodes and the quad were widened to 12 um, so their gate-source voltage leaves the input devices at least 0.21 V of VDS at the top of the range. This replaces the replica that the review asked for, because a replica would have to sit at the rail at the slow corners anyway.
+     - function bench prints input_vds_min_v at every corner; sfdr at ff_hot
+   * - DR11
+     - The preamp set SFDR3 at the slow corners (60.0 dBc at ss_cold): the output resistance of the split tails sat in parallel with the degeneration and moved with the source voltage, and the held gain spread from -6.5 % to +8.1 %.
+     - serious
+     - Tails of 11 fingers of 8 um by 8 um from a master of one finger (vbt), input devices of 40 um by 1 um, degeneration trimmed to 517 squares for unity gain at tt without the tails' help.
+     - sfdr at every corner; function prints gain_error_pct
+   * - DR12
+     - Noise: 90 % of the track-mode figure came from the split tails and 10 % from the bleeds. The buffers added 289 uV in hold.
+     - serious for the stretch row
+     - The longer tails cut their 1/f part. The buffer input stage was reworked (tail 8 units, folding sources 5 units, long mirror, larger Miller capacitor). The noise bench prints its per-device summary by group. The stretch row stays open.
+     - noise bench (stretch row), doc/failures.rst
+   * - DR13
+     - Power-down current was 532 nA at ff_hot from off-state leakage of 0.15 um pfets in the clock driver, the clamp inverter and the reference divider.
+     - serious
+     - Those pfets are 0.18 um long, and the mute rail is cut and grounded in power-down so that the quad rests off.
+     - powerdown at every corner
+   * - DR14
+     - The macro's pins lack enable, reset_n and ready, so the sequencer lives only in the wakeup bench.
+     - serious
+     - Not built yet. The sequencer becomes part of the macro with its own testbench and flow.
+     - signoff/pending

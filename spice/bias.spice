@@ -1,6 +1,6 @@
 * bias
 
-.subckt bias vbn vbp vbpc vbt vref ibias bias_en vdd vss
+.subckt bias vbn vbp vbpc vbt vref ibias bias_en clamp vdd vss
 
 * power-down control
 xpdp pd bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
@@ -24,8 +24,27 @@ xvbpcoff vbpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 * tail master of the transconductors, same unit as their tails
 xsourcetail vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 1 ua
 xdiodetail vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the tails, so the ratio is whole
-xdecaptail vbt vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pf against the tails' gate coupling
 xtailoff vbt pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum clamp
+
+* wake-up charge of the tail gates
+* the tails put about 25 pf on vbt, which the master alone charges in some 15 us; while clamp is
+* high, ten more fingers of the master take ten more units of current, so vbt settles in about
+* 2 us at the master's own current density and does not step when clamp falls
+xclampinvp clamp_b clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.18 long against leakage in power-down
+xclampinvn clamp_b clamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xboostsource1 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp
+xboostsource2 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource3 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource4 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource5 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource6 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource7 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource8 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource9 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource10 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostswitch vbt clamp_b boost vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so its charge moves vbt by about 0.1 mv
+xboostdiode vbt vbt boost_foot vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=10 ad=12.76 as=12.76 pd=6.96 ps=6.96 $ ten fingers of the master
+xboostfoot boost_foot clamp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, 0.3 mv at 10 ua
 
 * cm reference, 0.6 of 0.79 vdd, opened in power-down
 xrefon ref_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the divider in power-down, 0.15 leaks 40 na at ff_hot

@@ -3,18 +3,17 @@
 .subckt buffer out inp inn vbn vbp vbpc bias_en vdd vss
 
 * input pair, inn folds to the mirror diode
-xinn fold_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/id near 23 at 4 ua, most of the first-stage gm
+xinn fold_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/id near 23 at 3 ua, most of the first-stage gm
 xinp fold_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xinn
 
-* tail, 8 units of the vbn diode
+* tail, 6 units of the vbn diode, so that the folding sources keep 2 ua over the pair a side
+* under a 20 % error between the vbn and vbp masters
 xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the bias diode
 xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
 xtail3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
 xtail4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
 xtail5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
 xtail6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
-xtail7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
-xtail8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
 
 * folding sources, 5 units of the vbp diode a side, 1 ua left for each cascode
 xsourcen1 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the pfet bias diode

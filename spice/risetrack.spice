@@ -15,7 +15,7 @@ xbufferp outp holdp outp vbn vbp vbpc bias_en vdd vss buffer
 xbuffern outn holdn outn vbn vbp vbpc bias_en vdd vss buffer
 
 xclock track track_b mute mute_b clk bias_en vdd vss clock_driver
-xbias vbn vbp vbpc vbt vref ibias bias_en vdd vss bias
+xbias vbn vbp vbpc vbt vref ibias bias_en clamp vdd vss bias
 
 * estimated wire loads between blocks
 cwholdp holdp vss 15f

@@ -1,6 +1,6 @@
 import sys
 
-from . import delay, gmid, ron, summary
+from . import delay, gmid, preamp, ron, summary
 from .spice import main_wrapper
 
 
@@ -8,6 +8,7 @@ def body(out, workdir):
     for script in (gmid, delay, ron):
         script.generate(out, workdir)
     print(summary.report(out))
+    preamp.body(out, workdir)
 
 
 if __name__ == "__main__":
