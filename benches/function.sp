@@ -29,9 +29,9 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp o
 .control
 set num_threads=1
 save outp outn drive_p drive_n clk_drive vdd xbench.xdut.holdp xbench.xdut.holdn xbench.xdut.track xbench.xdut.mute
-+ xbench.xdut.xcore.xpreamp.drain_ap xbench.xdut.xcore.xpreamp.drain_an xbench.xdut.xcore.xpreamp.drain_bp
-+ xbench.xdut.xcore.xpreamp.drain_bn xbench.xdut.xcore.xpreamp.xa.source_p xbench.xdut.xcore.xpreamp.xa.source_n
-+ xbench.xdut.xcore.xpreamp.xb.source_p xbench.xdut.xcore.xpreamp.xb.source_n
++ xbench.xdut.xcore.xpreamp_drain_ap xbench.xdut.xcore.xpreamp_drain_an xbench.xdut.xcore.xpreamp_drain_bp
++ xbench.xdut.xcore.xpreamp_drain_bn xbench.xdut.xcore.xpreamp_xa_source_p xbench.xdut.xcore.xpreamp_xa_source_n
++ xbench.xdut.xcore.xpreamp_xb_source_p xbench.xdut.xcore.xpreamp_xb_source_n
 tran 5n 32u
 
 * the switch must open before the mute edge and close before the unmute edge
@@ -46,14 +46,15 @@ let mute_lag_track_ns = (mute_off - switch_close) * 1e9
 print mute_lag_hold_ns mute_lag_track_ns
 
 * input devices at the top of the range, late in the tracks of the +0.4 v (inp at 1.2 v) and -0.4 v
-* (inn at 1.2 v) levels; taken from nets, because the drawn core has no device names to probe
-let drain_source_ap = v(xbench.xdut.xcore.xpreamp.drain_ap) - v(xbench.xdut.xcore.xpreamp.xa.source_p)
+* (inn at 1.2 v) levels; taken from nets of the drawn core's extracted netlist, whose devices have
+* no schematic names to probe, so a run with --schematic stops here
+let drain_source_ap = v(xbench.xdut.xcore.xpreamp_drain_ap) - v(xbench.xdut.xcore.xpreamp_xa_source_p)
 meas tran vds_ap find drain_source_ap at=20.9u
-let drain_source_bp = v(xbench.xdut.xcore.xpreamp.drain_bp) - v(xbench.xdut.xcore.xpreamp.xb.source_p)
+let drain_source_bp = v(xbench.xdut.xcore.xpreamp_drain_bp) - v(xbench.xdut.xcore.xpreamp_xb_source_p)
 meas tran vds_bp find drain_source_bp at=20.9u
-let drain_source_an = v(xbench.xdut.xcore.xpreamp.drain_an) - v(xbench.xdut.xcore.xpreamp.xa.source_n)
+let drain_source_an = v(xbench.xdut.xcore.xpreamp_drain_an) - v(xbench.xdut.xcore.xpreamp_xa_source_n)
 meas tran vds_an find drain_source_an at=8.9u
-let drain_source_bn = v(xbench.xdut.xcore.xpreamp.drain_bn) - v(xbench.xdut.xcore.xpreamp.xb.source_n)
+let drain_source_bn = v(xbench.xdut.xcore.xpreamp_drain_bn) - v(xbench.xdut.xcore.xpreamp_xb_source_n)
 meas tran vds_bn find drain_source_bn at=8.9u
 let input_vds_min_v = vds_ap
 if vds_bp < input_vds_min_v

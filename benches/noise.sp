@@ -39,15 +39,17 @@ setplot noise4
 print all > noise_hold.txt
 
 * device groups, first match on the instance path wins
-* a device that no pattern names (an extracted layout renames them) falls to other
-set groups = ( tails input_pairs bleeds cascodes resistors cm_loop sampler buffer_input_pairs buffer_tails buffer_folding buffer_cascodes buffer_mirrors buffer_output_stage bias clock bench other )
-set patterns = ( "xpreamp[.]x[ab][.]xtail" "xpreamp[.]x[ab][.]xin" "xpreamp[.]xbleed[ab]" "xpreamp[.]x(cas[pn]|straight|cross)" "xpreamp[.](xrl[pn]|x[ab][.]xre)[.]" "xpreamp[.]x(sense|cm|bleeddiode|bleedoff)" "xsampler[.]" "xbuffer[pn][.]xin[pn]" "xbuffer[pn][.]xtail" "xbuffer[pn][.]xsource" "xbuffer[pn][.]xcasc" "xbuffer[pn][.]xmirror" "xbuffer[pn][.]x(drive|sink|null|off)" "xdut[.]xbias[.]" "xdut[.]xclock[.]" "xbench[.](r|xref)" "." )
+* the drawn core's devices have extracted names, so on the extracted netlist they fall to
+* drawn_core as one group; a device that no pattern names falls to other
+set groups = ( tails input_pairs bleeds cascodes resistors cm_loop sampler drawn_core buffer_input_pairs buffer_tails buffer_folding buffer_cascodes buffer_mirrors buffer_output_stage bias clock bench other )
+set patterns = ( "xpreamp[.]x[ab][.]xtail" "xpreamp[.]x[ab][.]xin" "xpreamp[.]xbleed[ab]" "xpreamp[.]x(cas[pn]|straight|cross)" "xpreamp[.](xrl[pn]|x[ab][.]xre)[.]" "xpreamp[.]x(sense|cm|bleeddiode|bleedoff)" "xsampler[.]" "xdut[.]xcore[.]" "xbuffer[pn][.]xin[pn]" "xbuffer[pn][.]xtail" "xbuffer[pn][.]xsource" "xbuffer[pn][.]xcasc" "xbuffer[pn][.]xmirror" "xbuffer[pn][.]x(drive|sink|null|off)" "xdut[.]xbias[.]" "xdut[.]xclock[.]" "xbench[.](r|xref)" "." )
 
 * one rms voltage a device: mos totals without their .1overf, .id and other parts, resistor
 * totals without _1overf and _thermal
 shell sh -c "echo '* noise groups' > noise_groups.cir; echo .control >> noise_groups.cir"
 foreach mode track hold
   shell sh -c "grep -E '^onoise_total[._]' noise_{$mode}.txt | grep -v -E '^onoise_total[.]m[.].*[.](1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs) ' | grep -v -E '^onoise_total_r[.].*_(1overf|thermal) ' > noise_{$mode}_rest.txt"
+  shell sh -c "grep -E '^onoise_total_r[.]' noise_{$mode}_rest.txt | sed 's/.* //' | paste -sd ' ' - | sed 's/^/compose {$mode}_poly values 0 /' >> noise_groups.cir"
   let index = 1
   while index <= $#groups
     set group = $groups[$&index]
@@ -88,7 +90,8 @@ print track_groups_uvrms hold_groups_uvrms
 
 * the estimate stands only if the groups add up to the totals and the poly resistors make noise
 let sum_error = abs(track_groups_uvrms / track_uvrms - 1) + abs(hold_groups_uvrms / hold_uvrms - 1)
-if sum_error < 1e-3 & track_resistors_uvrms > 0
+let track_poly_uvrms = 1e6 * sqrt(mean(track_poly^2) * length(track_poly))
+if sum_error < 1e-3 & track_poly_uvrms > 0
   print input_noise_uvrms
 else
   echo noise breakdown does not add up, or the poly resistors are silent

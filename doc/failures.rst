@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was brought up at tt, with its cause and the fix that was made. Numbers come from ngspice runs of the schematic.
+Each entry is a failure met while the macro was brought up, first at tt and then at every corner, with its cause and the fix that was made. Numbers come from ngspice runs of the schematic, named by bench and corner (``signoff sim signoff/risetrack.toml BENCH --corner C``), unless the entry says otherwise. Figures before the entry on simulator tolerances were taken at ngspice's default tolerances.
 
 Preamp gain of 2.4
 ------------------
@@ -24,7 +24,7 @@ The first sfdr run gave 50.1 dBc at tt. Two causes were separated by sampling th
 Mute edge too close to the switch edge
 --------------------------------------
 
-A review of the clock driver found that the mute delay had never been measured. The function bench now prints it: with 1 um delay inverters the mute edge came 2.0 ns to 3.1 ns after the switch edge, under the 3 ns to 10 ns of the plan. The delay inverters were lengthened to 1.5 um, which gives 3.2 ns (ff_cold) to 6.3 ns (ss_hot). SFDR3 at tt rose from 72.4 dBc to 83.0 dBc, while ff_cold fell from 72.0 dBc to 62.6 dBc. The figure therefore still depends on what happens within a few nanoseconds of the hold edge, and that dependence has not been analysed yet.
+A review of the clock driver found that the mute delay had never been measured. The function bench now prints it: with 1 um delay inverters the mute edge came 2.0 ns to 3.1 ns after the switch edge, under the 3 ns to 10 ns of the plan. The delay inverters were lengthened to 1.5 um, which gave 3.2 ns (ff_cold) to 6.3 ns (ss_hot). SFDR3 at tt then read 83.0 dBc instead of 72.4 dBc, and ff_cold 62.6 dBc instead of 72.0 dBc. Those figures were read at the default tolerances, whose floor lay at -64 dBc to -77 dBc (see the entry on simulator tolerances). The same netlist at reltol 1e-4 gave 70.2 dBc at tt (the sfdr bench, run again here) and 73.1 dBc at ff_cold (the design review's run, DR9), so the apparent dependence on the mute delay was the floor and not the circuit.
 
 Sense capacitor outside the model bins
 --------------------------------------
@@ -41,12 +41,74 @@ Time reversal in the cosimulation
 
 With 100 ps delays on the digital bridges, ngspice stopped at ss_cold, ff_cold and ff_hot with "time reversal in Icarus Shim VPI" at the hold edge where ready rises, because the analog solver stepped back after Icarus had already advanced. With 1 ns delays on the input bridge and the cosimulation model the wakeup bench runs at every corner.
 
-Noise estimate of 696 uV
+Figures read off the simulation's floor
+---------------------------------------
+
+At ngspice's default tolerances (reltol 1e-3) the 32-point spectrum of held samples had a floor of -64 dBc to -77 dBc in every bin, so an SFDR3 figure near the 60 dBc limit said nothing about the circuit. The tolerances now sit in the [spice] options of every configuration (reltol 1e-4, vntol 1e-8, abstol 1e-14), and the sfdr bench prints floor_dbc, the largest even bin, which the balanced circuit cancels. The project's row sfdr_floor holds it at or under -80 dBc at every corner. ``make converge`` runs the sfdr bench at every corner with reltol 1e-5, vntol 1e-9 and abstol 1e-15. On the schematic of the closed design it moved SFDR3 by less than 1 dB at every corner:
+
+=======  ===============  ===============
+corner   reltol 1e-4      reltol 1e-5
+=======  ===============  ===============
+tt       73.45 dBc        73.74 dBc
+ss_cold  68.63 dBc        68.78 dBc
+ss_hot   71.08 dBc        71.10 dBc
+ff_cold  72.64 dBc        72.59 dBc
+ff_hot   72.10 dBc        72.91 dBc
+=======  ===============  ===============
+
+The 1e-4 figures are from ``signoff run signoff/risetrack.toml`` and the 1e-5 figures from ``make converge``, both before the core was drawn.
+
+Input device out of saturation at ff_hot
+----------------------------------------
+
+At ff_hot SFDR3 was 34.8 dBc. The cascode gate of transconductor A came from a replica that followed the nfet threshold down, while the source of the lvt input device rose, so the input device at the top of the input range had 0.05 V of VDS against 0.09 V of VDSAT. The cascode gates of A and the high level of the quad gates are now vdd. The cascodes stay saturated down to the bottom of the output swing, because their threshold with body effect is above 0.21 vdd + 0.2 V. The cascodes and the quad were widened from 4 um to 12 um, so their gate-source voltage leaves the input devices at least 0.21 V of VDS at the top of the range (function bench, input_vds_min_v) and 0.14 V over VDSAT at every corner (``python3 -m risetrack.sizing.preamp``).
+
+Split tails in parallel with the degeneration
+---------------------------------------------
+
+At ss_cold SFDR3 was 60.1 dBc and the held gain moved from -6.5 % (ff_hot) to +8.1 % (ss_cold). The output resistance of the 1 um split tails sat in parallel with the degeneration and changed with the source voltage, which follows the input. DC sweeps of the preamp in track were used to separate the terms. With ideal tails the input devices alone gave -69 dBc, because their own drain voltage moved by 0.4 V over the input range at L = 0.5 um. Tails of 4 um fingers gave -64 dBc at ss_cold, where the tail current still moved by 9 % of the signal current over the swing. The design now has tails of eleven 8 um by 8 um fingers mirrored from one finger of the same size (vbt), input devices of 40 um by 1 um and 517 squares of degeneration. The preamp's static third harmonic is -73.5 dBc (ff_hot) to -86 dBc (tt), and its gain 0.977 (ff_hot) to 1.019 (ss_cold). Whole-macro SFDR3 is 71.1 dBc (ss_cold) to 73.5 dBc (tt).
+
+Held value drooping at ff_hot
+-----------------------------
+
+Settling at ff_hot read 0.076 % against 0.05 %. The held output moved toward common mode by 0.25 mV/us through the whole hold, so the figure measured droop and not settling. At mid-hold the open switch pfet (30 um, 0.15 um long) leaked 95 pA, the clamp pfet 40 pA and the junctions 5 pA to 9 pA each, about 170 pA a side. Both pfets leak by drain-induced barrier lowering. They were lengthened to 0.18 um, with their dummies, and settling at ff_hot became 0.0018 %.
+
+Pedestal from the last switch device to open
+---------------------------------------------
+
+The longer switch pfet cost 2 dB of SFDR3 at ss_cold (64.2 dBc). At ss_cold and 1.7 V the bottom of the hold-node window lies where both switch devices barely conduct, and the pedestal there carried a cubic term of -0.03 V/V^3. Runs of the sampler alone with ideal 0.1 ns gate edges showed that the term follows whichever device opens last while it still conducts. Opening the nfet 0.2 ns after the pfet cut the term to +0.006 V/V^3 at ss_cold but raised it to -0.05 V/V^3 to -0.18 V/V^3 at ff_hot, and dummies driven by local inverters of their own switch's gate changed nothing, so neither was kept. Halving the nfet of each gate to 5 um, with a 2.5 um dummy, gave 67.1 dBc at ss_cold and 74.4 dBc at ff_hot, and it was kept.
+
+Hold buffer starved under mismatch
+----------------------------------
+
+With the quieter buffer of the noise work (tail of 8 units, folding sources of 5 units a side) three of ten mismatch samples of the sfdr bench at tt fell under 60 dBc, one to 19.4 dBc. In that sample the vbn units gave 1.21 uA and the vbp units 0.89 uA, so the folding sources left 0.05 uA in each cascode, and the buffer slewed at 0.05 V/us. The tail is now 6 units, so the cascodes keep 2 uA a side, and the ten samples read 67.0 dBc to 78.5 dBc.
+
+Wake-up slowed by the tail gates
+--------------------------------
+
+The long tails put about 25 pF of gate on vbt, which the 1 uA master charged in some 15 us, so the second acquisition after enable was still 0.4 % short and the wakeup post found no settled output. While clamp is high, ten more fingers of the master now take ten more units of current, so vbt settles in about 2 us at the master's own current density and does not step when clamp falls. Wake-up is 13.55 us at tt and ss_cold.
+
+Power-down leakage at ff_hot
+----------------------------
+
+Power-down current was 532 nA at ff_hot. Device currents in a split run showed off-state leakage of 0.15 um pfets only: the clock driver's track inverter (366 nA) and its track_b pre-driver (81 nA), the sampler's clamp inverter (45 nA) and the switch of the reference divider (40 nA). A w = 10 um pfet leaks 366 nA at 0.15 um, 1.3 nA at 0.18 um and 0.06 nA at 0.2 um, and its on-current at 0.18 um is 7 % lower. Those pfets are now 0.18 um long. When the mute inverters moved to vdd they held mute at vdd in power-down, which turned the crossed quad on and leaked another 81 nA, so the mute rail is now cut and grounded in power-down.
+
+Mute lag over 10 ns
+-------------------
+
+With the quad widened to 12 um the track lag reached 9.3 ns at ss_hot. Mute inverters three times wider made it worse (10.1 ns), because they loaded the last slow stage of the delay chain. Two small buffers now sit between the chain and the mute inverters, and the lags lie between 3.7 ns (ff_cold, hold edge) and 8.7 ns (ss_hot, track edge).
+
+Quieter hold buffer, first attempt
+----------------------------------
+
+The per-device noise summary split the 289 uV that the two hold buffers add in hold at tt into the output stage (sink, drive and nulling resistor, 190 uV), the mirror load (133 uV), the input pairs (129 uV), the folding sources (110 uV), the tail (22 uV) and the cascodes (11 uV). Thermal noise dominates every group, because the hold noise is integrated to 1 GHz (the input pair's 1/f part was 4 uV a device), so a larger gate area would do little. The first-stage noise goes as kT/Cc times one plus the gm of the folding sources and of the mirror over the gm of the pair. The tail was raised to 8 unit devices, the folding sources became 5 units a side, the mirror load went from 2/2 um to 1/4 um, and Cc from 1.25 pF to 2.45 pF to keep the unity-gain frequency near 5 MHz. The sink went from 16/1 um (about 9 uA) to 5 units (about 5 uA). At tt the hold noise fell from 288.7 uV to 214.0 uV, the input-referred estimate from 551.3 uV to 515.8 uV, and power from 155.3 uW to 150.5 uW, while settling stayed at 0.0012 %. The buffer's phase margin fell from 87.8 deg to 76.1 deg at tt and from 78.7 deg to 62.8 deg at ff_hot, which left too little margin.
+
+Quieter hold buffer, second attempt
+-----------------------------------
+
+The nulling resistor was lengthened from 45 to 55 squares (about 15 kOhm to 18 kOhm), which moves the zero into the left half-plane. The buffer's phase margin became 88.2 deg at tt and 73.6 deg at ff_hot, the hold noise 212.7 uV at tt, and the input-referred estimate 515.3 uV. The output stage then dominated the buffer noise (170 uV at tt): the noise currents of the sink and drive and the voltage noise of the nulling resistor reach the output above the loop bandwidth, where only the 1 pF load filters them, so each is of the order of kT/CL. The tail was later cut back to 6 units for mismatch (see the entry on the starved buffer).
+
+Quieter bleeds, not kept
 ------------------------
 
-The noise estimate is 696 uV at tt (638 uV to 742 uV over the corners) against about 220 uV in the plan and 150 uV in the stretch row. Most of it (637 uV) is track-mode noise on the hold capacitors, integrated from 1 kHz, and the buffers add 289 uV in hold. No breakdown by device has been run yet. The likely sources are the bleeds and the split tails, whose current noise goes straight into the differential path, and the 1/f noise of the input pairs. The stretch row gates nothing and stays open until that breakdown has been run and the bleeds have been reworked.
-
-Corners not yet closed
-----------------------
-
-The first cut was sized at tt. At ff_hot the high-side input device leaves saturation at the top of the input range (VDS of 0.05 V at 1.2 V input), because vcas_gm follows the nfet threshold down while the lvt source rises, and SFDR3 falls to 35 dBc. At ss_cold the held samples lose about 4 % of gain and SFDR3 is 55 dBc. Power-down current is 532 nA at ff_hot from subthreshold leakage of the 0.15 um devices. These rows stand in signoff/pending with their best figures.
+After the tail and buffer work the estimate was 498.6 uV at tt, with 389 uV from the tails and 188 uV from the bleeds in track and 221 uV from the buffers in hold (noise bench). The bleeds were made 7 um by 4 um, with the loop's diode and its dummy 1 um by 4 um, so that they carry the same current at a third of the gm. Their part fell to 127 uV and the estimate to 478.8 uV. The lower bleed gm also lowered the gain of the cm loop, so the hold-node common mode settled at 1.27 V instead of 1.32 V at ss_cold, deeper in the switch's dead band, and SFDR3 there fell from 71.1 dBc to 64.6 dBc. The bleeds stay 22 um by 2 um. A quieter bleed needs a cm loop of more gain first.

@@ -17,20 +17,11 @@ xbuffern outn holdn outn vbn vbp vbpc bias_en vdd vss buffer
 xclock track track_b mute mute_b clk bias_en vdd vss clock_driver
 xbias vbn vbp vbpc vbt vref ibias bias_en clamp vdd vss bias
 
-* estimated wire loads between blocks
-cwholdp holdp vss 15f
-cwholdn holdn vss 15f
+* estimated wire loads between the schematic blocks; the drawn core's pins carry their own
 cwoutp outp vss 30f
 cwoutn outn vss 30f
-cwtrack track vss 25f
-cwtrackb track_b vss 25f
-cwmute mute vss 20f
-cwmuteb mute_b vss 20f
 cwvbn vbn vss 30f
 cwvbp vbp vss 20f
 cwvbpc vbpc vss 20f
-cwvbt vbt vss 20f
-cwvref vref vss 15f
-cwclamp clamp vss 10f
 
 .ends risetrack

@@ -1,0 +1,76 @@
+Core layout
+===========
+
+The core (preamp and sampler) is the only drawn block of risetrack. layout/core.py draws it with gdstk into build/gds/core.gds, and layout/plot.py renders doc/core_layout.png from that file. Every device's width, length and finger count sits in one table at the top of the script, so a size change in the schematic is a number change there and a rerun. Resistors are given there by width, length and number of straight segments.
+
+.. image:: core_layout.png
+
+Floorplan
+---------
+
+The cell is 149.3 um wide and 157.8 um high, with its axis at x = 75 um. The rows are placed from the bottom up as follows.
+
+=====  ======================================================================================================
+row    content
+=====  ======================================================================================================
+1      the four tails, one a row, with the cm pair and sense switch to their left and the cm tail to their right
+2      degeneration resistors, load resistors, input pairs in deep n-well, sense divider
+3      cascodes and quad on the axis, bleeds in two mirrored n-wells with the bleed mirror and its power-down
+       switch, sense capacitor in the two corners
+4      nfet and pfet halves of the transmission gates, clamp and its inverter, hold capacitors in the corners
+=====  ======================================================================================================
+
+Each row of transistors is a set of diffusion strips with vertical poly fingers. A tap strip with a met1 rail runs along one side of each strip, and the gates of a strip are joined by a poly bar on the other side. Wiring runs in four levels: met1 inside the devices, met2 stubs from each terminal, met3 tracks in the channels between rows, and met4 spines that join the channels. Only the hold capacitors use met3 and met4 besides the wiring, so the spines pass over the resistor arrays.
+
+The preamp outputs are wired as short as the floorplan allows, with quiet nets between their tracks, because hold-mode SFDR3 falls with their capacitance. On the extracted netlist of an earlier floorplan, with about 50 fF of wiring on each output, the core_sfdr testbench gave 69.6 dBc at tt, and 76.2 dBc with that wiring capacitance removed (all but the part to the hold nodes). The load and sense resistors therefore end at the top of their arrays, next to the quad, and the load resistors sit beside the deep n-well. The outputs now carry about 33 fF of wiring each.
+
+Matching
+--------
+
+The input devices of A and B (nfet_01v8_lvt, 40 um by 1 um each) are split into two units of two fingers. The eight units form a common centroid of two rows. The lower row holds A p, A n, B p and B n, and the upper row the same in reverse order, so that the two units of each device are mirrored through the centre of the block. A shorted dummy finger ends each row on both sides. Each unit sits in its own p-well island, ringed by a p-tap that li ties to the unit's source, because the schematic ties each input device's body to its own source. The two islands of one device are joined on met3.
+
+The tails (88 um by 8 um, eleven fingers of 8 um each) are drawn one to a row, A p, B n, B p and A n from the bottom up, so that the two tails of each transconductor lie symmetrically about the middle of the block. The gate bars of neighbouring rows face each other and are strapped on met1. With an odd finger count one end of a row is a drain column, so each row has a shorted dummy at its source end only.
+
+The degeneration resistors of A and B are drawn as 12 segments each, interleaved segment by segment. The load resistors and the two sense resistors are interleaved the same way in their own arrays. The segments of the first resistor of an array are joined on met1 and those of the second on met2, and an even segment count brings both ends of each resistor to one side. Each segment carries the kit model's head resistance, so the extracted resistors are slightly larger than the schematic's single devices.
+
+The cascodes and the quad are two mirrored strips on either side of the axis, and so are the two halves of the bleeds. The transmission gates are mirrored as well, each half in one diffusion with its half-size dummies on the hold node, toward the axis. The two hold capacitors (27 um by 27 um) are mirrored in the top corners, and the sense capacitor is drawn as two fingers of 15 um by 20 um, one in each corner below them.
+
+Wells and guard rings
+---------------------
+
+The input pairs sit in a deep n-well with an n-well ring, an n-tap ring on vdd, and n-well strips between the p-well islands. A p-tap guard ring on vss encloses the cell, and the p-tap rails of the nfet rows, all on vss, meet it. The pfet strips sit in n-wells with n-tap rails on vdd. Only vss taps the substrate, because the island taps lie inside the deep n-well.
+
+Ports
+-----
+
+Every port of the subcircuit ``core`` is labelled on metal in the top cell, with the subcircuit's names.
+
+=========================================================  ===================
+port                                                       labelled on
+=========================================================  ===================
+vss                                                        met1 guard ring
+vdd, inp, inn, holdp, holdn, bias_en                       met4 spine
+track, track_b, clamp, mute, mute_b, vbt, vref, sense,     met3 track
+trim
+=========================================================  ===================
+
+The cm loop is closed outside the core, sense to trim, as in the macro.
+
+Status
+------
+
+``signoff run signoff/core.toml --only drc,lvs,pex`` reports no violation in the KLayout deck or in Magic's full rules, an LVS match of 47 devices and 16 ports, and 1330 fF of wiring capacitance. The area figure, core.area_um2, is 23549 um2. The wiring puts about 7.6 fF between each hold node and its preamp output, across the open switch, which the feedthrough of the macro will show once the extracted core is simulated there.
+
+The testbench benches/core_sfdr.sp drives the core alone with the tone of the sfdr testbench through 1 kOhm per side, ideal switch and mute clocks, the tail bias of the bias block, and a kit MIM of about 35 fF per hold node for the buffer input. The table gives its figures from ``signoff sim signoff/core.toml core_sfdr`` on the extracted core (run folders build/layout/core_sfdr_CORNER). The same testbench on the schematic gave 76.3 dBc at tt.
+
+=========  ===========  ==========
+corner     sfdr3_dbc    floor_dbc
+=========  ===========  ==========
+tt         71.5         -82.5
+ss_cold    68.9         -90.4
+ss_hot     69.9         -81.8
+ff_cold    73.4         -79.1
+ff_hot     71.4         -81.6
+=========  ===========  ==========
+
+The planted fault tests/faults/fault_dropped_switch.patch leaves the n-side nfet of the transmission gate out of the script, and ``signoff run signoff/core.toml --only faults`` reports it caught by LVS.
