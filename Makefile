@@ -28,13 +28,13 @@ test: rtl layout
 sizing:
 	$(PYTHON) -m risetrack.sizing
 
-# sfdr at every corner with reltol ten times tighter, to show that the figures have converged
+# sfdr at every corner with the tolerances ten times tighter, to show that the figures have converged
 converge: $(addprefix converge-,$(CORNERS))
 
 $(TIGHT): $(CONFIG)
 	mkdir -p $(dir $@)
-	sed 's/reltol=1e-4 vntol=1e-8 abstol=1e-14/reltol=1e-5 vntol=1e-9 abstol=1e-15/' $< > $@
-	grep -q 'reltol=1e-5' $@
+	sed 's/reltol=1e-5 vntol=1e-9 abstol=1e-15/reltol=1e-6 vntol=1e-10 abstol=1e-16/' $< > $@
+	grep -q 'reltol=1e-6' $@
 
 $(addprefix converge-,$(CORNERS)): converge-%: $(TIGHT) rtl layout
 	signoff sim $(TIGHT) sfdr --corner $* --samples 0 --out build/converge/$*

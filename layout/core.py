@@ -14,7 +14,7 @@ SIZES = {
     "sense": (0.35, 900, 22),       # xsensep, xsensen
     "sense_down": (0.35, 675, 16),  # xsensedown
     "sense_off": (1, 0.5, 1),       # xsenseoff
-    "sense_cap": (30, 20, 2),       # xsensecap, one finger in each corner
+    "sense_cap": (50, 20, 2),       # xsensecap, one finger in each corner
     "cm_pair": (4, 1, 1),           # xcmsense, xcmref
     "cm_tail": (16, 8, 2),          # xcmtail
     "cm_load": (2, 2, 1),           # xcmload, xbleeddiode

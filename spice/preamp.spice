@@ -33,7 +33,7 @@ xsensedown sense sense_foot vss sky130_fd_pr__res_high_po w=0.35 l=675 $ 0.6 of 
 xsenseoff sense_foot bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the divider in power-down
 
 * dominant pole of the cm loop
-xsensecap vss sense vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 5 pf, pole near 100 khz
+xsensecap vss sense vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ about 9 pf, dominant pole, so that the extracted sense divider keeps 70 deg of margin
 
 * cm comparator, the reference side feeds the bleed mirror
 xcmsense cm_dummy trim cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion for gain

@@ -3,17 +3,21 @@
 risetrack is a differential track-and-hold hard macro for the 10-bit SAR ADC of a low-power SKY130 microcontroller. It samples at 250 kS/s with a 0.8 Vpp differential input about a 1.0 V common mode, and it drives the SAR DAC (1 pF per side) through unity-gain buffers. Its preamplifier is muted in hold, so the open sampling switch sees a quiet node and the held sample does not follow the input.
 
 ```
-             +---------------------- core -----------------------+
- inp  ------>| preamp: A cascoded + B switched -- TG --+-- holdp  |--> buffer --> outp (1 pF)
- inn  ------>| RL to vdd, bleeds, cm loop      -- TG --+-- holdn  |--> buffer --> outn (1 pF)
-             |                                   Chold  Chold clamp|
-             +-----^--------^-----------^-----------^--------------+
- clk --------> clock_driver: track, track_b first, then mute, mute_b
- ibias ------> bias: mirrors, vcas_gm, vcas_sw, cm reference, power-down clamps
+             +------------------- core (drawn) --------------------+
+ inp  ------>| preamp: A cascoded + B switched -- TG --+-- holdp    |--> buffer --> outp (1 pF)
+ inn  ------>| RL to vdd, bleeds, cm loop      -- TG --+-- holdn    |--> buffer --> outn (1 pF)
+             |                                   Chold  Chold clamp  |
+             +-----^--------^-----------^-----------^---------^------+
+ clk --------> clock_driver: track, track_b first, then mute, mute_b  |
+ ibias ------> bias: mirrors, tail master vbt, cm reference, clamps --+ sense = trim
  enable, reset_n --> sequencer (rtl/sequencer.sv): bias_en, clamp, ready
 ```
 
-The preamp is a unity-gain pair of transconductors, each an nfet_01v8_lvt pair with a res_high_po degeneration resistor and split tails. Transconductor A feeds the loads through cascodes and is never switched. Transconductor B feeds them through a quad of current switches, straight in track (the two add) and crossed in hold (B cancels A). The clock driver opens the transmission gates before it mutes the preamp, at both edges. A slow cm loop trims pfet bleeds so that the preamp output sits at 0.79 vdd, and the input pairs sit in isolated p-wells tied to their sources. Each block is one hand-written SPICE file in spice/, and the sizes come from the tables in risetrack/sizing.
+The preamp is a unity-gain pair of transconductors, each an nfet_01v8_lvt pair (40 um by 1 um) with a res_high_po degeneration resistor between split tails. The tails are eleven 8 um by 8 um fingers each, mirrored from one finger of the same size, so their output resistance stays far above the degeneration down to the bottom of the input range. Transconductor A feeds the loads through cascodes whose gates sit at vdd and is never switched. Transconductor B feeds them through a quad of current switches, straight in track (the two add) and crossed in hold (B cancels A). The clock driver opens the transmission gates 3.7 ns to 8.7 ns before it mutes the preamp, at both edges. A slow cm loop trims pfet bleeds so that the preamp output sits at 0.79 vdd. It closes at the core's pins (sense to trim), so that the stability bench can break it on the drawn core. The input pairs sit in isolated p-wells tied to their sources. Each block is one hand-written SPICE file in spice/. The sizes come from the tables in risetrack/sizing.
+
+The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gdstk. It is 149.25 um by 157.8 um (23,549 um2) and is DRC and LVS clean as signoff runs them. Every macro figure below is simulated with the core's extracted netlist (capacitance only, coupling kept).
+
+![Drawn core, from layout/plot.py](doc/core_layout.png)
 
 ## Ports
 
