@@ -55,7 +55,7 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR9
      - The benches ran at ngspice's default tolerances. The 32-point spectrum then had a floor of -64 dBc to -77 dBc in every bin, so SFDR3 figures near the limit were read off the floor, and the mute-delay sensitivity noted among the design failures was that floor.
      - serious
-     - reltol 1e-4, vntol 1e-8 and abstol 1e-14 in the [spice] options of every configuration. The sfdr bench prints floor_dbc, the largest even bin, which the balanced circuit cancels, and the project's row sfdr_floor holds it at or under -80 dBc. ``make converge`` runs the sfdr bench at every corner with reltol 1e-5.
+     - Tolerances in the [spice] options of every configuration, now reltol 1e-5, vntol 1e-9 and abstol 1e-15, because the extracted core's floor at reltol 1e-4 was -78 dBc at ff_cold. The sfdr bench prints floor_dbc, the largest even bin, which the balanced circuit cancels, and the project's row sfdr_floor holds it at or under -80 dBc. ``make converge`` runs the sfdr bench at every corner with tolerances ten times tighter.
      - sfdr bench, rows sfdr3 and sfdr_floor at every corner; ``make converge``
    * - DR10
      - At ff_hot the input device at the top of the input range left saturation (VDS 0.05 V at 1.2 V input), because vcas_gm came from a replica that followed the nfet threshold down while the lvt source rose. SFDR3 read 34.7 dBc.

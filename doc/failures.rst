@@ -44,7 +44,7 @@ With 100 ps delays on the digital bridges, ngspice stopped at ss_cold, ff_cold a
 Figures read off the simulation's floor
 ---------------------------------------
 
-At ngspice's default tolerances (reltol 1e-3) the 32-point spectrum of held samples had a floor of -64 dBc to -77 dBc in every bin, so an SFDR3 figure near the 60 dBc limit said nothing about the circuit. The tolerances now sit in the [spice] options of every configuration (reltol 1e-4, vntol 1e-8, abstol 1e-14), and the sfdr bench prints floor_dbc, the largest even bin, which the balanced circuit cancels. The project's row sfdr_floor holds it at or under -80 dBc at every corner. ``make converge`` runs the sfdr bench at every corner with reltol 1e-5, vntol 1e-9 and abstol 1e-15. On the schematic of the closed design it moved SFDR3 by less than 1 dB at every corner:
+At ngspice's default tolerances (reltol 1e-3) the 32-point spectrum of held samples had a floor of -64 dBc to -77 dBc in every bin, so an SFDR3 figure near the 60 dBc limit said nothing about the circuit. The tolerances now sit in the [spice] options of every configuration (first reltol 1e-4, vntol 1e-8, abstol 1e-14, then ten times tighter for the extracted core, see below), and the sfdr bench prints floor_dbc, the largest even bin, which the balanced circuit cancels. The project's row sfdr_floor holds it at or under -80 dBc at every corner. ``make converge`` runs the sfdr bench at every corner with tolerances ten times tighter than the configuration's. At reltol 1e-5 against 1e-4, on the schematic of the closed design, it moved SFDR3 by less than 1 dB at every corner:
 
 =======  ===============  ===============
 corner   reltol 1e-4      reltol 1e-5
@@ -57,6 +57,26 @@ ff_hot   72.10 dBc        72.91 dBc
 =======  ===============  ===============
 
 The 1e-4 figures are from ``signoff run signoff/risetrack.toml`` and the 1e-5 figures from ``make converge``, both before the core was drawn.
+
+Floor of the extracted core at reltol 1e-4
+------------------------------------------
+
+With the core simulated from its extracted netlist, the row sfdr_floor failed at ff_cold (-79.0 dBc against -80 dBc) while SFDR3 read 77.7 dBc. The same bench at ff_cold (sfdr, ``signoff sim`` with the configuration's tolerances changed in a copy under build/) gave:
+
+===============================  ===========  ==========
+tolerances                       SFDR3        floor
+===============================  ===========  ==========
+reltol 1e-4, vntol 1e-9,         74.9 dBc     -78.2 dBc
+abstol 1e-15
+reltol 3e-5, vntol 1e-8,         72.0 dBc     -93.4 dBc
+abstol 1e-14
+reltol 3e-5, vntol 1e-9,         71.8 dBc     -97.8 dBc
+abstol 1e-15
+reltol 1e-5, vntol 1e-9,         72.9 dBc     -118.0 dBc
+abstol 1e-15
+===============================  ===========  ==========
+
+The extracted netlist's many small capacitances need a tighter reltol than the schematic, and the even bins were the floor again, as the row was meant to show. Both configurations now run at reltol 1e-5, vntol 1e-9 and abstol 1e-15, and ``make converge`` checks them at ten times tighter. The 1e-5 run here was made before the last change of the sense capacitor and the three others after it, which moves SFDR3 by a few tenths of a dB at most.
 
 Input device out of saturation at ff_hot
 ----------------------------------------

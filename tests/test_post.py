@@ -44,6 +44,15 @@ def test_sfdr():
     assert result["floor_dbc"] < -150
 
 
+def test_core_sfdr_reads_its_own_record(tmp_path):
+    (tmp_path / "core_sfdr.txt").write_text((CASES / "sfdr_62dbc" / "sfdr.txt").read_text())
+    result = post("core_sfdr", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = {match[1]: float(match[2]) for match in map(FIGURE.fullmatch, result.stdout.splitlines())}
+    assert values["sfdr3_dbc"] == pytest.approx(62.0, abs=0.01)
+    assert "file not found" in refused("core_sfdr", CASES / "sfdr_62dbc")
+
+
 def test_sfdr_needs_32_samples():
     assert "31 hold intervals after skipping 3, 32 needed" in refused("sfdr", CASES / "sfdr_62dbc", "--skip", "3")
 
