@@ -59,18 +59,20 @@ The cm loop is closed outside the core, sense to trim, as in the macro.
 Status
 ------
 
-``signoff run signoff/core.toml --only drc,lvs,pex`` reports no violation in the KLayout deck or in Magic's full rules, an LVS match of 47 devices and 16 ports, and 1330 fF of wiring capacitance. The area figure, core.area_um2, is 23549 um2. The wiring puts about 7.6 fF between each hold node and its preamp output, across the open switch, which the feedthrough of the macro will show once the extracted core is simulated there.
+``signoff run signoff/core.toml --only drc,lvs,pex`` reports no violation in the KLayout deck or in Magic's full rules, an LVS match of 47 devices and 16 ports, and 1342 fF of wiring capacitance (core.wiring_fF). The area figure, core.area_um2, is 23549 um2. The wiring puts about 7.6 fF between each hold node and its preamp output, across the open switch.
 
-The testbench benches/core_sfdr.sp drives the core alone with the tone of the sfdr testbench through 1 kOhm per side, ideal switch and mute clocks, the tail bias of the bias block, and a kit MIM of about 35 fF per hold node for the buffer input. The table gives its figures from ``signoff sim signoff/core.toml core_sfdr`` on the extracted core (run folders build/layout/core_sfdr_CORNER). The same testbench on the schematic gave 76.3 dBc at tt.
+The testbench benches/core_sfdr.sp drives the core alone with the tone of the sfdr testbench through 1 kOhm per side, ideal switch and mute clocks, the tail bias of the bias block, and a kit MIM of about 35 fF per hold node for the buffer input. The table gives its figures on the extracted core from ``signoff run signoff/core.toml`` at reltol 1e-5, which ended SIGNOFF PASS.
 
 =========  ===========  ==========
 corner     sfdr3_dbc    floor_dbc
 =========  ===========  ==========
-tt         71.5         -82.5
-ss_cold    68.9         -90.4
-ss_hot     69.9         -81.8
-ff_cold    73.4         -79.1
-ff_hot     71.4         -81.6
+tt         75.5         -111.1
+ss_cold    68.3         -105.7
+ss_hot     71.9         -107.1
+ff_cold    73.6         -108.4
+ff_hot     71.3         -111.6
 =========  ===========  ==========
+
+Most of what the drawing costs against the schematic comes from wiring capacitance on the preamp outputs. The output wires were shortened and separated to about 33 fF each, with 3.2 fF between the two. The macro's feedthrough on the extracted core is -112 dB to -115 dB, from the 7.6 fF across each open switch.
 
 The planted fault tests/faults/fault_dropped_switch.patch leaves the n-side nfet of the transmission gate out of the script, and ``signoff run signoff/core.toml --only faults`` reports it caught by LVS.
