@@ -146,3 +146,8 @@ Quieter bleeds, not kept
 ------------------------
 
 After the tail and buffer work the estimate was 498.6 uV at tt, with 389 uV from the tails and 188 uV from the bleeds in track and 221 uV from the buffers in hold (noise bench). The bleeds were made 7 um by 4 um, with the loop's diode and its dummy 1 um by 4 um, so that they carry the same current at a third of the gm. Their part fell to 127 uV and the estimate to 478.8 uV. The lower bleed gm also lowered the gain of the cm loop, so the hold-node common mode settled at 1.27 V instead of 1.32 V at ss_cold, deeper in the switch's dead band, and SFDR3 there fell from 71.1 dBc to 64.6 dBc. The bleeds stay 22 um by 2 um. A quieter bleed needs a cm loop of more gain first.
+
+Leakage into the bias masters at ff_hot
+---------------------------------------
+
+A read of the bias block after the wake-up change found the switch of the wake-up charge path, a 0.15 um pfet that is off in operation with about 1.3 V across it, leaking 26 nA into the 1 uA tail master at ff_hot (an operating point of the bias block alone). The clamps of vbp and vbpc and the buffer's second-stage clamp are 0.15 um pfets in the same position. All four are now 0.18 um long, and the switch leaks 0.55 nA. The bleed clamp in the drawn core stays at 0.15 um, because the cm loop corrects any error of the bleed current.

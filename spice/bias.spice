@@ -14,12 +14,12 @@ xvbnoff vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * pfet source bias, 1 ua
 xsinkp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xdiode
 xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua pfet master
-xvbpoff vbp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum clamp
+xvbpoff vbp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, 0.18 long because 0.15 leaks 1 % of vbp at ff_hot
 
 * pfet cascode bias, long diode for the extra drop
 xsinkpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xdiode
 xdiodepc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vbpc about 0.55 v at tt
-xvbpcoff vbpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum clamp
+xvbpcoff vbpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xvbpoff
 
 * tail master of the transconductors, same unit as their tails
 xsourcetail vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 1 ua
@@ -42,7 +42,7 @@ xboostsource7 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=
 xboostsource8 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
 xboostsource9 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
 xboostsource10 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostswitch vbt clamp_b boost vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so its charge moves vbt by about 0.1 mv
+xboostswitch vbt clamp_b boost vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so its charge moves vbt by about 0.1 mv; 0.15 long leaked 26 na into the master at ff_hot
 xboostdiode vbt vbt boost_foot vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=10 ad=12.76 as=12.76 pd=6.96 ps=6.96 $ ten fingers of the master
 xboostfoot boost_foot clamp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, 0.3 mv at 10 ua
 

@@ -48,6 +48,6 @@ xnull stage1 miller vss sky130_fd_pr__res_high_po w=1 l=55 $ about 18 kohm, zero
 xmiller miller out sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.45 pf, first-stage noise falls as it grows, gbw about 5.6 mhz at tt
 
 * power-down clamp of the second stage gate
-xoff stage1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, off in operation
+xoff stage1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in operation, 0.18 long against leakage into the second stage at ff_hot
 
 .ends buffer
