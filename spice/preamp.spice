@@ -4,7 +4,7 @@
 
 .subckt preamp outp outn inp inn mute mute_b vbt vref sense trim bias_en vdd vss
 
-* a: cascoded, never switched; gates on vdd, which the cascodes stand down to the bottom of the output swing
+* a: cascoded, never switched; the cascode gates sit at vdd and stay saturated down to the bottom of the output swing
 xa drain_ap drain_an inp inn vbt vss transconductor
 xcasp outn vdd drain_ap vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, so that its vgs leaves the input drain 0.14 v of margin at the top of the range at ss_hot
 xcasn outp vdd drain_an vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xcasp
