@@ -78,7 +78,7 @@ abstol 1e-15
 
 The extracted netlist's many small capacitances need a tighter reltol than the schematic, and the even bins were the floor again, as the row was meant to show. Both configurations now run at reltol 1e-5, vntol 1e-9 and abstol 1e-15, and ``make converge`` checks them at ten times tighter. The 1e-5 run here was made before the last change of the sense capacitor and the three others after it, which moves SFDR3 by a few tenths of a dB at most.
 
-With the final design on the extracted core, ``signoff run signoff/risetrack.toml`` at reltol 1e-5 and ``make converge`` at reltol 1e-6 (vntol 1e-10, abstol 1e-16) gave:
+On the extracted core, before the last change of the bias block (see the entry on leakage into the bias masters), ``signoff run signoff/risetrack.toml`` at reltol 1e-5 and ``make converge`` at reltol 1e-6 (vntol 1e-10, abstol 1e-16) gave:
 
 =======  ===============  ===============
 corner   reltol 1e-5      reltol 1e-6

@@ -40,10 +40,10 @@ The extracted figures come from ``signoff run signoff/risetrack.toml``, which si
 | bench: figure | limit | budget | schematic, worst | extracted, tt | extracted, worst | status |
 |---|---|---|---|---|---|---|
 | function: sample_error_pct | 2 % at tt, 5 % at every corner | | 1.21 % (ss_cold) | 0.35 % | 1.13 % (ss_cold) | met |
-| sfdr: sfdr3_dbc | at least 60 dBc | 64 dBc | 68.0 dBc (ss_cold) | 74.5 dBc | 67.0 dBc (ss_cold) | met |
-| sfdr: floor_dbc (own row) | at most -80 dBc | | -118.2 dBc (tt) | -109.5 dBc | -104.5 dBc (ss_cold) | met |
+| sfdr: sfdr3_dbc | at least 60 dBc | 64 dBc | 68.0 dBc (ss_cold) | 74.5 dBc | 67.1 dBc (ss_cold) | met |
+| sfdr: floor_dbc (own row) | at most -80 dBc | | -119.8 dBc (ff_hot) | -111.6 dBc | -103.8 dBc (ss_cold) | met |
 | sfdr under mismatch, 10 samples at tt (own row) | at least 60 dBc | | | | 70.5 dBc | met |
-| feedthrough: feedthrough_db | at most -75 dB | -85 dB | -200.3 dB (ff_cold) | -113.9 dB | -112.4 dB (ff_hot) | met |
+| feedthrough: feedthrough_db | at most -75 dB | -85 dB | -200.9 dB (ff_cold) | -113.9 dB | -112.4 dB (ff_hot) | met |
 | feedthrough under mismatch, 10 samples at tt | at most -75 dB (stretch -85 dB) | -80 dB | | | -103.6 dB | met |
 | settling: error_pct | at most 0.05 % | 0.05 % at 250 ns | 0.0018 % (ff_hot) | 0.0020 % | 0.0033 % (ff_hot) | met |
 | power: power_uw | at most 220 uW at tt | 151 uW | 150.1 uW | 150.1 uW | | met |
@@ -52,7 +52,7 @@ The extracted figures come from ``signoff run signoff/risetrack.toml``, which si
 | wakeup: ready_early_error_pct (own row) | at most 0.05 % | | 0.020 % (ss_hot) | 0.015 % | 0.020 % (ss_hot) | met |
 | stability: phase_margin_deg | at least 60 deg | 60 deg | 78.3 deg (ff_hot) | 78.7 deg | 74.4 deg (ss_cold) | met |
 | function: mute_lag_hold_ns, mute_lag_track_ns (own rows) | 3 ns to 10 ns | 3 ns to 10 ns | 3.67 ns to 8.70 ns | 5.30 ns, 6.05 ns | 3.67 ns (ff_cold) to 8.70 ns (ss_hot) | met |
-| noise: input_noise_uvrms | at most 150 uV (stretch) | 220 uV | 548 uV (ff_hot) | 490 uV | 534 uV (ff_hot) | unmet, stretch |
+| noise: input_noise_uvrms | at most 150 uV (stretch) | 220 uV | 545 uV (ff_hot) | 490 uV | 532 uV (ff_hot) | unmet, stretch |
 | offset: offset_mv, 30 samples at tt (own stretch row) | 3-sigma at most 10 mV | | | | mean -0.1 mV, 3-sigma 37.2 mV | unmet, stretch |
 | model: sfdr3_error_db | at most 3 dB at tt | | | | | not built |
 | sequencer, flow | failures 0, slack 0, violations 0 | | | | | not built |
@@ -61,22 +61,22 @@ Per corner (tt 1.8 V 27 C; ss 1.7 V with high R and C; ff 1.9 V with low R and C
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function (%) | at most 5 | 0.44 / 0.35 | 1.21 / 1.13 | 0.32 / 0.23 | 0.57 / 0.48 | 0.28 / 0.39 |
-| sfdr3 (dBc) | at least 60 | 74.2 / 74.5 | 68.0 / 67.0 | 71.5 / 71.6 | 72.7 / 72.9 | 72.9 / 72.5 |
-| sfdr floor (dBc) | at most -80 | -118.2 / -109.5 | -138.9 / -104.5 | -120.7 / -107.8 | -119.4 / -109.0 | -129.8 / -108.6 |
-| feedthrough (dB) | at most -75 | -204.6 / -113.9 | -204.2 / -115.3 | -206.8 / -113.4 | -200.3 / -114.3 | -204.0 / -112.4 |
+| function (%) | at most 5 | 0.44 / 0.35 | 1.21 / 1.13 | 0.32 / 0.23 | 0.57 / 0.48 | 0.35 / 0.46 |
+| sfdr3 (dBc) | at least 60 | 74.3 / 74.5 | 68.0 / 67.1 | 71.6 / 71.6 | 72.7 / 72.9 | 72.3 / 72.1 |
+| sfdr floor (dBc) | at most -80 | -134.3 / -111.6 | -150.3 / -103.8 | -126.3 / -109.0 | -131.0 / -108.4 | -119.8 / -107.8 |
+| feedthrough (dB) | at most -75 | -203.6 / -113.9 | -203.6 / -115.3 | -205.9 / -113.4 | -200.9 / -114.3 | -202.2 / -112.4 |
 | settling (%) | at most 0.05 | 0.0012 / 0.0020 | 0.0011 / 0.0018 | 0.0012 / 0.0025 | 0.0014 / 0.0023 | 0.0018 / 0.0033 |
 | powerdown (nA) | at most 500 | 0.48 / 0.51 | 0.11 / 0.14 | 1.62 / 1.66 | 0.19 / 0.22 | 56.6 / 56.6 |
 | wakeup (us) | at most 16 | 13.55 / 13.55 | 13.55 / 13.55 | 13.55 / 13.55 | 13.55 / 13.55 | 13.55 / 13.55 |
-| wakeup_ready_valid (%) | at most 0.05 | 0.014 / 0.015 | 0.013 / 0.013 | 0.020 / 0.020 | 0.011 / 0.011 | 0.018 / 0.018 |
+| wakeup_ready_valid (%) | at most 0.05 | 0.015 / 0.015 | 0.013 / 0.013 | 0.020 / 0.020 | 0.011 / 0.011 | 0.018 / 0.018 |
 | stability (deg) | at least 60 | 82.9 / 78.7 | 78.9 / 74.4 | 79.0 / 74.7 | 87.7 / 83.7 | 78.3 / 78.3 |
-| noise (uV, stretch) | at most 150 | 501 / 490 | 441 / 432 | 518 / 504 | 448 / 438 | 548 / 534 |
-| held gain error (%) | | 0.90 / 0.71 | 2.45 / 2.29 | 0.66 / 0.49 | 1.16 / 0.97 | -0.54 / -0.75 |
-| input_vds_min_v (V) | | 0.290 / 0.292 | 0.218 / 0.219 | 0.212 / 0.214 | 0.370 / 0.371 | 0.361 / 0.362 |
+| noise (uV, stretch) | at most 150 | 501 / 490 | 441 / 432 | 518 / 504 | 448 / 438 | 545 / 532 |
+| held gain error (%) | | 0.90 / 0.71 | 2.45 / 2.29 | 0.66 / 0.49 | 1.16 / 0.97 | -0.67 / -0.88 |
+| input_vds_min_v (V) | | 0.290 / 0.292 | 0.218 / 0.219 | 0.212 / 0.214 | 0.370 / 0.371 | 0.360 / 0.362 |
 
-The drawn core alone, from ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC and LVS clean, area 23,549 um2), gives core_sfdr3 of 75.5 dBc at tt, 68.3 dBc at ss_cold, 71.9 dBc at ss_hot, 73.6 dBc at ff_cold and 71.3 dBc at ff_hot on the hold nodes, against a limit of 60 dBc. ``make converge`` ran the sfdr bench on the extracted core with the tolerances ten times tighter (reltol 1e-6). SFDR3 moved by 0.29 dB at tt, 0.02 dB at ss_cold, 0.09 dB at ss_hot, 0.27 dB at ff_cold and 0.34 dB at ff_hot, so the figures have converged.
+The drawn core alone, from ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC and LVS clean, area 23,549 um2), gives core_sfdr3 of 75.5 dBc at tt, 68.3 dBc at ss_cold, 71.9 dBc at ss_hot, 73.6 dBc at ff_cold and 71.3 dBc at ff_hot on the hold nodes, against a limit of 60 dBc. ``make converge`` ran the sfdr bench on the extracted core with the tolerances ten times tighter (reltol 1e-6). SFDR3 moved by 0.29 dB at tt, 0.02 dB at ss_cold, 0.09 dB at ss_hot, 0.27 dB at ff_cold and 0.34 dB at ff_hot, so the figures have converged. That check ran before the last change of the bias block (four clamp and switch pfets lengthened against leakage), which moved ff_hot by 0.44 dB and the other corners by less than 0.03 dB.
 
-The held gain spreads from -0.75 % (ff_hot) to +2.29 % (ss_cold). The preamp's gain is 4 RL / (RE + 2/gm), reduced by the cm sense resistors. RL and RE are the same res_high_po, so their ratio holds over corners, and the spread comes from 2/gm of the input devices, which is larger when they are hot and slow. ``python3 -m risetrack.sizing.preamp`` gives 0.977 (ff_hot) to 1.019 (ss_cold) for the preamp alone. The held gain sits 0.4 % to 1.5 % above the preamp's (the function bench against that table), because the sampler's pedestal grows with the held voltage. The input devices keep 0.21 V of VDS at the top of the input range at the worst corner, against a VDSAT of 0.05 V to 0.075 V from the same table, so they stay saturated with 0.14 V of margin.
+The held gain spreads from -0.88 % (ff_hot) to +2.29 % (ss_cold). The preamp's gain is 4 RL / (RE + 2/gm), reduced by the cm sense resistors. RL and RE are the same res_high_po, so their ratio holds over corners, and the spread comes from 2/gm of the input devices, which is larger when they are hot and slow. ``python3 -m risetrack.sizing.preamp`` gives 0.977 (ff_hot) to 1.019 (ss_cold) for the preamp alone. The held gain sits 0.4 % to 1.5 % above the preamp's (the function bench against that table), because the sampler's pedestal grows with the held voltage. The input devices keep 0.21 V of VDS at the top of the input range at the worst corner, against a VDSAT of 0.05 V to 0.075 V from the same table, so they stay saturated with 0.14 V of margin.
 
 Mismatch is drawn at tt with fixed seeds (signoff's own): 10 samples for sfdr and feedthrough, 30 for offset. SFDR3 ranges from 70.5 dBc to 87.2 dBc over the ten samples. The offset before any trim is -0.1 mV mean with a 3-sigma of 37.2 mV, which misses the 10 mV of the project's stretch row. It has not yet been broken down by device.
 
