@@ -100,7 +100,7 @@ At ff_hot SFDR3 was 34.8 dBc. The cascode gate of transconductor A came from a r
 Split tails in parallel with the degeneration
 ---------------------------------------------
 
-At ss_cold SFDR3 was 60.1 dBc and the held gain moved from -6.5 % (ff_hot) to +8.1 % (ss_cold). The output resistance of the 1 um split tails sat in parallel with the degeneration and changed with the source voltage, which follows the input. DC sweeps of the preamp in track were used to separate the terms. With ideal tails the input devices alone gave -69 dBc, because their own drain voltage moved by 0.4 V over the input range at L = 0.5 um. Tails of 4 um fingers gave -64 dBc at ss_cold, where the tail current still moved by 9 % of the signal current over the swing. The design now has tails of eleven 8 um by 8 um fingers mirrored from one finger of the same size (vbt), input devices of 40 um by 1 um and 517 squares of degeneration. The preamp's static third harmonic is -73.5 dBc (ff_hot) to -86 dBc (tt), and its gain 0.977 (ff_hot) to 1.019 (ss_cold). Whole-macro SFDR3 is 71.1 dBc (ss_cold) to 73.5 dBc (tt).
+At ss_cold SFDR3 was 60.1 dBc and the held gain moved from -6.5 % (ff_hot) to +8.1 % (ss_cold). The output resistance of the 1 um split tails sat in parallel with the degeneration and changed with the source voltage, which follows the input. DC sweeps of the preamp in track were used to separate the terms. With ideal tails the input devices alone gave -69 dBc, because their own drain voltage moved by 0.4 V over the input range at L = 0.5 um. Tails of 4 um fingers gave -64 dBc at ss_cold, where the tail current still moved by 9 % of the signal current over the swing. The design now has tails of eleven 8 um by 8 um fingers mirrored from one finger of the same size (vbt), input devices of 40 um by 1 um and 517 squares of degeneration. The preamp's static third harmonic is -73.5 dBc (ff_hot) to -86 dBc (tt), and its gain 0.977 (ff_hot) to 1.019 (ss_cold) (``python3 -m risetrack.sizing.preamp``). With the core extracted, whole-macro SFDR3 is now 67.1 dBc (ss_cold) to 74.5 dBc (tt).
 
 Held value drooping at ff_hot
 -----------------------------
