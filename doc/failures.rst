@@ -120,7 +120,7 @@ With the quieter buffer of the noise work (tail of 8 units, folding sources of 5
 Wake-up slowed by the tail gates
 --------------------------------
 
-The long tails put about 25 pF of gate on vbt, which the 1 uA master charged in some 15 us, so the second acquisition after enable was still 0.4 % short and the wakeup post found no settled output. While clamp is high, ten more fingers of the master now take ten more units of current, so vbt settles in about 2 us at the master's own current density and does not step when clamp falls. Wake-up is 13.55 us at tt and ss_cold.
+The long tails put about 25 pF of gate on vbt, which the 1 uA master charged in some 15 us, so the second acquisition after enable was still 0.4 % short and the wakeup post found no settled output. While clamp is high, ten more fingers of the master now take ten more units of current, so vbt settles in about 2 us at the master's own current density and does not step when clamp falls. Wake-up is 13.55 us at tt and ss_cold. A transient of the bias block with the core (tt and ss_cold, read again at review) shows vbt within 0.23 mV of its final value 2 us after enable. When clamp falls, the charge path's switches pull vbt down by 4.7 mV (tt) and 3.8 mV (ss_cold), and it is back within 0.7 mV 3 us later, before ready. The netlist had claimed a step of about 0.1 mV, an estimate that no run had made. The wakeup_ready_valid row (0.020 % worst) is simulated with this dip. A cleaner release, such as opening the current source before the extra fingers, has not been tried.
 
 Power-down leakage at ff_hot
 ----------------------------
@@ -151,3 +151,13 @@ Leakage into the bias masters at ff_hot
 ---------------------------------------
 
 A read of the bias block after the wake-up change found the switch of the wake-up charge path, a 0.15 um pfet that is off in operation with about 1.3 V across it, leaking 26 nA into the 1 uA tail master at ff_hot (an operating point of the bias block alone). The clamps of vbp and vbpc and the buffer's second-stage clamp are 0.15 um pfets in the same position. All four are now 0.18 um long, and the switch leaks 0.55 nA. The bleed clamp in the drawn core stays at 0.15 um, because the cm loop corrects any error of the bleed current.
+
+Cm loop margin lost on the drawn core
+-------------------------------------
+
+With the core extracted, the phase margin of the cm loop in track fell from 67.3 deg to 61.7 deg at ss_cold and ss_hot (stability bench). The sense resistors are drawn as 22 segments, each with its own parasitic capacitance, which adds phase lag near the loop's 570 kHz unity-gain frequency. The MOS capacitor on the sense node, which sets the dominant pole, was widened from 30 um to 50 um under the hold capacitors, at no cost in area. The margin is now 78.9 deg on the schematic and 74.4 deg on the extracted core at ss_cold.
+
+Inner nets not found on the extracted core
+------------------------------------------
+
+The function bench first probed the input devices' drains and sources by their schematic paths (xcore.xpreamp.drain_ap). On the extracted core those nets are flat (xcore.xpreamp_drain_ap), and signoff does not map a path two levels below the deck, so the run stopped with 'no such vector'. The bench now probes the extracted names, and a run with --schematic needs a copy of the deck with the schematic's paths, as was done for the README's schematic column.

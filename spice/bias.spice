@@ -28,8 +28,9 @@ xtailoff vbt pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 
 * wake-up charge of the tail gates
 * the tails put about 25 pf on vbt, which the master alone charges in some 15 us; while clamp is
-* high, ten more fingers of the master take ten more units of current, so vbt settles in about
-* 2 us at the master's own current density and does not step when clamp falls
+* high, ten more fingers of the master take ten more units of current, so vbt settles within 2 us
+* at the master's own current density; when clamp falls, vbt dips by about 5 mv and is back within
+* 0.7 mv 3 us later, before ready
 xclampinvp clamp_b clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.18 long against leakage in power-down
 xclampinvn clamp_b clamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 xboostsource1 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp
@@ -42,7 +43,7 @@ xboostsource7 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=
 xboostsource8 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
 xboostsource9 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
 xboostsource10 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostswitch vbt clamp_b boost vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so its charge moves vbt by about 0.1 mv; 0.15 long leaked 26 na into the master at ff_hot
+xboostswitch vbt clamp_b boost vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small; 0.15 long leaked 26 na into the master at ff_hot
 xboostdiode vbt vbt boost_foot vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=10 ad=12.76 as=12.76 pd=6.96 ps=6.96 $ ten fingers of the master
 xboostfoot boost_foot clamp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, 0.3 mv at 10 ua
 
