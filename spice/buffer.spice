@@ -3,7 +3,7 @@
 .subckt buffer out inp inn vbn vbp vbpc bias_en vdd vss
 
 * input pair, inn folds to the mirror diode
-xinn fold_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/id near 23 at 3 ua, most of the first-stage gm
+xinn fold_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3 ua each, most of the first-stage gm
 xinp fold_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xinn
 
 * tail, 6 units of the vbn diode, so that the folding sources keep 2 ua over the pair a side
@@ -15,7 +15,7 @@ xtail4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xtail5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
 xtail6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
 
-* folding sources, 5 units of the vbp diode a side, 1 ua left for each cascode
+* folding sources, 5 units of the vbp diode a side, 2 ua left for each cascode
 xsourcen1 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the pfet bias diode
 xsourcen2 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
 xsourcen3 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
@@ -45,7 +45,7 @@ xsink5 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 
 * miller compensation with nulling resistor
 xnull stage1 miller vss sky130_fd_pr__res_high_po w=1 l=55 $ about 18 kohm, zero in the left half-plane for margin at ff_hot
-xmiller miller out sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.45 pf, first-stage noise falls as it grows, gbw about 5.6 mhz at tt
+xmiller miller out sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.45 pf, first-stage noise falls as it grows, unity gain near 4.5 mhz at tt
 
 * power-down clamp of the second stage gate
 xoff stage1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in operation, 0.18 long against leakage into the second stage at ff_hot
