@@ -3,13 +3,14 @@ CONFIG := signoff/risetrack.toml
 BENCHES := function sfdr settling feedthrough power powerdown wakeup stability noise offset
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TIGHT := build/converge/risetrack.toml
+SEQUENCER := build/spice/sequencer.spice
 
-.PHONY: all rtl layout test sizing converge clean $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
+.PHONY: all rtl layout sequencer sequencer-tb test sizing converge clean $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
 
-# layout, then the whole macro at tt, one bench after another (make -j runs them side by side)
-all: layout $(addprefix sim-,$(BENCHES))
+# layout and sequencer, then the whole macro at tt, one bench after another (make -j runs them side by side)
+all: layout sequencer sequencer-tb $(addprefix sim-,$(BENCHES))
 
-$(addprefix sim-,$(BENCHES)): sim-%: rtl layout
+$(addprefix sim-,$(BENCHES)): sim-%: rtl layout sequencer
 	signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/sim/$*
 
 rtl:
@@ -18,7 +19,17 @@ rtl:
 layout:
 	$(PYTHON) layout/core.py
 
-test: rtl layout
+# routed sequencer from the stock flow, as standard-cell spice for the macro
+sequencer: $(SEQUENCER)
+
+$(SEQUENCER): rtl/sequencer.sv $(wildcard flow/*)
+	$(PYTHON) flow/run.py build/flow
+	$(PYTHON) flow/spice.py build/flow/results/sky130hd/sequencer/base/6_final.v $@
+
+sequencer-tb:
+	$(PYTHON) rtl/sequencer_tb.py build/sequencer_tb
+
+test: rtl layout sequencer
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
@@ -36,7 +47,7 @@ $(TIGHT): $(CONFIG)
 	sed 's/reltol=1e-5 vntol=1e-9 abstol=1e-15/reltol=1e-6 vntol=1e-10 abstol=1e-16/' $< > $@
 	grep -q 'reltol=1e-6' $@
 
-$(addprefix converge-,$(CORNERS)): converge-%: $(TIGHT) rtl layout
+$(addprefix converge-,$(CORNERS)): converge-%: $(TIGHT) rtl layout sequencer
 	signoff sim $(TIGHT) sfdr --corner $* --samples 0 --out build/converge/$*
 
 clean:

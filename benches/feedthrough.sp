@@ -10,12 +10,13 @@ vddref vdd_ref 0 {vdd}
 vss vss 0 0
 vibias ref_out ibias 0
 vclk clk_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-venable enable_drive 0 {vdd}
+* analog level alone, with bias_en and clamp as the sequencer holds them once ready
+vbias bias_drive 0 {vdd}
 vclamp clamp_drive 0 0
 vinp drive_p 0 sin({cm} {amplitude} {tone})
 vinn drive_n 0 sin({cm} {-amplitude} {tone})
 
-xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp outn ibias ref_out harness
+xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp outn ibias ref_out harness_analog
 
 .control
 set num_threads=1

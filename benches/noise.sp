@@ -10,12 +10,12 @@ vddref vdd_ref 0 {vdd}
 vss vss 0 0
 vibias ref_out ibias 0
 vclk clk_drive 0 {vdd}
-venable enable_drive 0 {vdd}
+vbias bias_drive 0 {vdd}
 vclamp clamp_drive 0 0
 vinp drive_p 0 dc {cm} ac 0.5
 vinn drive_n 0 dc {cm} ac -0.5
 
-xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp outn ibias ref_out harness
+xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp outn ibias ref_out harness_analog
 
 * ngspice has no periodic noise analysis, so the sampled noise is the track-mode noise on the hold
 * capacitors and the buffers add their own in hold; both are integrated from 1 khz, the span of a
@@ -42,7 +42,7 @@ print all > noise_hold.txt
 * the drawn core's devices have extracted names, so on the extracted netlist they fall to
 * drawn_core as one group; a device that no pattern names falls to other
 set groups = ( tails input_pairs bleeds cascodes resistors cm_loop sampler drawn_core buffer_input_pairs buffer_tails buffer_folding buffer_cascodes buffer_mirrors buffer_output_stage bias clock bench other )
-set patterns = ( "xpreamp[.]x[ab][.]xtail" "xpreamp[.]x[ab][.]xin" "xpreamp[.]xbleed[ab]" "xpreamp[.]x(cas[pn]|straight|cross)" "xpreamp[.](xrl[pn]|x[ab][.]xre)[.]" "xpreamp[.]x(sense|cm|bleeddiode|bleedoff)" "xsampler[.]" "xdut[.]xcore[.]" "xbuffer[pn][.]xin[pn]" "xbuffer[pn][.]xtail" "xbuffer[pn][.]xsource" "xbuffer[pn][.]xcasc" "xbuffer[pn][.]xmirror" "xbuffer[pn][.]x(drive|sink|null|off)" "xdut[.]xbias[.]" "xdut[.]xclock[.]" "xbench[.](r|xref)" "." )
+set patterns = ( "xpreamp[.]x[ab][.]xtail" "xpreamp[.]x[ab][.]xin" "xpreamp[.]xbleed[ab]" "xpreamp[.]x(cas[pn]|straight|cross)" "xpreamp[.](xrl[pn]|x[ab][.]xre)[.]" "xpreamp[.]x(sense|cm|bleeddiode|bleedoff)" "xsampler[.]" "xdut[.]xcore[.]" "xbuffer[pn][.]xin[pn]" "xbuffer[pn][.]xtail" "xbuffer[pn][.]xsource" "xbuffer[pn][.]xcasc" "xbuffer[pn][.]xmirror" "xbuffer[pn][.]x(drive|sink|null|off)" "xdut[.]xbias[.]" "xdut[.]xclock[.]" "xbench[.](r|xfixture)" "." )
 
 * one rms voltage a device: mos totals without their .1overf, .id and other parts, resistor
 * totals without _1overf and _thermal

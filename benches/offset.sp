@@ -10,13 +10,14 @@ vddref vdd_ref 0 {vdd}
 vss vss 0 0
 vibias ref_out ibias 0
 vclk clk_drive 0 pulse({vdd} 0 1u 2n 2n 3u 4u)
-venable enable_drive 0 {vdd}
+* analog level alone, with bias_en and clamp as the sequencer holds them once ready
+vbias bias_drive 0 {vdd}
 vclamp clamp_drive 0 0
 
 * one source feeds both inputs
 vin drive 0 {cm}
 
-xbench vdd vdd_ref vss drive drive clk_drive enable_drive clamp_drive outp outn ibias ref_out harness
+xbench vdd vdd_ref vss drive drive clk_drive bias_drive clamp_drive outp outn ibias ref_out harness_analog
 
 .control
 set num_threads=1

@@ -10,20 +10,21 @@ vddref vdd_ref 0 {vdd}
 vss vss 0 0
 vibias ref_out ibias 0
 vclk clk_drive 0 pulse({vdd} 0 1u 2n 2n 3u 4u)
-venable enable_drive 0 {vdd}
-vclamp clamp_drive 0 0
-vinp drive_p 0 sin({cm} {amplitude} {tone})
-vinn drive_n 0 sin({cm} {-amplitude} {tone})
+* powered down at the operating point and woken through enable, so ready rises at 13 us
+venable enable_drive 0 pwl(0 0 10n 0 12n {vdd})
+vreset reset_drive 0 {vdd}
+vinp drive_p 0 sin({cm} {amplitude} {tone} 12u)
+vinn drive_n 0 sin({cm} {-amplitude} {tone} 12u)
 
-xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp outn ibias ref_out harness
+xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp outn ready ibias ref_out harness
 
 .control
 set num_threads=1
 save vdd vdd#branch vibias#branch
-tran 2n 20u
-meas tran supply_a avg vdd#branch from=4u to=20u
-meas tran reference_a avg vibias#branch from=4u to=20u
-meas tran supply_v avg v(vdd) from=4u to=20u
+tran 2n 32u
+meas tran supply_a avg vdd#branch from=16u to=32u
+meas tran reference_a avg vibias#branch from=16u to=32u
+meas tran supply_v avg v(vdd) from=16u to=32u
 let power_uw = supply_v * (reference_a - supply_a) * 1e6
 print power_uw
 .endc

@@ -1,4 +1,4 @@
-* powerdown: supply and reference pin current with bias_en low
+* powerdown: supply and reference pin current with enable low and the clock running
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include harness.spice
@@ -9,13 +9,13 @@ vdd vdd 0 {vdd}
 vddref vdd_ref 0 {vdd}
 vss vss 0 0
 vibias ref_out ibias 0
-vclk clk_drive 0 0
+vclk clk_drive 0 pulse({vdd} 0 1u 2n 2n 3u 4u)
 venable enable_drive 0 0
-vclamp clamp_drive 0 {vdd}
+vreset reset_drive 0 {vdd}
 vinp drive_p 0 {cm}
 vinn drive_n 0 {cm}
 
-xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp outn ibias ref_out harness
+xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp outn ready ibias ref_out harness
 
 * the op of a powered-down macro leaves nodes floating, so the figure comes from a transient
 .control

@@ -10,14 +10,15 @@ vddref vdd_ref 0 {vdd}
 vss vss 0 0
 vibias ref_out ibias 0
 vclk clk_drive 0 pulse({vdd} 0 1u 2n 2n 3u 4u)
-venable enable_drive 0 {vdd}
+* analog level alone, with bias_en and clamp as the sequencer holds them once ready
+vbias bias_drive 0 {vdd}
 vclamp clamp_drive 0 0
 
 * -0.4 v and +0.4 v differential in turn, 10 ns edges at each track edge
 vinp drive_p 0 pulse({cm-half} {cm+half} 3.995u 10n 10n 3.99u 8u)
 vinn drive_n 0 pulse({cm+half} {cm-half} 3.995u 10n 10n 3.99u 8u)
 
-xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive clamp_drive outp outn ibias ref_out harness
+xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp outn ibias ref_out harness_analog
 
 .control
 set num_threads=1

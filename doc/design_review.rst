@@ -80,5 +80,5 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR14
      - The macro's pins lack enable, reset_n and ready, so the sequencer lives only in the wakeup bench.
      - serious
-     - Not built yet. The sequencer becomes part of the macro with its own testbench and flow.
-     - signoff/pending
+     - The sequencer is part of the macro. enable, reset_n and ready are pins of the top level beside clk and ibias, and bias_en and clamp are inner nets. The routed sequencer's gate-level netlist, in the kit's standard cells, is simulated inside the transistor-level macro.
+     - wakeup at every corner through the macro's own pins, and function, power and powerdown on the whole macro; the sequencer testbench and flow

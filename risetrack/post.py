@@ -143,7 +143,7 @@ def wake(waves, threshold):
 
 
 BENCHES = {
-    "function": (function, 0),
+    "function": (function, 3),
     "sfdr": (sfdr, 2),
     "core_sfdr": (core_sfdr, 2),
     "settling": (settling, 1),

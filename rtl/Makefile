@@ -1,18 +1,10 @@
-IVERILOG ?= iverilog
-YOSYS    ?= yosys
+YOSYS ?= yosys
 
-build   := ../build/rtl
-sources := sequencer.sv sequencer_cosim.sv
+build := ../build/rtl
 
-.PHONY: all cosim synth clean
+.PHONY: all synth clean
 
-all: cosim synth
-
-# d_cosim takes the first top-level module as the cosimulation boundary
-cosim: $(build)/sequencer.vvp
-
-$(build)/sequencer.vvp: $(sources) | $(build)
-	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(sources)
+all: synth
 
 synth: $(build)/sequencer_synth.json
 
@@ -25,4 +17,4 @@ $(build):
 	mkdir -p $@
 
 clean:
-	rm -f $(build)/sequencer.vvp $(build)/sequencer_synth.json $(build)/sequencer_synth.log
+	rm -f $(build)/sequencer_synth.json $(build)/sequencer_synth.log

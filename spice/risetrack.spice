@@ -4,8 +4,18 @@
 .include buffer.spice
 .include clock_driver.spice
 .include bias.spice
+.include ../build/spice/sequencer.spice
 
-.subckt risetrack vdd vss inp inn outp outn clk ibias bias_en clamp
+.subckt risetrack vdd vss inp inn outp outn clk ibias enable reset_n ready
+xanalog vdd vss inp inn outp outn clk ibias bias_en clamp analog
+xsequencer clk enable reset_n bias_en clamp ready vdd vss sequencer
+
+* estimated wire loads of the sequencer's outputs across the macro
+cwbiasen bias_en vss 40f
+cwclamp clamp vss 20f
+.ends risetrack
+
+.subckt analog vdd vss inp inn outp outn clk ibias bias_en clamp
 
 * the cm loop of the preamp closes at the core pins, sense to trim, so that it can be broken for ac
 xcore holdp holdn inp inn track track_b mute mute_b clamp vbt vref sense sense bias_en vdd vss core
@@ -23,5 +33,4 @@ cwoutn outn vss 30f
 cwvbn vbn vss 30f
 cwvbp vbp vss 20f
 cwvbpc vbpc vss 20f
-
-.ends risetrack
+.ends analog

@@ -10,6 +10,7 @@ PERIOD = 4_000_000
 TRACK = 1_000_000
 EDGE = 1_000
 HOLD_EDGE = TRACK + EDGE // 2
+WAKE = 3 * PERIOD
 CLK_HIGH = 1.8
 
 SFDR_AMPLITUDE = 0.4
@@ -55,7 +56,9 @@ by hand. After a change to the script, the cases are written again with::
 
 Every record uses a 4 us clock that is high (track) for the first 1 us of each
 period, with 1 ns edges, so the hold edge of period k is at k * 4 us + 1.0005 us.
-Time steps are not uniform. Each folder holds the file that its bench reads.
+Time steps are not uniform. Each folder holds the file that its bench reads. As in
+its bench, the function record starts with three clock periods of wake-up, in which
+the output is clamped at 0 V, before its first hold.
 
 ==========================  ===============  ===============================================
 Folder                      File             Content
@@ -96,6 +99,11 @@ feedthrough_80db            feedthrough.txt  Clock stopped low at 1 us, 0.4 V to
 feedthrough_clocked         feedthrough.txt  As above with the clock still running, refused.
 ==========================  ===============  ===============================================
 """
+
+
+def after_wake(value):
+    """The same waveform three clock periods later, clamped at 0 V before."""
+    return lambda point: 0.0 if point < WAKE else value(point - WAKE)
 
 
 def seconds(picoseconds):
@@ -185,8 +193,8 @@ def function_case():
         return 0.95 if index is None else FUNCTION_CM + 0.002 * FUNCTION_LEVELS[index]
 
     phases = [0, EDGE, 100_000, 300_000, TRACK, TRACK + EDGE, HOLD_EDGE + 1_500_000, 3_300_000]
-    points = grid(phases, len(FUNCTION_LEVELS) * PERIOD + 250_000)
-    return record(["vdiff", "vin", "clk", "vcm"], points, [vdiff, vin, clk, vcm])
+    points = grid(phases, WAKE + len(FUNCTION_LEVELS) * PERIOD + 250_000)
+    return record(["vdiff", "vin", "clk", "vcm"], points, [after_wake(vdiff), after_wake(vin), clk, after_wake(vcm)])
 
 
 def settling_case(errors):
