@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TIGHT := build/converge/risetrack.toml
 SEQUENCER := build/spice/sequencer.spice
 
-.PHONY: all rtl layout sequencer sequencer-tb test sizing converge clean $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
+.PHONY: all rtl layout sequencer sequencer-tb test sizing converge model clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
 
 # layout and sequencer, then the whole macro at tt, one bench after another (make -j runs them side by side)
 all: layout sequencer sequencer-tb $(addprefix sim-,$(BENCHES))
@@ -49,6 +49,14 @@ $(TIGHT): $(CONFIG)
 
 $(addprefix converge-,$(CORNERS)): converge-%: $(TIGHT) rtl layout sequencer
 	signoff sim $(TIGHT) sfdr --corner $* --samples 0 --out build/converge/$*
+
+# the model bench at every corner, one after another because each runs two ngspice jobs, then the
+# datasheet's sfdr3 curves from its sweeps (needs matplotlib)
+model: $(addprefix model-,$(CORNERS))
+	$(PYTHON) -m risetrack.plot_model $(addprefix build/model/,$(CORNERS)) --doc doc
+
+$(addprefix model-,$(CORNERS)): model-%: rtl layout sequencer
+	signoff sim $(CONFIG) model --corner $* --samples 0 --out build/model/$*
 
 clean:
 	rm -rf build

@@ -171,7 +171,8 @@ def test_cases_are_current(tmp_path):
     subprocess.run([sys.executable, str(CASES / "make_cases.py"), "--out", str(tmp_path)], check=True)
     generated = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
     committed = sorted(path.relative_to(CASES) for path in CASES.rglob("*")
-                       if path.is_file() and path.name != "make_cases.py" and "__pycache__" not in path.parts)
+                       if path.is_file() and path.name != "make_cases.py" and "__pycache__" not in path.parts
+                       and path.relative_to(CASES).parts[0] != "model")
     assert generated == committed
 
     for name in generated:

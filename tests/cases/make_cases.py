@@ -49,7 +49,8 @@ Test cases
 ==========
 
 The files in this folder are written by ``make_cases.py`` and are read by
-``tests/test_measure.py`` and ``tests/test_post.py``. They must not be edited
+``tests/test_measure.py`` and ``tests/test_post.py``. The folder ``model`` holds
+the model's fit cases, with their own script and notes. They must not be edited
 by hand. After a change to the script, the cases are written again with::
 
     python3 tests/cases/make_cases.py
