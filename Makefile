@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TIGHT := build/converge/risetrack.toml
 SEQUENCER := build/spice/sequencer.spice
 
-.PHONY: all rtl layout sequencer sequencer-tb test sizing converge model clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
+.PHONY: all rtl layout sequencer sequencer-tb test sizing converge model crossed crossed-sfdr clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
 
 # layout and sequencer, then the whole macro at tt, one bench after another (make -j runs them side by side)
 all: layout sequencer sequencer-tb $(addprefix sim-,$(BENCHES))
@@ -57,6 +57,23 @@ model: $(addprefix model-,$(CORNERS))
 
 $(addprefix model-,$(CORNERS)): model-%: rtl layout sequencer
 	signoff sim $(CONFIG) model --corner $* --samples 0 --out build/model/$*
+
+# shortest bench of every block at the crossings of the supply, temperature, process and passive
+# ranges that the sign-off corners leave out, outside CI
+CROSSED := ss_cold_1v9 ff_hot_1v7 ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc sf_cold_1v7 \
+	sf_cold_low_rc sf_hot_1v7 sf_cold_1v9 sf_hot_1v9 fs_cold_1v7 fs_hot_1v7 fs_cold_1v9 fs_hot_1v9
+
+crossed: rtl layout sequencer
+	set -e; for corner in $(CROSSED); do \
+	    signoff sim corners/crossed_core.toml core_sfdr --corner $$corner --samples 0 --out build/crossed/$$corner/core; \
+	    signoff sim corners/crossed.toml function stability settling powerdown wakeup --corner $$corner \
+	        --samples 0 -j 2 --out build/crossed/$$corner/macro; \
+	done
+
+crossed-sfdr: rtl layout sequencer
+	set -e; for corner in $(CROSSED); do \
+	    signoff sim corners/crossed.toml sfdr --corner $$corner --samples 0 --out build/crossed/$$corner/sfdr; \
+	done
 
 clean:
 	rm -rf build

@@ -161,3 +161,21 @@ Inner nets not found on the extracted core
 ------------------------------------------
 
 The function bench first probed the input devices' drains and sources by their schematic paths (xcore.xpreamp.drain_ap). On the extracted core those nets are flat (xcore.xpreamp_drain_ap), and signoff does not map a path two levels below the deck, so the run stopped with 'no such vector'. The bench now probes the extracted names, and a run with --schematic needs a copy of the deck with the schematic's paths, as was done for the README's schematic column.
+
+False hold-edge count in the gate-level sequencer
+-------------------------------------------------
+
+The routed sequencer, simulated as the kit's standard cells in a check deck at ngspice's default tolerances (reltol 1e-3, trtol 7), raised ready one period early. ngspice took steps of about 1 ns across the 2 ns clock edges, and the hold-edge counter (flip-flops on the falling edge of clk) took a count at a rising edge. With trtol 1, or with the step held under 0.2 ns, ready rose at the second hold edge after the clamp release, as the RTL does, and the edges agreed within 50 ps. The configuration's tolerances (reltol 1e-5, vntol 1e-9) resolve the edges. With them the wakeup bench raises ready at the second hold edge after the clamp release at both wake-ups and at every corner (the datasheet's wake-up table).
+
+SFDR3 on the limit at a crossed corner
+--------------------------------------
+
+The locked corners pair slow transistors with high resistors and fast ones with low. At the crossings (doc/crossed.rst) every block met every row, but the whole macro's SFDR3 at sf, 1.7 V, -40 C with low resistors and capacitors was 60.00 dBc with the core extracted (60.01 dBc at reltol 1e-6) and 59.99 dBc on the schematic. The sampling pfet's pedestal is compressive there because the nfet of the transmission gate is nearly off, and with low resistors the preamp's cubic term adds to it instead of offsetting it. A narrower pfet with larger hold capacitors and longer RE and RL raised that corner to 61.7 dBc on the schematic, but its layout failed DRC and LVS at the first attempt and it was not taken. The case is listed in signoff/pending.
+
+Offset before trim
+------------------
+
+The offset's 3-sigma of 37.2 mV (30 samples at tt, core extracted) was broken down by shifting each device group by one kit sigma in the offset bench, with mismatch off, and adding the groups' squares. The bleeds give 20.6 mV, the buffer input pairs 14.6 mV, the buffer folding sources 9.4 mV, the preamp tails 6.1 mV, the load resistors 2.9 mV and the preamp input pairs 2.6 mV, 28.0 mV in all. The same sensitivities applied to the threshold shifts of signoff's 30 draws give 34.8 mV, and follow the samples with a correlation of 0.992, because one draw puts a 4-sigma shift on a bleed.
+
+A first attempt made the bleeds (and their diode and its dummy) 4 um long instead of 2 um. The offset's 3-sigma fell to 20.3 mV (mean -3.0 mV), but the cm loop's phase margin in track fell to 57.8 deg at ss_cold and 59.2 deg at ss_hot, because vbleed carries twice the gate area behind a diode of less gm. That change was not kept. Without the bleeds the other groups still add up to about 19 mV, so the 10 mV of the stretch row also needs the buffer input pairs and folding sources about three times smaller in offset, and the cm loop compensated again for longer bleeds.
+
