@@ -1,0 +1,398 @@
+"""Write the generated tables and figures of doc/datasheet.rst from a sign-off run."""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from risetrack import measure, post
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SOURCE = "python3 -m risetrack.datasheet"
+MARKER = re.compile(r"^\.\. begin generated (\w+)\n.*?^\.\. end generated \1\n", re.M | re.S)
+
+# rows of the electrical characteristics, in the order of the table, with the configuration that holds them
+ROWS = [
+    ("risetrack", "function_typical", "Held-sample error, tt"),
+    ("risetrack", "function", "Held-sample error"),
+    ("risetrack", "sfdr3", "Hold-mode SFDR3"),
+    ("risetrack", "sfdr3_mismatch", "Hold-mode SFDR3, mismatch"),
+    ("risetrack", "sfdr_floor", "Floor of the SFDR3 record"),
+    ("core", "core_sfdr3", "SFDR3 of the core alone"),
+    ("risetrack", "model_sfdr3", "Model SFDR3 against transistors"),
+    ("risetrack", "feedthrough", "Hold-mode feedthrough"),
+    ("risetrack", "feedthrough_mismatch", "Hold-mode feedthrough, mismatch"),
+    ("risetrack", "settling", "Settling error 600 ns after the hold edge"),
+    ("risetrack", "power", "Mean supply power"),
+    ("risetrack", "powerdown", "Power-down current"),
+    ("risetrack", "wakeup", "Wake-up time"),
+    ("risetrack", "wakeup_ready_valid", "Output error from ready onward"),
+    ("risetrack", "stability", "Phase margin"),
+    ("risetrack", "mute_lag_hold", "Switch open to mute"),
+    ("risetrack", "mute_lag_track", "Switch closed to unmute"),
+    ("risetrack", "noise", "Input-referred noise (estimate)"),
+    ("risetrack", "offset", "Offset before trim"),
+    ("risetrack", "sequencer_bench", "Sequencer testbench failures"),
+    ("risetrack", "sequencer_slack_slow", "Sequencer slack, slow corner"),
+    ("risetrack", "sequencer_slack_fast", "Sequencer slack, fast corner"),
+    ("risetrack", "sequencer_routing", "Sequencer routing violations"),
+]
+
+# what each configuration simulates, since values.csv calls a mixed netlist a schematic
+NETLISTS = {
+    "risetrack": "core extracted, other blocks schematic",
+    "core": "core extracted",
+}
+COMMAND_ROWS = {"model_sfdr3": "model against core extracted", "sequencer_bench": "RTL",
+                "sequencer_slack_slow": "routed gates", "sequencer_slack_fast": "routed gates",
+                "sequencer_routing": "routed gates"}
+
+
+# frame around each device, in um, for its diffusion ends, contacts and spacing
+FRAME = 1.0
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: unexpected header {reader.fieldnames}")
+        for record in reader:
+            value = float(record["value"])
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: row {record['row']} is not finite")
+            values.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    return values
+
+
+def read_figure(report, name):
+    figures = json.loads(Path(report).read_text())["figures"]
+    if name not in figures:
+        raise DatasheetError(f"{report}: no figure {name}")
+    return float(figures[name])
+
+
+def read_rows(config):
+    """Spec rows of a configuration and of the files it includes."""
+    data = tomllib.loads(config.read_text())
+    rows = {}
+    if "include" in data:
+        rows.update(read_rows(Path(data["include"])))
+    for row in data.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = " and ".join(parts) + (f" {unit}" if unit else "")
+    if row.get("statistic"):
+        text += f" ({row['statistic']})"
+    if row.get("stretch"):
+        text += ", stretch"
+    return text
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    digits = max(3 - int(math.floor(math.log10(abs(value)))), 0)
+    return f"{value:.{min(digits, 4)}f}"
+
+
+def characteristic(name, row, entries):
+    """Minimum, typical, maximum over the corners and the mismatch spread of one row."""
+    corners = {where: value for where, value, _ in entries if where in CORNERS}
+    samples = [value for where, value, _ in entries if " sample " in where]
+    statistic = [value for where, value, _ in entries if "sigma" in where]
+    cells = {"min": "", "typ": "", "max": "", "spread": ""}
+    if corners:
+        cells["min"] = number(min(corners.values()))
+        cells["max"] = number(max(corners.values()))
+        if "tt" in corners:
+            cells["typ"] = number(corners["tt"])
+    if samples:
+        mean, sigma = float(np.mean(samples)), float(np.std(samples, ddof=1))
+        cells["spread"] = f"{number(mean)} mean, {number(3 * sigma)} 3-sigma, {len(samples)} samples"
+        cells["min"], cells["max"] = number(min(samples)), number(max(samples))
+    if len(statistic) == 2:
+        low, high = sorted(statistic)
+        mean, spread = (low + high) / 2, (high - low) / 2
+        cells["spread"] = f"{number(mean)} mean, {number(spread)} 3-sigma, {statistic_count(entries)} samples"
+    return cells
+
+
+def statistic_count(entries):
+    match = re.search(r"of (\d+) samples", entries[0][0])
+    return match[1] if match else "?"
+
+
+def characteristics(values, rows):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 26 18 9 9 9 17 12", "",
+             "   * - Parameter", "     - Limit", "     - Min", "     - Typ (tt)", "     - Max",
+             "     - Mismatch", "     - Netlist"]
+    for config, name, label in ROWS:
+        row = rows[config].get(name)
+        if row is None:
+            raise DatasheetError(f"row {name} is not in the {config} configuration")
+        entries = values[config].get(name)
+        if not entries:
+            raise DatasheetError(f"row {name} has no value in the {config} run")
+        cells = characteristic(name, row, entries)
+        unit = row.get("unit", "")
+        lines += [f"   * - {label}" + (f" ({unit})" if unit else ""), f"     - {limit_text(row)}",
+                  f"     - {cells['min']}", f"     - {cells['typ']}", f"     - {cells['max']}",
+                  f"     - {cells['spread']}", f"     - {COMMAND_ROWS.get(name, NETLISTS[config])}"]
+    return lines
+
+
+def wakeup_events(path):
+    """Enable, bias_en, clamp release, ready and valid outputs of each wake-up in a wakeup record."""
+    waves = measure.read_waveforms(path, ("time", "vdiff", "clk", "enable", "ready", "bias_en", "clamp"))
+    time = waves["time"]
+    threshold = post.clock_threshold(waves)
+    rises = measure.crossings(time, waves["enable"], threshold, rising=True)
+    falls = measure.crossings(time, waves["enable"], threshold, rising=False)
+    events = []
+    for rise in rises:
+        later = falls[falls > rise]
+        stop = later[0] if later.size else time[-1]
+        keep = (time >= rise - post.ENABLE_LEAD) & (time <= stop)
+        episode = {name: values[keep] for name, values in waves.items()}
+        result = post.wake(episode, threshold)
+        bias = measure.crossings(episode["time"], episode["bias_en"], threshold, rising=True)
+        release = measure.crossings(episode["time"], episode["clamp"], threshold, rising=False)
+        if bias.size == 0 or release.size == 0:
+            raise DatasheetError(f"{path}: bias_en never rises or clamp never falls after enable")
+        track = measure.crossings(time, waves["clk"], threshold, rising=True)
+        following = track[track > rise]
+        events.append({
+            "enable_to_track_ns": (following[0] - rise) * 1e9 if following.size else float("nan"),
+            "bias_ns": (bias[0] - rise) * 1e9,
+            "release_us": (release[0] - rise) * 1e6,
+            "ready_us": (result.ready_time - rise) * 1e6,
+            "valid_us": (result.settled_time - rise) * 1e6,
+            "wakeup_us": result.seconds * 1e6,
+        })
+    if len(events) != 2:
+        raise DatasheetError(f"{path}: {len(events)} wake-ups, the bench makes 2")
+    return events
+
+
+def wakeup_table(run):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Enable before track edge",
+             "     - bias_en (ns)", "     - clamp release (us)", "     - ready (us)", "     - outputs valid (us)",
+             "     - wake-up (us)"]
+    for corner in CORNERS:
+        for event in wakeup_events(run / "wakeup" / corner / "wakeup.txt"):
+            lines += [f"   * - {corner}", f"     - {event['enable_to_track_ns']:.0f} ns",
+                      f"     - {event['bias_ns']:.1f}", f"     - {event['release_us']:.2f}",
+                      f"     - {event['ready_us']:.2f}", f"     - {event['valid_us']:.2f}",
+                      f"     - {event['wakeup_us']:.2f}"]
+    return lines
+
+
+def device_area(netlist, instances=None):
+    """Area of the kit devices of a netlist in um2, each with a small frame, and its subckt calls."""
+    area, calls = 0.0, []
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        model = fields[-1] if "=" not in fields[-1] else next(f for f in fields if f.startswith("sky130_fd_pr__"))
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        if not model.startswith("sky130_fd_pr__"):
+            calls.append(model)
+            continue
+        width, length = float(params["w"]), float(params["l"])
+        fingers = int(params.get("nf", 1))
+        if "cap_mim" in model:
+            area += (width + FRAME) * (length + FRAME)
+        elif "res_" in model:
+            area += (width + FRAME) * length
+        else:
+            area += (width / fingers + FRAME) * fingers * (length + FRAME)
+    return area, calls
+
+
+def block_area(cell):
+    area, calls = device_area(Path("spice") / f"{cell}.spice")
+    for call in calls:
+        area += block_area(call)
+    return area
+
+
+def flow_area(flow):
+    """Die and standard-cell area of the routed sequencer, from the flow's final DEF and report."""
+    design = Path(flow) / "results" / "sky130hd" / "sequencer" / "base" / "6_final.def"
+    report = Path(flow) / "logs" / "sky130hd" / "sequencer" / "base" / "6_report.log"
+    text = design.read_text()
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
+    cells = re.findall(r"Design area ([\d.]+) um\^2", report.read_text())
+    if not (units and die and cells):
+        raise DatasheetError(f"{design} or {report}: no units, die or design area")
+    scale = float(units[1])
+    width = (int(die[3]) - int(die[1])) / scale
+    height = (int(die[4]) - int(die[2])) / scale
+    return width, height, float(cells[-1])
+
+
+def area_table(core_area, sequencer):
+    """Drawn core and routed sequencer as measured, the other blocks scaled from their devices as the core is."""
+    scale = core_area / block_area("core")
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Block", "     - Area (um2)", "     - Source"]
+    lines += ["   * - core (preamp, switches, hold capacitors)", f"     - {core_area:,.0f}", "     - drawn"]
+    width, height, cells = sequencer
+    lines += ["   * - sequencer", f"     - {width * height:,.0f}",
+              f"     - routed by the flow, {width:g} um by {height:g} um with {cells:,.0f} um2 of cells"]
+    total = core_area + width * height
+    for cell, count in [("buffer", 2), ("clock_driver", 1), ("bias", 1)]:
+        estimate = count * block_area(cell) * scale
+        total += estimate
+        label = f"{cell} x {count}" if count > 1 else cell
+        lines += [f"   * - {label}", f"     - {estimate:,.0f}",
+                  f"     - estimate, device area times {scale:.1f} as in the drawn core"]
+    lines += ["   * - total", f"     - {total:,.0f}", "     - drawn, routed and estimated parts together"]
+    return lines
+
+
+def replace_blocks(text, blocks, origin):
+    found = {match[1] for match in MARKER.finditer(text)}
+    missing = set(blocks) - found
+    if missing:
+        raise DatasheetError(f"no generated block named {', '.join(sorted(missing))}")
+
+    def body(match):
+        name = match[1]
+        if name not in blocks:
+            return match[0]
+        return "\n".join([f".. begin generated {name}", f".. written by {SOURCE} from {origin}", "",
+                          *blocks[name], "", f".. end generated {name}"]) + "\n"
+
+    return MARKER.sub(body, text)
+
+
+def draw_wakeup(path, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    waves = measure.read_waveforms(path, ("time", "vdiff", "clk", "enable", "ready", "bias_en", "clamp"))
+    time = waves["time"] * 1e6
+    stop = time <= 30
+    figure, axes = pyplot.subplots(6, 1, sharex=True, figsize=(6.4, 4.2), dpi=100,
+                                   gridspec_kw={"height_ratios": [1, 1, 1, 1, 1, 2.5]})
+    for axis, name in zip(axes, ["clk", "enable", "bias_en", "clamp", "ready"]):
+        axis.plot(time[stop], waves[name][stop], linewidth=0.8)
+        axis.set_yticks([])
+        axis.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=8)
+    axes[-1].plot(time[stop], waves["vdiff"][stop], linewidth=0.8)
+    axes[-1].set_ylabel("outp - outn (V)", fontsize=8)
+    axes[-1].set_xlabel("time (us)", fontsize=8)
+    for axis in axes:
+        axis.tick_params(labelsize=7)
+    figure.tight_layout(h_pad=0.2)
+    figure.savefig(output)
+    pyplot.close(figure)
+
+
+def draw_spectrum(path, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    waves = measure.read_waveforms(path, ("time", "vdiff", "clk"))
+    samples = measure.hold_centre_samples(waves["time"], waves["clk"], waves["vdiff"], post.clock_threshold(waves),
+                                          offset=post.CENTRE, skip=post.BENCHES["sfdr"][1], count=post.SFDR_POINTS)
+    spectrum = measure.spectrum_db(samples)
+    figure, axis = pyplot.subplots(figsize=(6.4, 2.6), dpi=100)
+    axis.vlines(np.arange(spectrum.size), -160, spectrum, linewidth=2)
+    axis.set_ylim(-160, 5)
+    axis.set_xlabel("bin (fs / 32)", fontsize=8)
+    axis.set_ylabel("dBc", fontsize=8)
+    axis.annotate("third harmonic", (13, spectrum[13]), xytext=(6, spectrum[13] + 15), fontsize=7,
+                  arrowprops={"arrowstyle": "->", "linewidth": 0.6})
+    axis.tick_params(labelsize=7)
+    axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    pyplot.close(figure)
+
+
+def draw_settling(path, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    waves = measure.read_waveforms(path, ("time", "vdiff", "clk"))
+    time, vdiff = waves["time"], waves["vdiff"]
+    intervals = measure.hold_intervals(time, waves["clk"], post.clock_threshold(waves))
+    figure, axis = pyplot.subplots(figsize=(6.4, 2.6), dpi=100)
+    for hold in intervals[post.BENCHES["settling"][1]:]:
+        if not hold.complete:
+            continue
+        final = measure.value_at(time, vdiff, [hold.end - post.FINAL_LEAD])[0]
+        keep = (time >= hold.start) & (time <= hold.start + 1.5e-6)
+        error = np.abs(vdiff[keep] - final) / abs(final) * 100
+        axis.semilogy((time[keep] - hold.start) * 1e9, np.maximum(error, 1e-5), linewidth=0.8,
+                      label="rising" if final > 0 else "falling")
+    axis.axhline(0.05, color="black", linewidth=0.6, linestyle="--")
+    axis.axvline(600, color="black", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("time after the hold edge (ns)", fontsize=8)
+    axis.set_ylabel("error (% of final)", fontsize=8)
+    handles, labels = axis.get_legend_handles_labels()
+    unique = dict(zip(labels, handles))
+    axis.legend(unique.values(), unique.keys(), fontsize=7)
+    axis.tick_params(labelsize=7)
+    axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=SOURCE, description=__doc__)
+    parser.add_argument("--run", type=Path, default=Path("build/signoff"),
+                        help="folder of the signoff runs (default: build/signoff)")
+    parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.rst"))
+    parser.add_argument("--figures", type=Path, default=Path("doc"))
+    parser.add_argument("--flow", type=Path, default=Path("build/flow"), help="folder of the sequencer's flow run")
+    args = parser.parse_args(argv)
+
+    try:
+        values = {config: read_values(args.run / config / "spec" / "values.csv") for config in NETLISTS}
+        rows = {config: read_rows(Path("signoff") / f"{config}.toml") for config in NETLISTS}
+        spec = args.run / "risetrack" / "spec"
+        core_area = read_figure(args.run / "core" / "report.json", "core.area_um2")
+        blocks = {"characteristics": characteristics(values, rows), "wakeup": wakeup_table(spec),
+                  "area": area_table(core_area, flow_area(args.flow))}
+        text = replace_blocks(args.datasheet.read_text(), blocks, f"{args.run}/*/spec")
+        draw_wakeup(spec / "wakeup" / "tt" / "wakeup.txt", args.figures / "wakeup_timing.png")
+        draw_spectrum(spec / "sfdr" / "tt" / "sfdr.txt", args.figures / "held_spectrum.png")
+        draw_settling(spec / "settling" / "tt" / "settling.txt", args.figures / "settling.png")
+    except (ValueError, OSError, KeyError) as error:
+        print(f"{SOURCE}: {error}", file=sys.stderr)
+        return 1
+    args.datasheet.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
