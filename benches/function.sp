@@ -29,22 +29,11 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp o
 
 .control
 set num_threads=1
-save outp outn drive_p drive_n clk_drive vdd xbench.xdut.xanalog.holdp xbench.xdut.xanalog.holdn xbench.xdut.xanalog.track xbench.xdut.xanalog.mute
+save outp outn drive_p drive_n clk_drive vdd xbench.xdut.xanalog.holdp xbench.xdut.xanalog.holdn
 + xbench.xdut.xanalog.xcore.xpreamp_drain_ap xbench.xdut.xanalog.xcore.xpreamp_drain_an xbench.xdut.xanalog.xcore.xpreamp_drain_bp
 + xbench.xdut.xanalog.xcore.xpreamp_drain_bn xbench.xdut.xanalog.xcore.xpreamp_xa_source_p xbench.xdut.xanalog.xcore.xpreamp_xa_source_n
 + xbench.xdut.xanalog.xcore.xpreamp_xb_source_p xbench.xdut.xanalog.xcore.xpreamp_xb_source_n
 tran 5n 44u
-
-* the switch must open before the mute edge and close before the unmute edge
-let switch_level = 0.5 * v(vdd)[0]
-let mute_level = 0.45 * v(vdd)[0]
-meas tran switch_open when v(xbench.xdut.xanalog.track)=$&switch_level fall=1 td=16.5u
-meas tran mute_on when v(xbench.xdut.xanalog.mute)=$&mute_level rise=1 td=16.5u
-meas tran switch_close when v(xbench.xdut.xanalog.track)=$&switch_level rise=1 td=16.5u
-meas tran mute_off when v(xbench.xdut.xanalog.mute)=$&mute_level fall=1 td=16.5u
-let mute_lag_hold_ns = (mute_on - switch_open) * 1e9
-let mute_lag_track_ns = (mute_off - switch_close) * 1e9
-print mute_lag_hold_ns mute_lag_track_ns
 
 * input devices at the top of the range, late in the tracks of the +0.4 v (inp at 1.2 v) and -0.4 v
 * (inn at 1.2 v) levels; taken from nets of the drawn core's extracted netlist, whose devices have

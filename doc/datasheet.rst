@@ -9,10 +9,10 @@ risetrack samples a 0.8 Vpp differential input about a 1.0 V common mode at 250 
 Features
 --------
 
-- Hold-mode SFDR3 above 60 dBc near Nyquist at every corner, with the drawn core extracted
+- Hold-mode SFDR3 of 67 dBc or more near Nyquist at the sign-off corners, with the drawn core extracted
 - Hold-mode feedthrough below -100 dB, also under mismatch
-- About 150 uW at 250 kS/s, and tens of nanoamps in power-down with the clock running
-- Wake-up from enable to valid outputs in under 14 us, with ready raised only once they are valid
+- About 150 uW at 250 kS/s, and under 150 nA in power-down with the clock running
+- Wake-up from enable to valid outputs in 13.55 us at most, with ready raised only once they are valid
 - 1.7 V to 1.9 V supply, -40 C to 85 C, one 1 uA reference current
 
 Block diagram
@@ -70,6 +70,8 @@ Electrical characteristics
 
 Minimum, typical and maximum are taken over the five corners, and mismatch over fixed-seed samples at tt. The figures come from ``signoff run signoff/risetrack.toml`` and ``signoff run signoff/core.toml`` at reltol 1e-5, vntol 1e-9 and abstol 1e-15. The core (preamp, switches and hold capacitors) is simulated from its extracted layout, and the buffers, clock driver, bias and sequencer from their netlists with estimated wire loads. The model row compares the behavioural model with the transistors on the same record. Noise is an estimate from .noise in track and in hold with kT/C, because ngspice has no periodic noise analysis.
 
+The sign-off corners pair slow transistors with high resistors and capacitors, and fast ones with low. At the other pairings that the supply, temperature and process ranges allow, every block meets its rows, but SFDR3 falls to 60.0 dBc with a slow nfet and a fast pfet at 1.7 V and -40 C with low resistors and capacitors (crossed corners, in the project's doc/crossed.rst).
+
 .. begin generated characteristics
 .. end generated characteristics
 
@@ -81,7 +83,7 @@ In track (clk high) the preamp drives the hold capacitors through the closed tra
 Power-down and wake-up
 ----------------------
 
-With enable or reset_n low, bias_en is low and every bias gate of the macro is clamped, the reference pin is blocked and the hold nodes are shorted (clamp high). ready is low. The power-down current in the table is measured with the clock running, which costs about 20 nA at tt in the clock inputs of the sequencer's flip-flops.
+With enable or reset_n low, bias_en is low and every bias gate of the macro is clamped, the reference pin is blocked and the hold nodes are shorted (clamp high). ready is low. The power-down current in the table is measured with the clock running. Nearly all of it is the sequencer's clock tree, which keeps switching while the flip-flops are held in reset (60.9 nA at tt for the sequencer alone, 0.4 nA between clock edges), so stopping the clock in power-down removes it.
 
 When enable rises with reset_n high, bias_en follows at once and the bias starts, with a charge path that drives the tail bias while clamp is high. A two-flip-flop synchroniser passes enable on the rising (track) edges of clk, and its second stage releases the clamp. ready rises at the second falling (hold) edge after the clamp release. Enable or reset_n low at any time forces power-down at once. The wakeup testbench wakes the macro twice through its own pins, 50 ns after and 50 ns before a track edge, and the table gives each event from the enable edge.
 

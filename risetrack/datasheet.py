@@ -110,10 +110,7 @@ def limit_text(row):
 
 
 def number(value):
-    if value == 0:
-        return "0"
-    digits = max(3 - int(math.floor(math.log10(abs(value)))), 0)
-    return f"{value:.{min(digits, 4)}f}"
+    return f"{value:.4g}"
 
 
 def characteristic(name, row, entries):
@@ -196,7 +193,7 @@ def wakeup_events(path):
 
 
 def wakeup_table(run):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Enable before track edge",
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Enable to next track edge",
              "     - bias_en (ns)", "     - clamp release (us)", "     - ready (us)", "     - outputs valid (us)",
              "     - wake-up (us)"]
     for corner in CORNERS:
