@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/risetrack.toml
-BENCHES := function sfdr settling feedthrough power powerdown wakeup stability noise offset
+BENCHES := function mute sfdr settling feedthrough power powerdown wakeup stability noise offset
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TIGHT := build/converge/risetrack.toml
 SEQUENCER := build/spice/sequencer.spice

@@ -43,9 +43,9 @@ inp, inn      input      analog input, 0.8 Vpp differential about 1.0 V
 outp, outn    output     held output, common mode about 0.79 vdd, for 1 pF per side
 clk           input      sample clock, high = track (1 us), low = hold (3 us)
 ibias         input      1 uA reference current, sourced into the pin, blocked in power-down
-enable        input      high = operate, low = power-down; asynchronous to clk
-reset_n       input      low = power-down and sequencer reset; asynchronous to clk
-ready         output     high once the held outputs are valid; low in power-down
+enable        input      high = operate, low = power-down, asynchronous to clk
+reset_n       input      low = power-down and sequencer reset, asynchronous to clk
+ready         output     high once the held outputs are valid, low in power-down
 ============  =========  ==========================================================================
 
 Operating conditions
@@ -73,6 +73,181 @@ Minimum, typical and maximum are taken over the five corners, and mismatch over 
 The sign-off corners pair slow transistors with high resistors and capacitors, and fast ones with low. At the other pairings that the supply, temperature and process ranges allow, every block meets its rows, but SFDR3 falls to 60.0 dBc with a slow nfet and a fast pfet at 1.7 V and -40 C with low resistors and capacitors (crossed corners, in the project's doc/crossed.rst).
 
 .. begin generated characteristics
+.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 9 9 9 17 12
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ (tt)
+     - Max
+     - Mismatch
+     - Netlist
+   * - Held-sample error, tt (%)
+     - at most 2 %
+     - 0.3481
+     - 0.3481
+     - 0.3481
+     - 
+     - core extracted, other blocks schematic
+   * - Held-sample error (%)
+     - at most 5 %
+     - 0.2297
+     - 0.3481
+     - 1.127
+     - 
+     - core extracted, other blocks schematic
+   * - Hold-mode SFDR3 (dBc)
+     - at least 60 dBc
+     - 67.05
+     - 74.54
+     - 74.54
+     - 
+     - core extracted, other blocks schematic
+   * - Hold-mode SFDR3, mismatch (dBc)
+     - at least 60 dBc
+     - 70.47
+     - 
+     - 87.24
+     - 75.43 mean, 14.72 3-sigma, 10 samples
+     - core extracted, other blocks schematic
+   * - Floor of the SFDR3 record (dBc)
+     - at most -80 dBc
+     - -111.6
+     - -111.6
+     - -103.8
+     - 
+     - core extracted, other blocks schematic
+   * - SFDR3 of the core alone (dBc)
+     - at least 60 dBc
+     - 68.33
+     - 75.54
+     - 75.54
+     - 
+     - core extracted
+   * - Model SFDR3 against transistors (dB)
+     - at most 3 dB
+     - 2.092
+     - 2.092
+     - 2.092
+     - 
+     - model against core extracted
+   * - Hold-mode feedthrough (dB)
+     - at most -75 dB
+     - -115.3
+     - -113.9
+     - -112.4
+     - 
+     - core extracted, other blocks schematic
+   * - Hold-mode feedthrough, mismatch (dB)
+     - at most -75 dB
+     - -117.8
+     - 
+     - -103.6
+     - -110.1 mean, 11.55 3-sigma, 10 samples
+     - core extracted, other blocks schematic
+   * - Settling error 600 ns after the hold edge (%)
+     - at most 0.05 %
+     - 0.001819
+     - 0.002023
+     - 0.003303
+     - 
+     - core extracted, other blocks schematic
+   * - Mean supply power (uW)
+     - at most 220 uW
+     - 150.1
+     - 150.1
+     - 150.1
+     - 
+     - core extracted, other blocks schematic
+   * - Power-down current (nA)
+     - at most 500 nA
+     - 53.59
+     - 61.54
+     - 146.1
+     - 
+     - core extracted, other blocks schematic
+   * - Wake-up time (us)
+     - at most 16 us
+     - 13.55
+     - 13.55
+     - 13.55
+     - 
+     - core extracted, other blocks schematic
+   * - Output error from ready onward (%)
+     - at most 0.05 %
+     - 0.01038
+     - 0.01597
+     - 0.02013
+     - 
+     - core extracted, other blocks schematic
+   * - Phase margin (deg)
+     - at least 60 deg
+     - 74.41
+     - 78.73
+     - 83.65
+     - 
+     - core extracted, other blocks schematic
+   * - Switch open to mute (ns)
+     - at least 3 and at most 10 ns
+     - 3.668
+     - 5.304
+     - 7.67
+     - 
+     - core extracted, other blocks schematic
+   * - Switch closed to unmute (ns)
+     - at least 3 and at most 10 ns
+     - 4.18
+     - 6.052
+     - 8.704
+     - 
+     - core extracted, other blocks schematic
+   * - Input-referred noise (estimate) (uV)
+     - at most 150 uV, stretch
+     - 431.8
+     - 489.7
+     - 531.6
+     - 
+     - core extracted, other blocks schematic
+   * - Offset before trim (mV)
+     - at most 10 mV (3sigma), stretch
+     - 
+     - 
+     - 
+     - -0.1241 mean, 37.21 3-sigma, 30 samples
+     - core extracted, other blocks schematic
+   * - Sequencer testbench failures
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - RTL
+   * - Sequencer slack, slow corner (ns)
+     - at least 0 ns
+     - 0.663
+     - 0.663
+     - 0.663
+     - 
+     - routed gates
+   * - Sequencer slack, fast corner (ns)
+     - at least 0 ns
+     - 0.166
+     - 0.166
+     - 0.166
+     - 
+     - routed gates
+   * - Sequencer routing violations
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - routed gates
+
 .. end generated characteristics
 
 Operation
@@ -85,24 +260,134 @@ Power-down and wake-up
 
 With enable or reset_n low, bias_en is low and every bias gate of the macro is clamped, the reference pin is blocked and the hold nodes are shorted (clamp high). ready is low. The power-down current in the table is measured with the clock running. Nearly all of it is the sequencer's clock tree, which keeps switching while the flip-flops are held in reset (60.9 nA at tt for the sequencer alone, 0.4 nA between clock edges), so stopping the clock in power-down removes it.
 
-When enable rises with reset_n high, bias_en follows at once and the bias starts, with a charge path that drives the tail bias while clamp is high. A two-flip-flop synchroniser passes enable on the rising (track) edges of clk, and its second stage releases the clamp. ready rises at the second falling (hold) edge after the clamp release. Enable or reset_n low at any time forces power-down at once. The wakeup testbench wakes the macro twice through its own pins, 50 ns after and 50 ns before a track edge, and the table gives each event from the enable edge.
+When enable rises with reset_n high, bias_en follows at once and the bias starts, with a charge path that drives the tail bias while clamp is high. A two-flip-flop synchroniser passes enable on the rising (track) edges of clk, and its second stage releases the clamp. ready rises at the second falling (hold) edge after the clamp release. Enable or reset_n low at any time forces power-down at once. The wakeup testbench wakes the macro twice through its own pins, 50 ns after and 50 ns before a track edge, and the table gives each event from the enable edge. The diagram shows the first wake-up at tt, from the sign-off run (core extracted).
 
 .. image:: wakeup_timing.png
 
 .. begin generated wakeup
+.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Enable to next track edge
+     - bias_en (ns)
+     - clamp release (us)
+     - ready (us)
+     - outputs valid (us)
+     - wake-up (us)
+   * - tt
+     - 3952 ns
+     - 0.7
+     - 7.95
+     - 12.95
+     - 13.55
+     - 13.55
+   * - tt
+     - 52 ns
+     - 0.7
+     - 4.05
+     - 9.05
+     - 9.65
+     - 9.65
+   * - ss_cold
+     - 3952 ns
+     - 1.2
+     - 7.95
+     - 12.95
+     - 13.55
+     - 13.55
+   * - ss_cold
+     - 52 ns
+     - 1.2
+     - 4.05
+     - 9.05
+     - 9.65
+     - 9.65
+   * - ss_hot
+     - 3952 ns
+     - 1.0
+     - 7.95
+     - 12.95
+     - 13.55
+     - 13.55
+   * - ss_hot
+     - 52 ns
+     - 1.0
+     - 4.05
+     - 9.05
+     - 9.65
+     - 9.65
+   * - ff_cold
+     - 3952 ns
+     - 0.5
+     - 7.95
+     - 12.95
+     - 13.55
+     - 13.55
+   * - ff_cold
+     - 52 ns
+     - 0.6
+     - 4.05
+     - 9.05
+     - 9.65
+     - 9.65
+   * - ff_hot
+     - 3952 ns
+     - 0.6
+     - 7.95
+     - 12.95
+     - 13.55
+     - 13.55
+   * - ff_hot
+     - 52 ns
+     - 0.6
+     - 4.05
+     - 9.05
+     - 9.65
+     - 9.65
+
 .. end generated wakeup
 
 Offset
 ------
 
-The offset is the held differential output with both inputs shorted at 1.0 V, before any trim, over 30 mismatch samples at tt. Its mean and 3-sigma are in the characteristics table.
+The offset is the held differential output with both inputs shorted at 1.0 V, before any trim, over 30 mismatch samples at tt. Its mean and 3-sigma are in the characteristics table. Shifting each device group by one sigma of the kit's mismatch puts 20.6 mV of the 3-sigma on the preamp's pfet bleeds, 14.6 mV on the buffer input pairs, 9.4 mV on the buffer folding sources and 6.1 mV on the preamp tails. The macro has no trim of its own.
 
 Area
 ----
 
-The core is drawn and its area is that of its layout. The sequencer's block is the die of the flow's routed layout. The buffers, the clock driver and the bias are not drawn yet, so their areas are estimates: the area of their devices, each with a 1 um frame, times the ratio of drawn area to device area that the core shows.
+The core is drawn and its area is that of its layout. The sequencer's block is the die of the flow's routed layout. The buffers, the clock driver and the bias are not drawn yet, so their areas are estimates: the area of their devices, each 1 um wider and longer, times the ratio of drawn area to device area that the core shows.
 
 .. begin generated area
+.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - core (preamp, switches, hold capacitors)
+     - 23,549
+     - drawn
+   * - sequencer
+     - 1,600
+     - routed by the flow, 40 um by 40 um with 294 um2 of cells
+   * - buffer x 2
+     - 5,794
+     - estimate, device area times 1.8 as in the drawn core
+   * - clock_driver
+     - 249
+     - estimate, device area times 1.8 as in the drawn core
+   * - bias
+     - 6,187
+     - estimate, device area times 1.8 as in the drawn core
+   * - total
+     - 37,380
+     - drawn, routed and estimated parts together
+
 .. end generated area
 
 Typical curves

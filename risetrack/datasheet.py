@@ -380,7 +380,7 @@ def main(argv=None):
         core_area = read_figure(args.run / "core" / "report.json", "core.area_um2")
         blocks = {"characteristics": characteristics(values, rows), "wakeup": wakeup_table(spec),
                   "area": area_table(core_area, flow_area(args.flow))}
-        text = replace_blocks(args.datasheet.read_text(), blocks, f"{args.run}/*/spec")
+        text = replace_blocks(args.datasheet.read_text(), blocks, f"{args.run}/*/spec, {args.flow} and spice/")
         draw_wakeup(spec / "wakeup" / "tt" / "wakeup.txt", args.figures / "wakeup_timing.png")
         draw_spectrum(spec / "sfdr" / "tt" / "sfdr.txt", args.figures / "held_spectrum.png")
         draw_settling(spec / "settling" / "tt" / "settling.txt", args.figures / "settling.png")
