@@ -258,7 +258,7 @@ In track (clk high) the preamp drives the hold capacitors through the closed tra
 Power-down and wake-up
 ----------------------
 
-With enable or reset_n low, bias_en is low and every bias gate of the macro is clamped, the reference pin is blocked and the hold nodes are shorted (clamp high). ready is low. The power-down current in the table is measured with the clock running. Nearly all of it is the sequencer's clock tree, which keeps switching while the flip-flops are held in reset (60.9 nA at tt for the sequencer alone, 0.4 nA between clock edges), so stopping the clock in power-down removes it.
+With enable or reset_n low, bias_en is low and every bias gate of the macro is clamped, the reference pin is blocked and the hold nodes are shorted (clamp high). ready is low. The power-down current in the table is measured with the clock running. Nearly all of it is drawn at the clock edges by the sequencer's clock buffers and flip-flop clock inputs, which keep switching while the flip-flops are held in reset (60.9 nA at tt for the sequencer alone, 0.4 nA between clock edges), so stopping the clock in power-down removes it.
 
 When enable rises with reset_n high, bias_en follows at once and the bias starts, with a charge path that drives the tail bias while clamp is high. A two-flip-flop synchroniser passes enable on the rising (track) edges of clk, and its second stage releases the clamp. ready rises at the second falling (hold) edge after the clamp release. Enable or reset_n low at any time forces power-down at once. The wakeup testbench wakes the macro twice through its own pins, 50 ns after and 50 ns before a track edge, and the table gives each event from the enable edge. The diagram shows the first wake-up at tt, from the sign-off run (core extracted).
 

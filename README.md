@@ -65,7 +65,7 @@ Per corner, extracted (tt 1.8 V 27 C; ss 1.7 V with high R and C; ff 1.9 V with 
 
 The drawn core alone, from ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC and LVS clean, area 23,549 um2), gives core_sfdr3 of 75.5 dBc at tt, 68.3 dBc at ss_cold, 71.9 dBc at ss_hot, 73.6 dBc at ff_cold and 71.3 dBc at ff_hot on the hold nodes, against a limit of 60 dBc. ``make converge`` ran the sfdr bench on the extracted core with the tolerances ten times tighter (reltol 1e-6) and moved SFDR3 by 0.34 dB at most (doc/failures.rst).
 
-The power-down figure is taken with the clock running. Run alone at tt, the routed sequencer draws 60.9 nA of the 61.5 nA in its clock tree (three clkbuf_8 cells and their loads) while its flip-flops are held in reset, and 0.4 nA between clock edges, so stopping the clock in power-down removes nearly all of it.
+The power-down figure is taken with the clock running. Run alone at tt, the routed sequencer draws 60.9 nA of the 61.5 nA while its flip-flops are held in reset, and only 0.4 nA between clock edges, so nearly all of it is switching in its clock buffers (three clkbuf_8 cells from the flow's clock tree) and flip-flop clock inputs, and stopping the clock in power-down removes it.
 
 The model is 0.4 dB to 2.1 dB optimistic on SFDR3 at every corner. At tt its in-phase third-order terms (preamp -89.8 dBc, pedestal -80.0 dBc) add to about -77.6 dBc against the transistors' -74.5 dBc, and its two quadrature terms (switch resistance and a level-dependent sampling instant) nearly cancel, so an in-phase term of about -85 dBc is missing from it. The aim of 1 dB at every corner is met at ss_cold and ff_hot only. Its settling figure comes from a single-pole buffer and is an order of magnitude below the transistors'. Its gain error, feedthrough and noise follow the transistor benches within 0.1 % of gain, 1.4 dB and 9 %.
 
