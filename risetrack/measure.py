@@ -218,12 +218,77 @@ def _dft_magnitude(samples):
     return np.abs(np.fft.fft(samples))
 
 
+def _first_zone(*bins):
+    for index in bins:
+        if not 1 <= index <= DFT_POINTS // 2:
+            raise MeasureError(f"bin {index} is outside the first nyquist zone (1 to {DFT_POINTS // 2}), fold it first")
+
+
+def fold(cycles, harmonic=1, points=DFT_POINTS):
+    """Bin and mirror sign of a harmonic of a coherent tone, folded into the first Nyquist zone.
+
+    A tone of ``cycles`` periods in the record puts its harmonic h at h * cycles
+    modulo the record length. Above half the record it lands mirrored, in bin
+    points minus that, with its phase negated; the sign is -1 there and +1
+    otherwise.
+    """
+    if not (isinstance(cycles, (int, np.integer)) and isinstance(harmonic, (int, np.integer))):
+        raise MeasureError("cycles and harmonic must be whole numbers")
+    if harmonic < 1 or points < 4:
+        raise MeasureError(f"harmonic {harmonic} of a {points}-point record cannot be folded")
+    wrapped = (harmonic * cycles) % points
+    if wrapped > points // 2:
+        return points - wrapped, -1
+    return wrapped, 1
+
+
+def tone_bins(cycles, points=DFT_POINTS):
+    """Signal and third-harmonic bins of a coherent tone in any Nyquist zone.
+
+    Raises MeasureError where the record cannot tell the two apart or cannot
+    hold a phase: the tone or its harmonic at DC or at half the sample rate, or
+    the harmonic folded onto the tone.
+    """
+    signal_bin, _ = fold(cycles, 1, points)
+    harmonic_bin, _ = fold(cycles, 3, points)
+    edges = (0, points // 2)
+    if signal_bin in edges or harmonic_bin in edges:
+        raise MeasureError(f"a tone of {cycles} cycles in {points} points folds to DC or to half the rate")
+    if harmonic_bin == signal_bin:
+        raise MeasureError(f"the third harmonic of a tone of {cycles} cycles in {points} points "
+                           f"folds onto the tone in bin {signal_bin}")
+    return signal_bin, harmonic_bin
+
+
+def third_harmonic(samples, cycles):
+    """Third harmonic of a coherent tone as a peak phasor in volts, referred to the tone's phase.
+
+    The harmonic's phase is taken against three times the tone's, with each bin
+    unmirrored first, so a cubic term x - a x^3 gives a negative real part and a
+    lag in the signal path a part in quadrature.
+    """
+    magnitude = _dft_magnitude(samples)
+    spectrum = np.fft.fft(np.asarray(samples, dtype=float))
+    signal_bin, harmonic_bin = tone_bins(cycles, DFT_POINTS)
+    fundamental = spectrum[signal_bin]
+    harmonic = spectrum[harmonic_bin]
+    if fold(cycles, 1)[1] < 0:
+        fundamental = np.conj(fundamental)
+    if fold(cycles, 3)[1] < 0:
+        harmonic = np.conj(harmonic)
+    if magnitude[signal_bin] == 0:
+        raise MeasureError(f"signal bin {signal_bin} is empty")
+    phase = fundamental / abs(fundamental)
+    return complex(harmonic / phase ** 3 * 2 / DFT_POINTS)
+
+
 def sfdr3_dbc(samples, signal_bin=15, harmonic_bin=13):
     """SFDR to the third harmonic of a coherent 32-point record, in dBc.
 
     No window is applied. The harmonic magnitude is clipped at 1e-12 of the
     fundamental, so the result is at most 240 dBc.
     """
+    _first_zone(signal_bin, harmonic_bin)
     magnitude = _dft_magnitude(samples)
     fundamental = magnitude[signal_bin]
     largest = int(np.argmax(magnitude[1:DFT_POINTS // 2 + 1])) + 1
@@ -240,6 +305,7 @@ def floor_dbc(samples, signal_bin=15):
     The 15/32 tone puts every even harmonic in an even bin, and a balanced
     differential circuit cancels them, so these bins show the numerical floor.
     """
+    _first_zone(signal_bin)
     magnitude = _dft_magnitude(samples)
     fundamental = magnitude[signal_bin]
     if fundamental == 0:

@@ -12,6 +12,8 @@ SETTLE_AT = 600e-9
 LEVEL_LEAD = 1e-9
 FINAL_LEAD = 50e-9
 SFDR_POINTS = 32
+SFDR_CYCLES = 15
+UNDERSAMPLED_CYCLES = 29
 FEEDTHROUGH_TONE = 100e3
 FEEDTHROUGH_START = 11e-6
 FEEDTHROUGH_CYCLES = 3
@@ -46,15 +48,26 @@ def function(directory, skip):
     return figures
 
 
-def sfdr(directory, skip, record="sfdr.txt"):
+def sfdr(directory, skip, record="sfdr.txt", cycles=SFDR_CYCLES):
     waves = measure.read_waveforms(directory / record, ("time", "vdiff", "clk"))
     samples = measure.hold_centre_samples(waves["time"], waves["clk"], waves["vdiff"], clock_threshold(waves),
                                           offset=CENTRE, skip=skip, count=SFDR_POINTS)
-    return {"sfdr3_dbc": measure.sfdr3_dbc(samples), "floor_dbc": measure.floor_dbc(samples)}
+    signal_bin, harmonic_bin = measure.tone_bins(cycles, SFDR_POINTS)
+    third = measure.third_harmonic(samples, cycles)
+    return {
+        "sfdr3_dbc": measure.sfdr3_dbc(samples, signal_bin, harmonic_bin),
+        "floor_dbc": measure.floor_dbc(samples, signal_bin),
+        "hd3_real_uv": third.real * 1e6,
+        "hd3_imag_uv": third.imag * 1e6,
+    }
 
 
 def core_sfdr(directory, skip):
     return sfdr(directory, skip, record="core_sfdr.txt")
+
+
+def undersampled(directory, skip):
+    return sfdr(directory, skip, record="undersampled.txt", cycles=UNDERSAMPLED_CYCLES)
 
 
 def settling(directory, skip):
@@ -146,6 +159,7 @@ BENCHES = {
     "function": (function, 3),
     "sfdr": (sfdr, 2),
     "core_sfdr": (core_sfdr, 2),
+    "undersampled": (undersampled, 2),
     "settling": (settling, 1),
     "feedthrough": (feedthrough, None),
     "wakeup": (wakeup, None),

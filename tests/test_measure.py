@@ -167,6 +167,81 @@ def test_sfdr3_refuses_wrong_record():
         measure.sfdr3_dbc(np.zeros(32))
 
 
+# folding into the first nyquist zone
+
+@pytest.mark.parametrize("cycles, harmonic, expected", [
+    (15, 1, (15, 1)), (15, 3, (13, 1)),
+    (29, 1, (3, -1)), (29, 3, (9, -1)),
+    (17, 1, (15, -1)), (7, 3, (11, -1)), (13, 3, (7, 1)), (61, 3, (9, -1)),
+])
+def test_fold(cycles, harmonic, expected):
+    assert measure.fold(cycles, harmonic) == expected
+
+
+def test_tone_bins_of_both_zones():
+    assert measure.tone_bins(15) == (15, 13)
+    assert measure.tone_bins(29) == (3, 9)
+
+
+@pytest.mark.parametrize("cycles", [8, 24, 16, 32, 0, 40])
+def test_tone_bins_refuse_harmonic_on_the_tone_or_an_edge(cycles):
+    with pytest.raises(MeasureError):
+        measure.tone_bins(cycles)
+
+
+def undersampled(harmonic_dbc, amplitude=0.4, phase=0.3, lag=0.0):
+    angle = 2 * np.pi * 29 / 32 * np.arange(32) + phase
+    return amplitude * np.sin(angle) + amplitude * 10 ** (-harmonic_dbc / 20) * np.sin(3 * angle + lag)
+
+
+def test_sfdr3_of_an_undersampled_tone():
+    signal_bin, harmonic_bin = measure.tone_bins(29)
+    assert measure.sfdr3_dbc(undersampled(60.0), signal_bin, harmonic_bin) == pytest.approx(60.0, abs=0.1)
+    assert measure.sfdr3_dbc(undersampled(66.0), signal_bin, harmonic_bin) == pytest.approx(66.0, abs=0.1)
+
+
+def test_fold_that_drops_the_alias_is_caught():
+    # without folding, the tone would be looked for in bin 29 and its harmonic in bin 87
+    samples = undersampled(60.0)
+    with pytest.raises(MeasureError, match="not in signal bin"):
+        measure.sfdr3_dbc(samples, 29 % 16, 87 % 16)
+    with pytest.raises(MeasureError, match="first nyquist zone"):
+        measure.sfdr3_dbc(samples, 3, 87)
+    with pytest.raises(MeasureError, match="first nyquist zone"):
+        measure.sfdr3_dbc(samples, 3, 87 % 32)
+    with pytest.raises(MeasureError, match="first nyquist zone"):
+        measure.floor_dbc(samples, 29)
+
+
+@pytest.mark.parametrize("cycles", [15, 29, 7])
+def test_third_harmonic_compression_is_negative_real(cycles):
+    angle = 2 * np.pi * cycles / 32 * np.arange(32) + 0.3
+    samples = 0.4 * np.sin(angle) + 400e-6 * np.sin(3 * angle)
+    third = measure.third_harmonic(samples, cycles)
+    assert third.real == pytest.approx(-400e-6, abs=1e-9)
+    assert third.imag == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("cycles", [15, 29])
+def test_third_harmonic_lag_is_quadrature(cycles):
+    angle = 2 * np.pi * cycles / 32 * np.arange(32) + 1.1
+    samples = 0.4 * np.sin(angle) + 200e-6 * np.sin(3 * angle + np.pi / 2)
+    third = measure.third_harmonic(samples, cycles)
+    assert abs(third) == pytest.approx(200e-6, abs=1e-9)
+    assert abs(third.real) == pytest.approx(0.0, abs=1e-9)
+    # the mirrored alias is unmirrored first, so a lag reads the same in both zones
+    assert third.imag == pytest.approx(-200e-6, abs=1e-9)
+
+
+def test_third_harmonic_refused():
+    with pytest.raises(MeasureError):
+        measure.third_harmonic(np.zeros(32), 29)
+    with pytest.raises(MeasureError):
+        measure.third_harmonic(undersampled(60.0)[:31], 29)
+    with pytest.raises(MeasureError):
+        measure.third_harmonic(undersampled(60.0), 8)
+
+
 def test_floor_reads_even_bins():
     angle = 2 * np.pi * 15 / 32 * np.arange(32)
     samples = 0.4 * np.sin(angle) + 0.4 * 10 ** (-70 / 20) * np.sin(2 * angle + 0.2)

@@ -39,9 +39,25 @@ def refused(bench, directory, *options):
 
 def test_sfdr():
     result = figures("sfdr", "sfdr_62dbc")
-    assert result.keys() == {"sfdr3_dbc", "floor_dbc"}
+    assert result.keys() == {"sfdr3_dbc", "floor_dbc", "hd3_real_uv", "hd3_imag_uv"}
     assert result["sfdr3_dbc"] == pytest.approx(62.0, abs=0.01)
     assert result["floor_dbc"] < -150
+    assert math.hypot(result["hd3_real_uv"], result["hd3_imag_uv"]) == pytest.approx(0.4e6 * 10 ** (-62 / 20), rel=1e-3)
+
+
+def test_undersampled():
+    result = figures("undersampled", "undersampled_60dbc")
+    assert result["sfdr3_dbc"] == pytest.approx(60.0, abs=0.1)
+    assert result["floor_dbc"] < -150
+    assert result["hd3_real_uv"] == pytest.approx(-400.0, abs=1.0)
+    assert result["hd3_imag_uv"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_undersampled_reads_its_own_record(tmp_path):
+    assert "undersampled.txt: file not found" in refused("undersampled", CASES / "sfdr_62dbc")
+    # a first-zone record read as the second zone has no tone in bin 3
+    (tmp_path / "undersampled.txt").write_text((CASES / "sfdr_62dbc" / "sfdr.txt").read_text())
+    assert "not in signal bin 3" in refused("undersampled", tmp_path)
 
 
 def test_core_sfdr_reads_its_own_record(tmp_path):

@@ -16,6 +16,8 @@ CLK_HIGH = 1.8
 SFDR_AMPLITUDE = 0.4
 SFDR_DBC = 62.0
 SFDR_PHASE = 0.3
+UNDERSAMPLED_CYCLES = 29
+UNDERSAMPLED_DBC = 60.0
 
 FUNCTION_LEVELS = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4]
 FUNCTION_GAIN = 0.99
@@ -61,44 +63,48 @@ Time steps are not uniform. Each folder holds the file that its bench reads. As 
 its bench, the function record starts with three clock periods of wake-up, in which
 the output is clamped at 0 V, before its first hold.
 
-==========================  ===============  ===============================================
-Folder                      File             Content
-==========================  ===============  ===============================================
-sfdr_62dbc                  sfdr.txt         Tracked and held tone at 15/32 of fs with a third
-                                             harmonic 62.0 dBc down, 34 holds and an open
-                                             last hold (sfdr3_dbc = 62.0 with skip 2).
-function_gain               function.txt     Staircase from -0.4 V to 0.4 V held with a gain
-                                             of 0.99 and a 2 mV offset (sample_error_pct =
-                                             0.75, hold_cm_v = 0.905).
-settling_rise_worse         settling.txt     Exponential steps between -0.4 V and 0.4 V
-                                             (error_rise_pct = 0.040, error_fall_pct = 0.030,
-                                             first hold 1.0 %).
-settling_fall_worse         settling.txt     As above (error_rise_pct = 0.030,
-                                             error_fall_pct = 0.045).
-wakeup_ready_early          wakeup.txt       Enable at 2.0005 us, ready at 18.0005 us, outputs
-                                             settled from 25.6005 us (wakeup_us = 23.6,
-                                             ready_early_error_pct = 0.08).
-wakeup_ready_late           wakeup.txt       As above with ready at 30.0005 us (wakeup_us =
-                                             28.0, ready_early_error_pct = 0.02).
-garbled_field               sfdr.txt         sfdr_62dbc with a field that is not a number.
-garbled_truncated           sfdr.txt         sfdr_62dbc cut inside a row, no final newline.
-garbled_ragged              sfdr.txt         sfdr_62dbc with a row that lost its last field.
-garbled_nan                 sfdr.txt         sfdr_62dbc with a NaN value.
-bad_empty                   sfdr.txt         Empty file.
-bad_header                  sfdr.txt         Rows without the wr_vecnames header line.
-bad_time                    sfdr.txt         A repeated row, so time does not increase.
-bad_single_row              sfdr.txt         Header and one row.
-bad_inf                     sfdr.txt         An infinite value.
-bad_column                  wakeup.txt       wakeup_ready_late without the ready column.
-wakeup_second_worse         wakeup.txt       wakeup_ready_early, then enable low, then
-                                             wakeup_ready_late 44 us later (wakeup_us = 28.0,
-                                             ready_early_error_pct = 0.08).
-wakeup_first_worse          wakeup.txt       The same two pulses in the other order.
-feedthrough_80db            feedthrough.txt  Clock stopped low at 1 us, 0.4 V tone at 100 kHz
-                                             and a held output that droops 2 mV/ms with a leak
-                                             80 dB below the tone (feedthrough_db = -80.0).
-feedthrough_clocked         feedthrough.txt  As above with the clock still running, refused.
-==========================  ===============  ===============================================
+==========================  =================  ===============================================
+Folder                      File               Content
+==========================  =================  ===============================================
+sfdr_62dbc                  sfdr.txt           Tracked and held tone at 15/32 of fs with a third
+                                               harmonic 62.0 dBc down, 34 holds and an open
+                                               last hold (sfdr3_dbc = 62.0 with skip 2).
+undersampled_60dbc          undersampled.txt   As sfdr_62dbc with the tone at 29/32 of fs and its
+                                               compressive third harmonic 60.0 dBc down, which
+                                               fold to bins 3 and 9 (sfdr3_dbc = 60.0,
+                                               hd3_real_uv = -400, hd3_imag_uv = 0).
+function_gain               function.txt       Staircase from -0.4 V to 0.4 V held with a gain
+                                               of 0.99 and a 2 mV offset (sample_error_pct =
+                                               0.75, hold_cm_v = 0.905).
+settling_rise_worse         settling.txt       Exponential steps between -0.4 V and 0.4 V
+                                               (error_rise_pct = 0.040, error_fall_pct = 0.030,
+                                               first hold 1.0 %).
+settling_fall_worse         settling.txt       As above (error_rise_pct = 0.030,
+                                               error_fall_pct = 0.045).
+wakeup_ready_early          wakeup.txt         Enable at 2.0005 us, ready at 18.0005 us, outputs
+                                               settled from 25.6005 us (wakeup_us = 23.6,
+                                               ready_early_error_pct = 0.08).
+wakeup_ready_late           wakeup.txt         As above with ready at 30.0005 us (wakeup_us =
+                                               28.0, ready_early_error_pct = 0.02).
+garbled_field               sfdr.txt           sfdr_62dbc with a field that is not a number.
+garbled_truncated           sfdr.txt           sfdr_62dbc cut inside a row, no final newline.
+garbled_ragged              sfdr.txt           sfdr_62dbc with a row that lost its last field.
+garbled_nan                 sfdr.txt           sfdr_62dbc with a NaN value.
+bad_empty                   sfdr.txt           Empty file.
+bad_header                  sfdr.txt           Rows without the wr_vecnames header line.
+bad_time                    sfdr.txt           A repeated row, so time does not increase.
+bad_single_row              sfdr.txt           Header and one row.
+bad_inf                     sfdr.txt           An infinite value.
+bad_column                  wakeup.txt         wakeup_ready_late without the ready column.
+wakeup_second_worse         wakeup.txt         wakeup_ready_early, then enable low, then
+                                               wakeup_ready_late 44 us later (wakeup_us = 28.0,
+                                               ready_early_error_pct = 0.08).
+wakeup_first_worse          wakeup.txt         The same two pulses in the other order.
+feedthrough_80db            feedthrough.txt    Clock stopped low at 1 us, 0.4 V tone at 100 kHz
+                                               and a held output that droops 2 mV/ms with a leak
+                                               80 dB below the tone (feedthrough_db = -80.0).
+feedthrough_clocked         feedthrough.txt    As above with the clock still running, refused.
+==========================  =================  ===============================================
 """
 
 
@@ -149,9 +155,9 @@ def record(names, points, columns):
     return wrdata(["time"] + names, rows)
 
 
-def sfdr_case():
-    frequency = 15 / 32 / seconds(PERIOD)
-    harmonic = SFDR_AMPLITUDE * 10 ** (-SFDR_DBC / 20)
+def sfdr_case(cycles=15, dbc=SFDR_DBC):
+    frequency = cycles / 32 / seconds(PERIOD)
+    harmonic = SFDR_AMPLITUDE * 10 ** (-dbc / 20)
 
     def tone(time):
         angle = 2 * math.pi * frequency * time + SFDR_PHASE
@@ -304,6 +310,7 @@ def cases():
 
     files = {
         "sfdr_62dbc/sfdr.txt": sfdr,
+        "undersampled_60dbc/undersampled.txt": sfdr_case(UNDERSAMPLED_CYCLES, UNDERSAMPLED_DBC),
         "function_gain/function.txt": function_case(),
         "wakeup_ready_early/wakeup.txt": wakeup["wakeup_ready_early"],
         "wakeup_ready_late/wakeup.txt": wakeup["wakeup_ready_late"],
