@@ -1,11 +1,11 @@
 PYTHON ?= python3
 CONFIG := signoff/risetrack.toml
-BENCHES := function mute sfdr settling feedthrough power powerdown wakeup stability noise offset
+BENCHES := function mute sfdr undersampled settling feedthrough power powerdown wakeup stability noise offset
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TIGHT := build/converge/risetrack.toml
 SEQUENCER := build/spice/sequencer.spice
 
-.PHONY: all rtl layout sequencer sequencer-tb test sizing converge model crossed crossed-sfdr clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
+.PHONY: all rtl layout sequencer sequencer-tb test sizing converge model crossed crossed-blocks crossed-sfdr window window-mismatch clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
 
 # layout and sequencer, then the whole macro at tt, one bench after another (make -j runs them side by side)
 all: layout sequencer sequencer-tb $(addprefix sim-,$(BENCHES))
@@ -63,7 +63,9 @@ $(addprefix model-,$(CORNERS)): model-%: rtl layout sequencer
 CROSSED := ss_cold_1v9 ff_hot_1v7 ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc sf_cold_1v7 \
 	sf_cold_low_rc sf_hot_1v7 sf_cold_1v9 sf_hot_1v9 fs_cold_1v7 fs_hot_1v7 fs_cold_1v9 fs_hot_1v9
 
-crossed: rtl layout sequencer
+crossed: crossed-blocks crossed-sfdr
+
+crossed-blocks: rtl layout sequencer
 	set -e; for corner in $(CROSSED); do \
 	    signoff sim corners/crossed_core.toml core_sfdr --corner $$corner --samples 0 --out build/crossed/$$corner/core; \
 	    signoff sim corners/crossed.toml function stability settling powerdown wakeup --corner $$corner \
@@ -72,8 +74,23 @@ crossed: rtl layout sequencer
 
 crossed-sfdr: rtl layout sequencer
 	set -e; for corner in $(CROSSED); do \
-	    signoff sim corners/crossed.toml sfdr --corner $$corner --samples 0 --out build/crossed/$$corner/sfdr; \
+	    signoff sim corners/crossed.toml sfdr undersampled --corner $$corner --samples 0 -j 2 \
+	        --out build/crossed/$$corner/sfdr; \
 	done
+
+# sfdr in both zones at the edges of the input common-mode and reference window, every corner, outside CI
+comma := ,
+space := $(subst ,, )
+window: rtl layout sequencer
+	signoff sim $(CONFIG) sfdr undersampled --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+	    --at cm=0.9,1.1 -j 4 --out build/window/cm
+	signoff sim $(CONFIG) sfdr undersampled --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+	    --at reference=0.9u,1.1u -j 4 --out build/window/reference
+
+# both zones under mismatch, ten samples at the slow, cold end of the window, outside CI
+window-mismatch: rtl layout sequencer
+	signoff sim corners/mismatch.toml sfdr undersampled --corner ss_cold,sf_cold_low_rc --samples 10 -j 4 \
+	    --out build/window/mismatch
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include harness.spice
 .param vdd=1.8
-.param cm=1.0 amplitude=0.2 tone=226.5625k
+.param cm=1.0 reference=1u amplitude=0.2 tone=226.5625k
 
 vdd vdd 0 {vdd}
 vddref vdd_ref 0 {vdd}
@@ -16,7 +16,7 @@ vclamp clamp_drive 0 0
 vinp drive_p 0 sin({cm} {amplitude} {tone})
 vinn drive_n 0 sin({cm} {-amplitude} {tone})
 
-xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp outn ibias ref_out harness_analog
+xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp outn ibias ref_out harness_analog reference={reference}
 
 .control
 set num_threads=1

@@ -14,6 +14,7 @@ CENTRE = 1.5e-6
 FULL_SCALE = 0.8
 RECORD_POINTS = 32
 SIGNAL_BIN = 15
+UNDERSAMPLED_BIN = 29
 HARMONIC_BIN = 13
 SPECTRUM_POINTS = 1024
 SETTLE_AT = 600e-9
@@ -279,13 +280,21 @@ def alias_bin(harmonic_bin, points):
 
 
 def sfdr3_dbc(samples, signal_bin):
-    """Fundamental over the third harmonic of a coherent record, dBc, no window."""
+    """Fundamental over the third harmonic of a coherent record, dBc, no window.
+
+    signal_bin counts the tone's cycles in the record, in any Nyquist zone; the
+    tone and its harmonic are read where they fold.
+    """
     magnitude = magnitude_spectrum(samples)
-    fundamental = magnitude[signal_bin]
+    points = len(samples)
+    tone = alias_bin(signal_bin, points)
+    if tone in (0, points // 2):
+        raise ValueError(f"bin {signal_bin} folds to dc or to half the rate")
+    fundamental = magnitude[tone]
     if fundamental == 0:
-        raise ValueError(f"no tone in bin {signal_bin}")
-    third = alias_bin(3 * signal_bin, len(samples))
-    if third == signal_bin:
+        raise ValueError(f"no tone in bin {tone}")
+    third = alias_bin(3 * signal_bin, points)
+    if third == tone:
         raise ValueError(f"the third harmonic of bin {signal_bin} folds onto the tone")
     harmonic = max(magnitude[third], HARMONIC_FLOOR * fundamental)
     return float(20 * math.log10(fundamental / harmonic))
@@ -297,15 +306,21 @@ def sfdr3_record_dbc(parameters, amplitude=FULL_SCALE / 2):
     return sfdr3_dbc(record(parameters, amplitude, frequency, RECORD_POINTS), SIGNAL_BIN)
 
 
+def undersampled_record_dbc(parameters, amplitude=FULL_SCALE / 2):
+    """The undersampled record: 32 hold-centre samples of a tone at 29/32 of fs."""
+    frequency = UNDERSAMPLED_BIN / RECORD_POINTS * SAMPLE_RATE
+    return sfdr3_dbc(record(parameters, amplitude, frequency, RECORD_POINTS), UNDERSAMPLED_BIN)
+
+
 # 1024-sample sweeps
 
-def frequency_bins(count=16):
-    """Odd bins of a 1024-sample record from near dc to Nyquist, each coherent with the record."""
-    bins = np.unique(np.floor(np.linspace(1, SPECTRUM_POINTS // 2 - 1, count) / 2) * 2 + 1).astype(int)
+def frequency_bins(count=32):
+    """Odd bins of a 1024-sample record from near dc to near fs, both Nyquist zones, each coherent."""
+    bins = np.unique(np.floor(np.linspace(1, SPECTRUM_POINTS - 1, count) / 2) * 2 + 1).astype(int)
     return [int(b) for b in bins]
 
 
-def frequency_sweep(parameters, amplitude=FULL_SCALE / 2, count=16):
+def frequency_sweep(parameters, amplitude=FULL_SCALE / 2, count=32):
     rows = []
     for signal_bin in frequency_bins(count):
         frequency = signal_bin / SPECTRUM_POINTS * SAMPLE_RATE

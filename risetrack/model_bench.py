@@ -12,7 +12,7 @@ import numpy as np
 from risetrack import measure, model, post
 
 ROOT = Path(__file__).resolve().parent.parent
-SFDR_DECK = ROOT / "benches" / "sfdr.sp"
+RECORDS = {"sfdr": ROOT / "benches" / "sfdr.sp", "undersampled": ROOT / "benches" / "undersampled.sp"}
 
 LEVELS = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4]
 STAIRCASE = [0.1, -0.3, 0.4, -0.1, -0.4, 0.2, 0.0, 0.3, -0.2]
@@ -294,13 +294,13 @@ def expand(path, cells, taken, depth=0):
     return out
 
 
-def transistor_deck(env, cells):
+def transistor_deck(env, cells, deck):
     taken = set()
-    lines = expand(SFDR_DECK, cells, taken)
+    lines = expand(deck, cells, taken)
     title = lines[0]
     body = [line for line in lines[1:] if not END.match(line)]
     if "core" not in taken:
-        raise BenchError("the sfdr deck does not reach the core through its includes")
+        raise BenchError(f"{deck.name} does not reach the core through its includes")
     # the deck's own .param vdd is overridden by the corner's, as signoff does for plain decks
     text = "\n".join([f"{title} (model bench copy)", f".include {env['SIGNOFF_HEADER']}",
                       f".include {env['SIGNOFF_NETLIST']}"] + body + [f".param vdd={env['SIGNOFF_VDD']}", ".end", ""])
@@ -340,7 +340,7 @@ def main(argv=None):
                                      description="Fit the macro model at one corner and compare its sfdr3 with the transistors.")
     parser.parse_args(argv)
     began = time.monotonic()
-    record_run = None
+    record_runs = {}
 
     try:
         env = environment()
@@ -350,12 +350,13 @@ def main(argv=None):
         if needed:
             raise BenchError(f"the netlist lacks {', '.join(sorted(needed))}")
 
-        # the long transistor record runs beside the block runs
-        deck, taken = transistor_deck(env, cells)
+        # the long transistor records of both zones run beside the block runs
         record_folder = directory / "transistors"
-        record_run = start(record_folder, deck, "sfdr")
-        print(f"note: transistor record from the sfdr deck, cells from the run's netlist: {', '.join(taken)}",
-              file=sys.stderr)
+        for name, path in RECORDS.items():
+            deck, taken = transistor_deck(env, cells, path)
+            record_runs[name] = start(record_folder, deck, name)
+        print(f"note: transistor records from the sfdr and undersampled decks, cells from the run's netlist: "
+              f"{', '.join(taken)}", file=sys.stderr)
 
         blocks = directory / "blocks"
         for name, text in (("core", core_deck(env)), ("buffer", buffer_deck(env)), ("pedestal", pedestal_deck(env))):
@@ -367,26 +368,33 @@ def main(argv=None):
         (directory / "model_parameters.json").write_text(parameters.to_json() + "\n")
 
         model_sfdr3 = model.sfdr3_record_dbc(parameters)
+        model_undersampled = model.undersampled_record_dbc(parameters)
         model.write_sweep(directory / "model_frequency_sweep.csv", model.frequency_sweep(parameters))
         model.write_sweep(directory / "model_amplitude_sweep.csv", model.amplitude_sweep(parameters))
 
-        finish(record_folder, "sfdr", *record_run)
-        run, skip = post.BENCHES["sfdr"]
-        transistor = run(record_folder, skip)
-        transistor_sfdr3 = transistor["sfdr3_dbc"]
+        transistor = {}
+        for name in RECORDS:
+            finish(record_folder, name, *record_runs[name])
+            run, skip = post.BENCHES[name]
+            transistor[name] = run(record_folder, skip)["sfdr3_dbc"]
+        transistor_sfdr3 = transistor["sfdr"]
     except (BenchError, model.FitError, measure.MeasureError, measure.WaveformError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     finally:
-        # a failed block run must not leave the transistor record running
-        if record_run is not None and record_run[0].poll() is None:
-            record_run[0].kill()
-            record_run[0].wait()
+        # a failed block run must not leave a transistor record running
+        for process, _ in record_runs.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
     figures = {
         "sfdr3_error_db": abs(model_sfdr3 - transistor_sfdr3),
         "model_sfdr3_dbc": model_sfdr3,
         "transistor_sfdr3_dbc": transistor_sfdr3,
+        "undersampled_error_db": abs(model_undersampled - transistor["undersampled"]),
+        "model_undersampled_dbc": model_undersampled,
+        "transistor_undersampled_dbc": transistor["undersampled"],
         "model_gain_error_pct": model.gain_error_pct(parameters),
         "model_feedthrough_db": model.feedthrough_db(parameters),
         "model_muted_gain": parameters.muted_gain,

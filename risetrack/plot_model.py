@@ -23,11 +23,13 @@ def corner_of(path):
     return path.parent.name
 
 
-def draw(runs, column, label, name, doc):
+def draw(runs, column, label, name, doc, zone_edge=None):
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     for corner, table in runs:
         axes.plot(table[column], table["sfdr3_dbc"], marker="o", markersize=3, label=corner)
     axes.axhline(60, color="grey", linestyle="--", linewidth=0.8)
+    if zone_edge is not None:
+        axes.axvline(zone_edge, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel(label)
     axes.set_ylabel("SFDR3 (dBc), model")
     axes.grid(True, linewidth=0.3)
@@ -61,8 +63,8 @@ def main(argv=None):
     for corner, table in frequency:
         table["frequency_khz"] = table["frequency_hz"] / 1e3
     written = [
-        draw(frequency, "frequency_khz", "input frequency (kHz), full scale, fs 250 kHz", "model_sfdr3_frequency.png",
-             args.doc),
+        draw(frequency, "frequency_khz", "input frequency (kHz), full scale, fs 250 kHz, both zones",
+             "model_sfdr3_frequency.png", args.doc, zone_edge=model.SAMPLE_RATE / 2e3),
         draw(amplitude, "amplitude_dbfs", "input amplitude (dBFS) near 117 kHz", "model_sfdr3_amplitude.png",
              args.doc),
     ]

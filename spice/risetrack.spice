@@ -30,6 +30,12 @@ xbias vbn vbp vbpc vbt vref ibias bias_en clamp vdd vss bias
 * estimated wire loads between the schematic blocks; the drawn core's pins carry their own
 cwoutp outp vss 30f
 cwoutn outn vss 30f
+cwtrack track vss 50f
+cwtrackb track_b vss 50f
+cwmute mute vss 50f
+cwmuteb mute_b vss 50f
+cwholdp holdp vss 20f
+cwholdn holdn vss 20f
 cwvbn vbn vss 30f
 cwvbp vbp vss 20f
 cwvbpc vbpc vss 20f

@@ -64,13 +64,26 @@ def test_third_harmonic_bin_of_spec_record():
     assert model.alias_bin(3 * model.SIGNAL_BIN, model.RECORD_POINTS) == model.HARMONIC_BIN
 
 
-def test_frequency_sweep_is_coherent_and_below_nyquist():
+def test_frequency_sweep_is_coherent_and_spans_both_zones():
     bins = model.frequency_bins()
-    assert all(b % 2 == 1 and 0 < b < model.SPECTRUM_POINTS // 2 for b in bins)
+    assert all(b % 2 == 1 and 0 < b < model.SPECTRUM_POINTS for b in bins)
+    assert min(bins) < model.SPECTRUM_POINTS // 8 and max(bins) > model.SPECTRUM_POINTS * 7 // 8
     rows = model.frequency_sweep(cubic(0.05), count=4)
-    assert rows[-1]["frequency_hz"] < model.SAMPLE_RATE / 2
+    assert rows[0]["frequency_hz"] < model.SAMPLE_RATE / 2 < rows[-1]["frequency_hz"] < model.SAMPLE_RATE
+    # a static cubic gives the same sfdr3 in both zones
     expected = model.sfdr3_record_dbc(cubic(0.05))
     assert all(row["sfdr3_dbc"] == pytest.approx(expected, abs=0.1) for row in rows)
+    assert model.undersampled_record_dbc(cubic(0.05)) == pytest.approx(expected, abs=0.1)
+
+
+def test_sfdr3_folds_the_undersampled_tone():
+    angle = 2 * np.pi * model.UNDERSAMPLED_BIN / model.RECORD_POINTS * np.arange(model.RECORD_POINTS)
+    samples = 0.4 * np.sin(angle) + 0.4e-3 * np.sin(3 * angle)
+    assert model.sfdr3_dbc(samples, model.UNDERSAMPLED_BIN) == pytest.approx(60.0, abs=1e-6)
+    with pytest.raises(ValueError, match="folds onto the tone"):
+        model.sfdr3_dbc(np.sin(2 * np.pi * 8 / 32 * np.arange(32)), 24)
+    with pytest.raises(ValueError, match="half the rate"):
+        model.sfdr3_dbc(np.cos(np.pi * np.arange(32)), 16)
 
 
 def test_amplitude_sweep_spans_20_db():
