@@ -71,11 +71,21 @@ cwvbp vbp vss 20f
 cwvbpc vbpc vss 20f
 """
 
+# wire loads of the clock and hold nets, as in the macro
+CORE_LOADS = """
+cwtrack track vss 50f
+cwtrackb track_b vss 50f
+cwmute mute vss 50f
+cwmuteb mute_b vss 50f
+cwholdp holdp vss 20f
+cwholdn holdn vss 20f
+"""
+
 
 def core_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     # every dc point of these cells takes gmin stepping, about 2 s each, so the sweeps are coarse
-    lines = [common(env, "model: core at dc, in small signal and noise, switch and mute held by sources"), f"""
+    lines = [common(env, "model: core at dc, in small signal and noise, switch and mute held by sources"), CORE_LOADS, f"""
 vtrack track 0 {{vdd}}
 vtrackb track_b 0 0
 vmute mute 0 0
@@ -180,7 +190,7 @@ def pedestal_deck(env):
         point(edge + model.RAMP_TAIL, level + slope * model.RAMP_TAIL)
         point((index + 1) * period - 5e-9, level + slope * model.RAMP_TAIL)
     stop = (1 + 2 * len(STAIRCASE)) * period
-    return common(env, "model: pedestal and sampling instant of the core, ramps through a staircase of levels") + f"""
+    return common(env, "model: pedestal and sampling instant of the core, ramps through a staircase of levels") + CORE_LOADS + f"""
 * clock as in the benches, track first; the clock driver gives the switch and mute edges
 vclk clk_drive 0 pulse({{vdd}} 0 {model.TRACK_TIME} 2n 2n {hold:.9g} {period:.9g})
 rclock clk_drive clk 200
