@@ -32,8 +32,7 @@ dc vsweep -0.21 0.21 0.005
 let delta = 2m
 let ronp = delta / abs(i(vforwardp))
 let ronn = delta / abs(i(vforwardn))
-let ron = ronp
-let ron = ron * (ronp ge ronn) + ronn * (ronn gt ronp)
+let ron = ronp * (ronp ge ronn) + ronn * (ronn gt ronp)
 if length(ron) = points
   let ron_max_ohm = vecmax(ron)
   let ron_bottom_ohm = ron[0]
