@@ -27,6 +27,8 @@ SIZES = {
     "clamp_p": (4, 0.18, 1),        # xclampp
     "inverter_n": (0.5, 0.15, 1),   # xclampinvn
     "inverter_p": (1, 0.18, 1),     # xclampinvp
+    "well_track": (1, 0.18, 1),     # xwelltrackp, xwelltrackn
+    "well_hold": (1, 0.18, 1),      # xwellholdp, xwellholdn
     "hold": (27, 27),               # xholdp, xholdn
 }
 
@@ -249,17 +251,21 @@ def tap_strip(x0, x1, y, kind, net, rail=True, reach=None):
         box("met1", x0, y - 0.05, x1, y + 0.39, net)
 
 
+def tap_column(x, y0, y1, kind, net, metal=True):
+    box("tap", x, y0, x + 0.34, y1)
+    box("nsdm" if kind == "n" else "psdm", x - 0.125, y0 - 0.125, x + 0.465, y1 + 0.125)
+    cuts("licon", x + 0.085, y0 + 0.45, x + 0.255, y1 - 0.45, 0.17, 0.17)
+    box("li", x, y0, x + 0.34, y1, net)
+    if metal:
+        cuts("mcon", x + 0.085, y0 + 0.45, x + 0.255, y1 - 0.45, 0.17, 0.19)
+        box("met1", x - 0.05, y0 - 0.05, x + 0.39, y1 + 0.05, net)
+
+
 def tap_ring(x0, y0, x1, y1, kind, net, metal=True):
     tap_strip(x0, x1, y0, kind, net, metal)
     tap_strip(x0, x1, y1 - 0.34, kind, net, metal)
     for x in (x0, x1 - 0.34):
-        box("tap", x, y0, x + 0.34, y1)
-        box("nsdm" if kind == "n" else "psdm", x - 0.125, y0 - 0.125, x + 0.465, y1 + 0.125)
-        cuts("licon", x + 0.085, y0 + 0.45, x + 0.255, y1 - 0.45, 0.17, 0.17)
-        box("li", x, y0, x + 0.34, y1, net)
-        if metal:
-            cuts("mcon", x + 0.085, y0 + 0.45, x + 0.255, y1 - 0.45, 0.17, 0.19)
-            box("met1", x - 0.05, y0 - 0.05, x + 0.39, y1 + 0.05, net)
+        tap_column(x, y0, y1, kind, net, metal)
 
 
 # poly resistors: straight segments, joined at the heads by met1 (first resistor) or met2 (second),
@@ -624,7 +630,7 @@ inverter_n = strip(AXIS + 4.0, row_y, "n", height, length, ["clamp_b", "vss"], [
 gate_stub(inverter_n, 0, "clamp", "c5")
 n_top = max(device["outer"] for device in switches_n + [clamp_n, inverter_n])
 
-c5 = channel("c5", n_top + 0.4, ["track", "track_b", "clamp", "clamp_b"])
+c5 = channel("c5", n_top + 0.4, ["track", "track_b", "clamp", "clamp_b", "wellp", "welln"])
 row_y = c5 + 0.4 + 0.55
 width = switch_width("switch_p", "dummy_p")
 switches_p = [switch("switch_p", "dummy_p", "p", "track_b", AXIS - 9.0 - width, row_y, "bottom", "c6"),
@@ -639,8 +645,45 @@ height, length, _ = fingers("inverter_p")
 inverter_p = strip(AXIS + 4.0, row_y, "p", height, length, ["clamp_b", "vdd"], ["clamp"], "bottom",
                    pins={"clamp_b": "c6"}, rail=("vdd", rail))
 gate_stub(inverter_p, 0, "clamp", "c5")
-tap_strip(*WELL, rail, "n", "vdd")
-box("nwell", WELL[0] - 0.3, c5 + 0.1, WELL[1] + 0.3, rail + 0.34 + 0.3)
+
+# switch wells: an island each on wellp or welln, tapped on the outer side of the switch, beside the pfet
+# that ties the well to the preamp output in track
+# the tap stands 1.2 um off the switch to keep the well's wiring away from the hold node's columns
+height, length, _ = fingers("well_track")
+islands = []
+for device, well, source in zip(switches_p, ("wellp", "welln"), ("preamp_p", "preamp_n")):
+    left = device["right"] < AXIS
+    switch_x = device["columns"][0] - COLUMN / 2
+    tap_x = switch_x - 1.2 - 0.34 if left else device["right"] + 1.2
+    x = tap_x - 0.6 - strip_width(length, 1) if left else tap_x + 0.34 + 0.6
+    well_track = strip(x, row_y, "p", height, length, [source, well] if left else [well, source], ["track_b"],
+                       "bottom", pins={source: "c6"})
+    gate_stub(well_track, 0, "track_b", "c5")
+    tap_column(tap_x, row_y, p_top, "n", well)
+    drain_x = well_track["columns"][1 if left else 0]
+    box("met1", min(drain_x, tap_x), row_y + 0.4, max(drain_x, tap_x + 0.34), row_y + 0.7, well)
+    stub(well, tap_x + 0.17, row_y + 0.17, row_y + 0.17, "c5")
+    well_x0, well_x1 = min(x, switch_x) - 0.3, max(well_track["right"], device["right"]) + 0.3
+    box("nwell", well_x0, c5 + 0.1, well_x1, p_top + 0.3)
+    islands.append((well_x0, well_x1))
+
+# vdd well: clamp pfet, inverter pfet and the pfets that hold the switch wells at vdd
+# the drain stub steps out beside the diffusion, because the gate stub takes the line under the finger
+height, length, _ = fingers("well_hold")
+hold_width = strip_width(length, 1)
+for x, well in ((AXIS - 6.0 - hold_width, "wellp"), (AXIS + 6.0, "welln")):
+    left = x < AXIS
+    well_hold = strip(x, row_y, "p", height, length, [well, "vdd"] if left else ["vdd", well], ["track"], "bottom",
+                      rail=("vdd", rail))
+    gate_stub(well_hold, 0, "track", "c5")
+    drain_x = well_hold["columns"][0 if left else 1]
+    step_x = drain_x - 0.6 if left else drain_x + 0.6
+    box("met1", min(drain_x, step_x), row_y + 0.34, max(drain_x, step_x), row_y + 0.66, well)
+    stub(well, step_x, row_y + 0.5, row_y + 0.5, "c5")
+vdd_well = (AXIS - 6.0 - hold_width, AXIS + 6.0 + hold_width)
+assert vdd_well[0] - 0.3 - islands[0][1] >= 1.27 and islands[1][0] - vdd_well[1] - 0.3 >= 1.27, "nwell.2a"
+tap_strip(*vdd_well, rail, "n", "vdd", reach=WELL)
+box("nwell", vdd_well[0] - 0.3, c5 + 0.1, vdd_well[1] + 0.3, rail + 0.34 + 0.3)
 c6 = channel("c6", rail + 0.34 + 0.4, ["preamp_p", "preamp_n", "clamp_b", "holdp", "holdn"])
 height_total = c6 + 1.0
 
