@@ -41,7 +41,7 @@ Wells and guard rings
 
 The input pairs sit in a deep n-well with an n-well ring, an n-tap ring on vdd, and n-well strips between the p-well islands. A p-tap guard ring on vss encloses the cell, and the p-tap rails of the nfet rows, all on vss, meet it. The pfet strips sit in n-wells with n-tap rails on vdd. Only vss taps the substrate, because the island taps lie inside the deep n-well.
 
-The sampling pfets are the exception. Each sampling pfet, its dummy and its xwelltrack pfet share an n-well island on their own net (wellp or welln). The island is tapped by a vertical n-tap column on the outer side of the switch, 1.2 um from its diffusion, and the tap is strapped on met1 to the drain of the xwelltrack pfet. The well net reaches its xwellhold pfet on a met3 track of channel c5, which carries the switch gates and no hold net. The clamp pfet, the clamp inverter's pfet and both xwellhold pfets share the middle n-well on vdd. Its n-tap covers that well only, and its met1 rail continues across the old well's width to the vdd spine at x = 34.5 um. Each island is 1.64 um from the middle well, against the 1.27 um of rule nwell.2a, and the script asserts that spacing.
+The sampling pfets are the exception. Each sampling pfet, its dummy and its xwelltrack pfet share an n-well island on their own net (wellp or welln). The island is tapped by a vertical n-tap column on the outer side of the switch, 1.2 um from its diffusion, and the tap is strapped on met1 to the drain of the xwelltrack pfet. The well net reaches its xwellhold pfet on a met3 track of channel c5, which carries the switch gates and no hold net. The clamp pfet, the clamp inverter's pfet and both xwellhold pfets share the middle n-well on vdd. Its n-tap covers that well only, and its met1 rail runs on from x = 34 um to 116 um, so the vdd spine at x = 34.5 um still lands on it. Each island is 1.64 um from the middle well, against the 1.27 um of rule nwell.2a, and the script asserts that spacing.
 
 Ports
 -----
@@ -64,7 +64,7 @@ Status
 
 ``signoff run signoff/core.toml --only drc,lvs,pex`` reports no violation in the KLayout deck or in Magic's full rules, an LVS match of 51 devices and 16 ports, and 1287 fF of wiring capacitance (core.wiring_fF). The area figure, core.area_um2, is 23740 um2. The wiring puts about 7.6 fF between each hold node and its preamp output, across the open switch, and about 1.1 fF between each hold node and its switch well. Each switch well carries about 11 fF of wiring and well capacitance, 0.7 fF of it to the preamp output.
 
-The testbench benches/core_sfdr.sp drives the core alone with the tone of the sfdr testbench through 1 kOhm per side. The clock driver and the bias block are their netlists, with estimated wire loads of 50 fF on each clock net. Each hold node carries 20 fF of wire and a kit MIM of 4 um by 4 um for the buffer input. The table gives its figures on the extracted core from ``signoff run signoff/core.toml -j 2`` at reltol 1e-5, which ended SIGNOFF PASS.
+The testbench benches/core_sfdr.sp drives the core alone with the tone of the sfdr testbench through 1 kOhm per side. The clock driver and the bias block are their netlists, with an estimated wire load of 50 fF on each net from the clock driver. Each hold node carries 20 fF of wire and a kit MIM of 4 um by 4 um for the buffer input. The table gives its figures on the extracted core from ``signoff run signoff/core.toml -j 2`` at reltol 1e-5, which ended SIGNOFF PASS.
 
 =========  ===========  ==========
 corner     sfdr3_dbc    floor_dbc
