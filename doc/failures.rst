@@ -19,7 +19,7 @@ Hold-mode SFDR3 of 50 dBc
 The first sfdr run gave 50.1 dBc at tt. Two causes were separated by sampling the preamp output and the hold node on either side of the hold edge.
 
 - The preamp alone gave 63.9 dBc. Its input devices had their bulk at vss, so their threshold moved with the source, which follows the input. This added an expanding third-order term (62 dBc from the transconductor alone). The input pairs now sit in isolated p-wells tied to their sources, which gave 73.5 dBc for the transconductor and 71 dBc for the preamp.
-- The pedestal on the hold capacitors carried a cubic term of 0.064 V/V^3 (about 52 dBc). It came from the charge of the 60 um sampling pfet, whose threshold and so whose channel charge bend with the held voltage through body effect, and from its slow gate edge. The pfet was halved to 30 um (dummies 15 um) and the switch drivers were made stronger, which gave 72.4 dBc at tt. The on-resistance stays below 1.1 kOhm in the hold-node window at every corner, against 45 kOhm of RL.
+- The pedestal on the hold capacitors carried a cubic term of 0.064 V/V^3 (about 52 dBc). It came from the charge of the 60 um sampling pfet, whose threshold and so whose channel charge bend with the held voltage through body effect, and from its slow gate edge. The pfet was halved to 30 um (dummies 15 um) and the switch drivers were made stronger, which gave 72.4 dBc at tt. That halving was judged at the nominal input and the locked corners only. Swept later across the hold window (0.79 vdd +- 0.21 V) by the switch bench, the 30 um pfet with its well on vdd reached 2.21 kOhm at ss_cold and 3.49 kOhm at sf, 1.7 V, -40 C, at the bottom of the window, and not the 1.1 kOhm stated here before (see the entry on the switch at its knee).
 
 Mute edge too close to the switch edge
 --------------------------------------
@@ -179,3 +179,7 @@ The offset's 3-sigma of 37.2 mV (30 samples at tt, core extracted) was broken do
 
 A first attempt made the bleeds (and their diode and its dummy) 4 um long instead of 2 um. The offset's 3-sigma fell to 20.3 mV (mean -3.0 mV), but the cm loop's phase margin in track fell to 57.8 deg at ss_cold and 59.2 deg at ss_hot, because vbleed carries twice the gate area behind a diode of less gm. That change was not kept. Without the bleeds the other groups still add up to about 19 mV, so the 10 mV of the stretch row also needs the buffer input pairs and folding sources about three times smaller in offset, and the cm loop compensated again for longer bleeds.
 
+Transmission gate at its knee
+-----------------------------
+
+At the slow, cold, low-supply corners the hold window (1.14 V to 1.54 V at 1.7 V) starts where the sampling pfet, with its n-well on vdd, has about 0.56 V of source-body voltage. Its threshold then nearly equals the gate drive, and the nfet_01v8_lvt beside it is almost off. The switch bench gave 2.21 kOhm at ss_cold and 3.49 kOhm at sf_cold_1v7 and sf_cold_low_rc against the 1.5 kOhm of the window's budget, and undersampled at 29/32 of fs the whole macro gave 65.5 dBc at ss_cold (extracted core) and 59.3 dBc at sf_cold_low_rc (schematic), where the pfet's pedestal and the tracking lag made most of the third harmonic. The pfet and its dummy were moved into an n-well of their own per side, which two small pfets tie to the preamp output in track and to vdd in hold. The worst on-resistance became 960 Ohm (sf_cold_1v7) and the core's SFDR3 at least 65.0 dBc in both zones at every locked and crossed corner (schematic). A well left on the preamp output in hold as well forward-biased the hold-side junction, and at ss_hot the held value drifted 1.3 mV in a hold (61.9 dBc), which is why the well goes to vdd in hold. The attempts and their figures are in doc/window_switch.rst.
