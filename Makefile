@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TIGHT := build/converge/risetrack.toml
 SEQUENCER := build/spice/sequencer.spice
 
-.PHONY: all rtl layout sequencer sequencer-tb test sizing converge model crossed crossed-blocks crossed-sfdr window window-mismatch clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
+.PHONY: all rtl layout sequencer sequencer-tb test sizing converge model crossed crossed-blocks crossed-sfdr window window-mismatch offset-breakdown clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
 
 # layout and sequencer, then the whole macro at tt, one bench after another (make -j runs them side by side)
 all: layout sequencer sequencer-tb $(addprefix sim-,$(BENCHES))
@@ -91,6 +91,11 @@ window: rtl layout sequencer
 window-mismatch: rtl layout sequencer
 	signoff sim corners/mismatch.toml sfdr undersampled --corner ss_cold,sf_cold_low_rc --samples 10 -j 4 \
 	    --out build/window/mismatch
+
+# held offset at tt by device group on the schematic core, into build/offset_breakdown; SAMPLES names
+# the spec/offset folder of a signoff mismatch run to check the sum against its draws
+offset-breakdown: rtl sequencer
+	$(PYTHON) -m risetrack.offset_breakdown $(if $(SAMPLES),--samples $(SAMPLES))
 
 clean:
 	rm -rf build

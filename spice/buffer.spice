@@ -3,11 +3,11 @@
 .subckt buffer out inp inn vbn vbp vbpc bias_en vdd vss
 
 * input pair, inn folds to the mirror diode
-xinn fold_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3 ua each, most of the first-stage gm
-xinp fold_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xinn
+xinn fold_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 3 ua each, most of the first-stage gm; 80 um2 for matching
+xinp fold_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xinn
 
-* tail, 6 units of the vbn diode, so that the folding sources keep 2 ua over the pair a side
-* under a 20 % error between the vbn and vbp masters
+* tail, 6 units of the vbn diode; the folding sources take their 5 units a side from the same
+* diode, so 2 ua stay over the pair a side
 xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the bias diode
 xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
 xtail3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
@@ -15,17 +15,23 @@ xtail4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xtail5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
 xtail6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtail1
 
-* folding sources, 5 units of the vbp diode a side, 2 ua left for each cascode
-xsourcen1 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the pfet bias diode
-xsourcen2 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
-xsourcen3 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
-xsourcen4 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
-xsourcen5 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
-xsourcep1 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
-xsourcep2 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
-xsourcep3 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
-xsourcep4 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
-xsourcep5 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsourcen1
+* local source bias, one unit of the vbn diode into a pfet diode of the folding unit, so that the
+* folding sources can be long for matching while vbp keeps its short unit
+xsourcesink vsource vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the bias diode, 1 ua
+xsourcediode vsource vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ folding unit
+xsourceoff vsource bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, 0.18 long against leakage into the diode at ff_hot
+
+* folding sources, 5 units of the local diode a side, 2 ua left for each cascode
+xsourcen1 fold_n vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of the local diode
+xsourcen2 fold_n vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsourcen1
+xsourcen3 fold_n vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsourcen1
+xsourcen4 fold_n vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsourcen1
+xsourcen5 fold_n vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsourcen1
+xsourcep1 fold_p vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsourcen1
+xsourcep2 fold_p vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsourcen1
+xsourcep3 fold_p vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsourcen1
+xsourcep4 fold_p vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsourcen1
+xsourcep5 fold_p vsource vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsourcen1
 
 * cascodes
 xcascn mirror vbpc fold_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vsd of the sources near 0.2 v
