@@ -10,8 +10,12 @@ SEQUENCER := build/spice/sequencer.spice
 # layout and sequencer, then the whole macro at tt, one bench after another (make -j runs them side by side)
 all: layout sequencer sequencer-tb $(addprefix sim-,$(BENCHES))
 
+# the records at the nominal input common mode only; their window rows run in make window
+AT_sfdr := --at cm=1.0
+AT_undersampled := --at cm=1.0
+
 $(addprefix sim-,$(BENCHES)): sim-%: rtl layout sequencer
-	signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/sim/$*
+	signoff sim $(CONFIG) $* --corner tt --samples 0 $(AT_$*) --out build/sim/$*
 
 rtl:
 	$(MAKE) -C rtl
@@ -48,7 +52,7 @@ $(TIGHT): $(CONFIG)
 	grep -q 'reltol=1e-6' $@
 
 $(addprefix converge-,$(CORNERS)): converge-%: $(TIGHT) rtl layout sequencer
-	signoff sim $(TIGHT) sfdr --corner $* --samples 0 --out build/converge/$*
+	signoff sim $(TIGHT) sfdr --corner $* --samples 0 --at cm=1.0 --out build/converge/$*
 
 # the model bench at every corner, one after another because each runs two ngspice jobs, then the
 # datasheet's sfdr3 curves from its sweeps (needs matplotlib)
@@ -74,7 +78,7 @@ crossed-blocks: rtl layout sequencer
 
 crossed-sfdr: rtl layout sequencer
 	set -e; for corner in $(CROSSED); do \
-	    signoff sim corners/crossed.toml sfdr undersampled --corner $$corner --samples 0 -j 2 \
+	    signoff sim corners/crossed.toml sfdr undersampled --corner $$corner --samples 0 --at cm=1.0 -j 2 \
 	        --out build/crossed/$$corner/sfdr; \
 	done
 
@@ -89,7 +93,7 @@ window: rtl layout sequencer
 
 # both zones under mismatch, ten samples at the slow, cold end of the window, outside CI
 window-mismatch: rtl layout sequencer
-	signoff sim corners/mismatch.toml sfdr undersampled --corner ss_cold,sf_cold_low_rc --samples 10 -j 4 \
+	signoff sim corners/mismatch.toml sfdr undersampled --corner ss_cold,sf_cold_low_rc --samples 10 --at cm=1.0 -j 4 \
 	    --out build/window/mismatch
 
 # held offset at tt by device group on the schematic core, into build/offset_breakdown; SAMPLES names

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reading and hand calculation, with no simulation, and a second reading of the plan added DR8. The first cut was then reviewed by reading its netlists and benches and by running its decks again, which gave DR9 to DR14. Each row gives the failing case, its severity, the fix taken into the design and the run that covers it now.
+The plan was reviewed before circuit work by reading and hand calculation, with no simulation, and a second reading of the plan added DR8. The first cut was then reviewed by reading its netlists and benches and by running its decks again, which gave DR9 to DR14. The signed-off macro was reviewed the same way outside its locked conditions (input common mode and reference moved, the second Nyquist zone, a late input step, the switch alone), which gave DR15 to DR22, and the plan's sections on the operating window, undersampling, accuracy and the drawn macro were reviewed before that work, which gave DR23 to DR28. Rows whose fix belongs to a later step are marked not built yet. Each row gives the failing case, its severity, the fix taken into the design and the run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,73 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
      - serious
      - The sequencer is part of the macro. enable, reset_n and ready are pins of the top level beside clk and ibias, and bias_en and clamp are inner nets. The routed sequencer's gate-level netlist, in the kit's standard cells, is simulated inside the transistor-level macro.
      - wakeup at every corner through the macro's own pins, and function, power and powerdown on the whole macro; the sequencer testbench and flow
+   * - DR15
+     - The input common-mode range was narrow and stated nowhere. With the core extracted, SFDR3 read 55.2 dBc at input CM 0.9 V at ss_cold (tail VDS 0.171 V at the bottom of the input range) and 56.9 dBc at CM 1.1 V at ss_hot (input-device VDS about 0.11 V at the top).
+     - serious
+     - Design window of input CM 0.9 V to 1.1 V and ibias 0.9 uA to 1.1 uA. Own rows sfdr3_cm_low (ss_cold, CM 0.9 V) and sfdr3_cm_high (ss_hot, CM 1.1 V) at 60 dBc. The headroom testbench and its rows tail_headroom and input_headroom (50 mV each) are built as a study, and the sizes that meet them are not taken yet, because they cost 3.6 dB at nominal CM and miss 60 dBc in the second zone at the window's edges (doc/window_headroom.rst). Not built yet: the preamp change and its layout, listed in signoff/pending.
+     - rows sfdr3_cm_low and sfdr3_cm_high (pending); ``make window``
+   * - DR16
+     - The transmission gate worked at its knee at the bottom of the hold window: the switch bench gave 2.21 kOhm at ss_cold and 3.49 kOhm at sf, 1.7 V, -40 C, and undersampled at 29/32 of fs SFDR3 read 65.5 dBc at ss_cold and 59.3 dBc at sf_cold_low_rc (schematic). A failure note claimed under 1.1 kOhm.
+     - serious
+     - The sampling pfet and its dummy sit in an n-well of their own per side, tied to the preamp output in track and to vdd in hold by two small pfets, so the pfet loses its body effect where it conducts. Worst on-resistance 960 Ohm over every locked and crossed corner. The failure note now quotes the switch bench. Locked row sfdr3_undersampled and its own floor row undersampled_floor. Planted fault switch_well_on_vdd.
+     - switch bench, row switch_ron and its fault; undersampled bench at every corner; ``make crossed``
+   * - DR17
+     - For the converter the macro gave about 8.7 bits: 490 uV of noise, an offset 3-sigma of 37.2 mV before trim and a held gain spread of 1.8 % over temperature, with no figure in LSB or ENOB.
+     - serious for the product
+     - Offset: broken down by every device group (doc/offset.rst); the hold buffers are sized for matching (20.1 mV with the core extracted); the split bleed is drawn next. Not built yet: the noise analysis and the datasheet in LSB and ENOB.
+     - offset bench (stretch row), ``make offset-breakdown``
+   * - DR18
+     - wakeup_ready_valid judged the outputs against hold centres that still drift, so its true margin was smaller than it read, with the tail master's dip at the clamp release.
+     - moderate
+     - Not built yet.
+     - wakeup bench
+   * - DR19
+     - The settling row's step arrives at a track edge, so it measures the pedestal's recovery and not a late full-scale step.
+     - moderate
+     - Not built yet.
+     - settling bench
+   * - DR20
+     - core_sfdr drove the core from ideal sources and an ideal mute delay, and the analog level carried no wire loads on the clock and hold nets.
+     - minor
+     - core_sfdr takes its clocks from the clock driver and its bias from the bias block, fed by a pfet mirror, and the analog level, core_sfdr and the model's block runs carry 50 fF on track, track_b, mute and mute_b and 20 fF on holdp and holdn until those nets are drawn. SFDR3 at tt fell by 1.2 dB with the loads (whole macro) and the model's agreement row moved to 1.79 dB.
+     - core_sfdr; sfdr; model
+   * - DR21
+     - The noise testbench's hold-mode analysis took the buffers' noise 0.25 V off their operating point.
+     - minor
+     - Not built yet.
+     - noise bench
+   * - DR22
+     - A 792 kB simulated waveform is committed as a test case, and flow/spice.py carries a hand-written netlist reader where the flow's own writer serves.
+     - minor
+     - Not built yet.
+     - pytest; flow bench
+   * - DR23
+     - The SFDR3 term budget did not add up, and at 29/32 of fs the on-resistance term grows.
+     - serious
+     - The sfdr, core_sfdr and undersampled posts print the third-harmonic bin referred to the tone's phase (hd3_real_uv, hd3_imag_uv), so in-phase and quadrature terms are judged apart. With the switched well the pfet's pedestal at sf_cold_low_rc fell from -229 uV to -70 uV and the tracking part from -158j uV to -37j uV (doc/window_switch.rst).
+     - undersampled and sfdr benches
+   * - DR24
+     - At 1.7 V and -40 C the hold window must carry the swing at the held gain, the top budget and half the 3-sigma offset, and closes only with a smaller offset and gain error; mismatch was drawn at tt only.
+     - serious
+     - The switch's knee no longer bounds the window's bottom (960 Ohm worst). The offset fell to 20.1 mV 3-sigma at tt. ``make window-mismatch`` draws 10 samples in both zones at ss_cold and sf_cold_low_rc.
+     - ``make window-mismatch``, recorded in doc/window.rst
+   * - DR25
+     - The cm loop's trimmed part of a split bleed must span 0 to about 40 % of the bleed over the window, and the named groups explained only part of the offset.
+     - serious
+     - The offset was broken down by every device group on the schematic core (27.8 mV of 31.7 mV, correlation 0.998 with signoff's 30 draws). The split bleed (fixed part mirrored from the tail master, trimmed part 29 % to 37 % of the bleed) gave 9.32 mV on the schematic and is being drawn.
+     - ``make offset-breakdown``; offset and stability benches
+   * - DR26
+     - The assembled macro would be checked nowhere, and coupling between its wires is seen in no extraction.
+     - serious
+     - Not built yet (the drawn macro).
+     - the assembled macro's configuration
+   * - DR27
+     - The plan's CI figure was wrong.
+     - serious
+     - Each step records its benches' CPU time and the clean clone's wall time in the README.
+     - README, CI time
+   * - DR28
+     - The noise aim of 300 uV is below what the listed steps can give.
+     - minor
+     - Not built yet.
+     - noise bench (stretch row)

@@ -117,7 +117,10 @@ function, power, powerdown and wakeup drive the whole macro through its pins, fr
 | `make sequencer-tb` | runs the sequencer's self-checking testbench in Icarus |
 | `make model` | runs the model bench at every corner and draws the model's SFDR3 curves into doc/ (needs matplotlib) |
 | `make converge` | runs the sfdr bench at every corner with the tolerances ten times tighter than the configuration's |
-| `make crossed`, `make crossed-sfdr` | run each block's shortest bench, or the sfdr bench, at the crossed corners of corners/crossed.toml, outside CI |
+| `make crossed` | runs each block's shortest bench (`make crossed-blocks`) and the sfdr and undersampled records (`make crossed-sfdr`) at the crossed corners of corners/crossed.toml, outside CI |
+| `make window` | runs the sfdr and undersampled records at input CM 0.9 V and 1.1 V and at a reference of 0.9 uA and 1.1 uA, at every corner, outside CI |
+| `make window-mismatch` | runs both records under 10 mismatch samples at ss_cold and at sf_cold_low_rc (corners/mismatch.toml), outside CI |
+| `make offset-breakdown` | splits the offset at tt by device group on the schematic core, each device shifted alone by its kit sigma (doc/offset.rst) |
 | `make sizing` | sweeps the gm/ID, delay and switch tables and the preamp transfer in ngspice again |
 
 `python3 -m risetrack.datasheet` writes the tables and figures of doc/datasheet.rst from the sign-off runs in build/signoff and the flow run in build/flow (it needs matplotlib). `$PYTHON_EXE layout/plot.py` draws doc/core_layout.png from the GDS.
