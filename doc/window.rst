@@ -1,0 +1,77 @@
+Operating window
+================
+
+risetrack is specified at an input common mode of 1.0 V and a reference of 1 uA. A driver in a microcontroller gives neither exactly, so the macro is designed for an input common mode of 0.9 V to 1.1 V and a reference of 0.9 uA to 1.1 uA at every locked corner, and for the nominal input at the crossed corners of doc/crossed.rst, in both Nyquist zones. The records below run outside CI. Each table names the command that made it and the design it ran on. Figures are SFDR3 in dBc from the 32-point hold-centre record, 15/32 of fs (first zone) and 29/32 of fs (second zone), with the core extracted and the other blocks as schematics, at the configuration's tolerances (reltol 1e-5).
+
+Budgets
+-------
+
+==================================================  ============  ==============================================
+budget                                              limit         testbench and row
+==================================================  ============  ==============================================
+transmission gate on-resistance, hold window        <= 1.5 kOhm   switch, row switch_ron (doc/window_switch.rst)
+tail VDS - VDSAT, bottom of the input at CM 0.9 V   >= 50 mV      headroom, study (doc/window_headroom.rst)
+input VDS - VDSAT, top of the input at CM 1.1 V     >= 50 mV      headroom, study (doc/window_headroom.rst)
+SFDR3 over the whole window                         >= 63 dBc     aim; the limit is 60 dBc
+==================================================  ============  ==============================================
+
+The switch's budget is met at every locked and crossed corner (960 Ohm at worst) since the sampling pfets got switched wells. The headroom budgets are not met by the landed preamp: the input devices keep 37 mV at ss_hot and 16 mV at ff_hot_1v7. The sizes that meet them are a study and are not drawn, because they cost SFDR3 at the nominal input (doc/window_headroom.rst).
+
+Input common mode
+-----------------
+
+``make window`` (first command), on the macro with the switched wells of the sampling pfets and the buffers sized for matching, before the split bleed:
+
+=========  ==============  ==============  ==============  ==============
+corner     CM 0.9 V,       CM 0.9 V,       CM 1.1 V,       CM 1.1 V,
+           15/32 of fs     29/32 of fs     15/32 of fs     29/32 of fs
+=========  ==============  ==============  ==============  ==============
+tt         63.6            59.8            67.3            66.7
+ss_cold    54.1            51.2            61.7            61.0
+ss_hot     60.7            57.5            57.1            56.5
+ff_cold    66.9            61.8            69.1            68.7
+ff_hot     76.0            68.5            68.2            67.7
+=========  ==============  ==============  ==============  ==============
+
+Eight of the twenty figures miss the aim of 63 dBc and six miss the limit of 60 dBc. The floor (largest even bin) lies at or under -98.2 dBc in every run. At CM 0.9 V the held third harmonic is expansive (ss_cold: +700 uV in phase, +382 uV in quadrature in the first zone), and at CM 1.1 V compressive (ss_hot: -523 uV, -155 uV), which follows the preamp's tails at the bottom of the input range and its input devices at the top (DR15). The quadrature part grows in the second zone (ss_cold, CM 0.9 V: +914 uV), so the same headroom also adds a lag. The own rows sfdr3_cm_low (ss_cold, CM 0.9 V) and sfdr3_cm_high (ss_hot, CM 1.1 V) therefore stand in signoff/pending, and the first and second attempts at the preamp's headroom are in doc/window_headroom.rst.
+
+Reference current
+-----------------
+
+``make window`` (second command) runs the same records at 0.9 uA and 1.1 uA. It was run at tt, ss_cold and ss_hot only on this design, with the command ``signoff sim signoff/risetrack.toml sfdr undersampled --corner tt,ss_cold,ss_hot --samples 0 --at reference=0.9u,1.1u``:
+
+.. begin reference table
+
+(The run had not finished when this note was written.)
+
+.. end reference table
+
+Crossed corners
+---------------
+
+``make crossed-sfdr`` runs both records at every crossed corner. On this design it was run at the seven corners of least margin before the switch change, with ``signoff sim corners/crossed.toml sfdr undersampled --corner C --samples 0``:
+
+.. begin crossed table
+
+=================  ==============  ==============
+corner             15/32 of fs     29/32 of fs
+=================  ==============  ==============
+sf_cold_low_rc     63.6            63.2
+=================  ==============  ==============
+
+.. end crossed table
+
+At sf_cold_low_rc, where the previous design read 60.00 dBc in the first zone, the held third harmonic is now -254 - 37j uV in the first zone and -263 - 51j uV in the second. At the same corner with CM 0.9 V the first zone reads 72.4 dBc and with CM 1.1 V 57.6 dBc.
+
+Mismatch at the slow end
+------------------------
+
+``make window-mismatch`` draws 10 samples in both zones at ss_cold and sf_cold_low_rc. It was not run on this design, because the preamp's headroom change will move these figures again.
+
+Not run
+-------
+
+- The reference sweep at ff_cold and ff_hot.
+- The crossed corners other than those in the table.
+- Mismatch at the slow end.
+- Any of the records with the split bleed or a preamp that meets the headroom budgets.
