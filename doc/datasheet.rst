@@ -58,6 +58,7 @@ Supply                         1.7 V to 1.9 V
 Temperature                    -40 C to 85 C
 Process                        SKY130, typical, slow and fast corners
 Input                          0.8 Vpp differential, 1.0 V common mode, 1 kOhm source
+Input frequency                DC to 125 kHz, and 125 kHz to 250 kHz undersampled
 Sample clock                   250 kHz, 1 us high (track), 3 us low (hold), 2 ns edges
 Reference current              1 uA into ibias
 Load                           1 pF to vss on each output
@@ -70,7 +71,11 @@ Electrical characteristics
 
 Minimum, typical and maximum are taken over the five corners, and mismatch over fixed-seed samples at tt. The figures come from ``signoff run signoff/risetrack.toml`` and ``signoff run signoff/core.toml`` at reltol 1e-5, vntol 1e-9 and abstol 1e-15. The core (preamp, switches and hold capacitors) is simulated from its extracted layout, and the buffers, clock driver, bias and sequencer from their netlists with estimated wire loads. The model row compares the behavioural model with the transistors on the same record. Noise is an estimate from .noise in track and in hold with kT/C, because ngspice has no periodic noise analysis.
 
-The sign-off corners pair slow transistors with high resistors and capacitors, and fast ones with low. At the other pairings that the supply, temperature and process ranges allow, every block meets its rows, but SFDR3 falls to 60.0 dBc with a slow nfet and a fast pfet at 1.7 V and -40 C with low resistors and capacitors (crossed corners, in the project's doc/crossed.rst).
+The design window is an input common mode of 0.9 V to 1.1 V and a reference of 0.9 uA to 1.1 uA. It is not closed yet. At the ends of the common-mode range SFDR3 falls to 54.1 dBc (ss_cold, 0.9 V) and 57.1 dBc (ss_hot, 1.1 V) in the first zone and to 51.2 dBc and 56.5 dBc in the second, so the figures below hold at 1.0 V and 1 uA only. The records of the window are in the project's doc/window.rst.
+
+Inputs between 125 kHz and 250 kHz are sampled in the second Nyquist zone with no change of mode. They alias to the first zone, and the held third harmonic folds with them, so a tone at 29/32 of fs is held as a tone at 3/32 of fs with its third harmonic at 9/32.
+
+The sign-off corners pair slow transistors with high resistors and capacitors, and fast ones with low. At the other pairings that the supply, temperature and process ranges allow, the least SFDR3 is 63.6 dBc in the first zone and 63.2 dBc in the second, with a slow nfet and a fast pfet at 1.7 V and -40 C with low resistors and capacitors (crossed corners, in the project's doc/crossed.rst and doc/window.rst).
 
 .. begin generated characteristics
 .. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
@@ -401,7 +406,7 @@ The settling curve is the error of the differential output after each hold edge 
 
 .. image:: settling.png
 
-SFDR3 against input frequency (full scale) and against amplitude (near 117 kHz) comes from the behavioural model, fitted at each corner by the model bench (``make model``) and run on 1024-sample records.
+SFDR3 against input frequency (full scale, both Nyquist zones up to fs) and against amplitude (near 117 kHz) comes from the behavioural model, fitted at each corner by the model bench (``make model``) and run on 1024-sample records. The dotted line marks fs/2, above which the input is undersampled. On the 32-point record at 29/32 of fs the model reads within 0.54 dB of the transistors at tt.
 
 .. image:: model_sfdr3_frequency.png
 
