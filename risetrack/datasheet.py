@@ -28,6 +28,7 @@ ROWS = [
     ("risetrack", "sfdr3_cm_high", "Hold-mode SFDR3, input CM 1.1 V"),
     ("risetrack", "sfdr3_undersampled", "Hold-mode SFDR3, 29/32 of fs"),
     ("risetrack", "undersampled_floor", "Floor of the undersampled record"),
+    ("risetrack", "switch_ron", "Switch on-resistance over the hold window"),
     ("core", "core_sfdr3", "SFDR3 of the core alone"),
     ("risetrack", "model_sfdr3", "Model SFDR3 against transistors"),
     ("risetrack", "feedthrough", "Hold-mode feedthrough"),
@@ -119,7 +120,8 @@ def number(value):
 
 def characteristic(name, row, entries):
     """Minimum, typical, maximum over the corners and the mismatch spread of one row."""
-    corners = {where: value for where, value, _ in entries if where in CORNERS}
+    # a row run at a parameter value reads "corner name=value"
+    corners = {where: value for where, value, _ in entries if where.split(" ")[0] in CORNERS and " sample " not in where and "sigma" not in where}
     samples = [value for where, value, _ in entries if " sample " in where]
     statistic = [value for where, value, _ in entries if "sigma" in where]
     cells = {"min": "", "typ": "", "max": "", "spread": ""}
