@@ -121,7 +121,7 @@ def number(value):
 def characteristic(name, row, entries):
     """Minimum, typical, maximum over the corners and the mismatch spread of one row."""
     # a row run at a parameter value reads "corner name=value"
-    corners = {where: value for where, value, _ in entries if where.split(" ")[0] in CORNERS and " sample " not in where and "sigma" not in where}
+    corners = {where: value for where, value, _ in entries if re.split(r"[ ,]", where)[0] in CORNERS and " sample " not in where and "sigma" not in where}
     samples = [value for where, value, _ in entries if " sample " in where]
     statistic = [value for where, value, _ in entries if "sigma" in where]
     cells = {"min": "", "typ": "", "max": "", "spread": ""}
