@@ -10,14 +10,18 @@ SIZES = {
     "degeneration": (1, 517, 12),   # xa, xb: xre
     "quad": (12, 0.5, 1),           # xcasp/n, xstraightp/n, xcrossp/n
     "load": (1, 137, 4),            # xrlp, xrln
-    "bleed": (22, 2, 2),            # xbleedap/an/bp/bn
+    "bleed": (20, 6, 4),            # xbleedap/an/bp/bn, trimmed part
+    "bleed_fixed": (12, 15, 4),     # xbleedfixedap/an/bp/bn
+    "bleed_fixed_diode": (2.14, 15, 1),  # xbleedfixeddiode
+    "bleed_fixed_off": (1, 0.18, 1),     # xbleedfixedoff
+    "tail_unit": (8, 8, 1),         # xbleedref, xcmsink
     "sense": (0.35, 900, 22),       # xsensep, xsensen
     "sense_down": (0.35, 675, 16),  # xsensedown
     "sense_off": (1, 0.5, 1),       # xsenseoff
     "sense_cap": (50, 20, 2),       # xsensecap, one finger in each corner
     "cm_pair": (4, 1, 1),           # xcmsense, xcmref
     "cm_tail": (16, 8, 2),          # xcmtail
-    "cm_load": (2, 2, 1),           # xcmload, xbleeddiode
+    "cm_mirror": (5.6, 6, 2),       # xcmload, xcmmirror, xbleeddiode
     "bleed_off": (1, 0.15, 1),      # xbleedoff
     "switch_n": (5, 0.15, 2),       # xswnp, xswnn
     "switch_p": (30, 0.18, 4),      # xswpp, xswpn
@@ -413,8 +417,77 @@ AXIS = WIDTH / 2
 RING = 0.5
 FULL = (RING, WIDTH - RING)
 
+# foot: fixed and trimmed bleeds in one n-well on vdd, each in a common centroid of two units a device
+# the rows of a pair face one channel, the lower row wired to its lower half and the upper row to its upper
+# half, so that the stubs of the two rows never meet
+BLEEDS = {"ap": "drain_ap", "an": "drain_an", "bp": "drain_bp", "bn": "drain_bn"}
+height, length, nf = fingers("bleed_fixed")
+fixed_width = strip_width(length, 2 + nf)
+diode_x = AXIS + fixed_width / 2 + 1.5
+clamp_x = diode_x + strip_width(SIZES["bleed_fixed_diode"][1], 1) + 0.7
+clamp_right = clamp_x + strip_width(SIZES["bleed_fixed_off"][1], 1)
+BAND = (WIDTH - clamp_right - 1.0, clamp_right + 1.0)
+band_rails = []
+
+
+def bleed_row(size, names, gate, x, y, gate_side, channel_name, rail_y):
+    height, length, nf = fingers(size)
+    assert nf % 4 == 0, "each unit is two fingers about its drain"
+    columns = ["vdd", "vdd"]
+    for name in names:
+        columns += [BLEEDS[name] if k % 2 == 0 else "vdd" for k in range(nf // 2)]
+    columns += ["vdd"]
+    gates = ["vdd"] + [gate] * (len(columns) - 3) + ["vdd"]
+    device = strip(x, y, "p", height, length, columns, gates, gate_side,
+                   pins={BLEEDS[name]: channel_name for name in names}, rail=("vdd", rail_y))
+    gate_stub(device, 1, gate, channel_name)
+    return device
+
+
+def bleed_pair(bottom, size, rows, gate, names, slots, beside=None, extra=()):
+    tap_strip(*BAND, bottom, "n", "vdd")
+    band_rails.append(bottom)
+    height, length, nf = fingers(size)
+    x = AXIS - strip_width(length, 2 + len(rows[0]) * nf // 2) / 2
+    low = bleed_row(size, rows[0], gate, x, bottom + 0.34 + 0.4, "top", names[0], bottom)
+    outer = low["outer"] if beside is None else max(low["outer"], beside(low["bottom"], bottom))
+    nets = [[BLEEDS[name] for name in row] + [gate] for row in rows]
+    nets[0] += list(extra)
+    nets[0] += [None] * (slots - len(nets[0]))
+    nets[1] += [None] * (slots - len(nets[1]))
+    y = channel(names[1], channel(names[0], outer + 0.4, nets[0]), nets[1]) + 0.4 + 0.55
+    top = y + height + 0.4
+    bleed_row(size, rows[1], gate, x, y, "bottom", names[1], top)
+    return top
+
+
+# the fixed part's diode and its power-down clamp sit beside the lowest fixed row
+# the clamp's drain is strapped on met1 to the diode, because its gate stub leaves no room for a second one
+def fixed_diode(y, rail_y):
+    height, length, _ = fingers("bleed_fixed_diode")
+    diode = strip(diode_x, y, "p", height, length, ["vdd", "bleed_fixed"], ["bleed_fixed"], "top",
+                  rail=("vdd", rail_y))
+    gate_stub(diode, 0, "bleed_fixed", "b0")
+    height, length, _ = fingers("bleed_fixed_off")
+    clamp = strip(clamp_x, y, "p", height, length, ["bleed_fixed", "vdd"], ["bias_en"], "top",
+                  rail=("vdd", rail_y))
+    gate_stub(clamp, 0, "bias_en", "b0")
+    box("met1", diode["columns"][1], y + 0.3, clamp["columns"][0], y + 0.6, "bleed_fixed")
+    return max(diode["outer"], clamp["outer"])
+
+
+# the fixed rows form a common centroid over both pairs, the trimmed rows over their own pair
+y = RING + 0.34 + 1.2
+y = bleed_pair(y, "bleed_fixed", (("ap", "an"), ("bp", "bn")), "bleed_fixed", ("b0", "b1"), 4,
+               beside=fixed_diode, extra=["bias_en"])
+y = bleed_pair(y, "bleed_fixed", (("bn", "bp"), ("an", "ap")), "bleed_fixed", ("b2", "b3"), 4)
+y = bleed_pair(y, "bleed", (("ap", "an", "bp", "bn"), ("bn", "bp", "an", "ap")), "vbleed", ("b4", "b5"), 5)
+tap_strip(*BAND, y, "n", "vdd")
+band_rails.append(y)
+box("nwell", BAND[0] - 0.3, band_rails[0] - 0.3, BAND[1] + 0.3, y + 0.34 + 0.3)
+
 # bottom rows: one tail a row, each transconductor's pair about the middle, and the cm loop's nfets
-c0 = channel("c0", RING + 0.7, ["source_ap", "cm_tail", "cm_dummy", "vbleed", "sense_foot"])
+c0 = channel("c0", y + 0.34 + 0.7, ["source_ap", "cm_tail", "cm_mirror", "vbleed", "sense_foot"])
 rail = c0 + 0.3
 tap_strip(RING + 0.34, WIDTH - RING - 0.34, rail, "p", "vss", reach=FULL)
 row_y = rail + 0.34 + 0.4
@@ -459,8 +532,8 @@ gate_stub(sense_off, 0, "bias_en", "c1a")
 height, length, _ = fingers("cm_pair")
 x -= 1.0 + strip_width(length, 2)
 assert x > RING + 1.0, "the tails leave no room for the cm pair"
-pair = strip(x, row_y, "lvt", height, length, ["cm_dummy", "cm_tail", "vbleed"], ["trim", "vref"], "top",
-             pins={"cm_dummy": "c0", "cm_tail": "c0", "vbleed": "c0"})
+pair = strip(x, row_y, "lvt", height, length, ["cm_mirror", "cm_tail", "vbleed"], ["trim", "vref"], "top",
+             pins={"cm_mirror": "c0", "cm_tail": "c0", "vbleed": "c0"})
 gate_stub(pair, 0, "trim", "c1a")
 gate_stub(pair, 1, "vref", "c1a")
 height, length, nf = fingers("cm_tail")
@@ -470,9 +543,19 @@ cm_tail = strip(x, row_y, "n", height, length, ["vss" if k % 2 == 0 else "cm_tai
                 ["vbt"] * nf, "top", pins={"cm_tail": "c0"}, rail=("vss", row_y - 0.4))
 gate_stub(cm_tail, 0, "vbt", "c1a")
 
+# the fixed bleed's reference and the trim mirror's sink: one tail finger each, at the two ends of a middle
+# tail row, with a dummy on the outer side as the tails have at their source ends
+height, length, _ = fingers("tail_unit")
+unit_width = strip_width(length, 2)
+for x, columns, gates, net in ((RING + 1.0, ["vss", "vss", "bleed_fixed"], ["vss", "vbt"], "bleed_fixed"),
+                               (WIDTH - RING - 1.0 - unit_width, ["vbleed", "vss", "vss"], ["vbt", "vss"], "vbleed")):
+    unit = strip(x, tails[2]["bottom"], "n", height, length, columns, gates, "top", pins={net: "c1a"},
+                 rail=("vss", middle_rail))
+    gate_stub(unit, gates.index("vbt"), "vbt", "c1a")
+
 # second row: load and degeneration resistors, input pairs in deep n-well, sense divider
 # the tracks of the stubs from below lie under those of the stubs from above, which share their x
-c1 = channel("c1a", rail + 0.34 + 0.4, ["vbt", "vref", "bias_en", "trim", "source_an"])
+c1 = channel("c1a", rail + 0.34 + 0.4, ["vbt", "vref", "bias_en", "trim", "source_an", "bleed_fixed", "vbleed"])
 c1 = channel("c1", c1, ["inp", "inn", "source_ap", "source_an", "source_bp", "source_bn"])
 band = c1 + 2.0
 
@@ -546,7 +629,7 @@ band_top = max(dnw[3] + 0.5, degeneration["top"], load["top"], sense["top"], sen
 # the sense capacitor in the corners
 # the preamp outputs are kept short and apart, because their capacitance costs hold-mode sfdr
 c2 = channel("c2", band_top, ["inp", "inn", "drain_ap", "drain_an", "drain_bp", "drain_bn", "sense_foot", "vdd",
-                               "preamp_p", "vbleed", "preamp_n", "cm_dummy", "bias_en", "sense"])
+                               "preamp_p", "vbleed", "preamp_n", "cm_mirror", "bias_en", "sense"])
 rail = c2 + 0.3
 tap_strip(RING + 0.34, WIDTH - RING - 0.34, rail, "p", "vss", reach=FULL)
 row_y = rail + 0.34 + 0.4
@@ -562,39 +645,28 @@ for x, columns, gates in halves:
     for index, net in enumerate(gates):
         gate_stub(quads[-1], index, net, "c3")
 
-# the bleeds' gate bars face the vss rail, so that their n-wells start clear of its tap
+# the cm loop's pfets in one n-well left of the quad, the bleed clamp in its own right of it
+# their gate bars face the vss rail, so that the n-wells start clear of its tap
 well_bottom = rail + 0.34 + 0.6
 p_y = well_bottom + 0.3 + 0.55
-height, length, nf = fingers("bleed")
-columns = ["vdd", "vdd"]
-for net in ("drain_ap", "drain_bp"):
-    for _ in range(nf // 2):
-        columns += [net, "vdd"]
-columns += ["vdd"]
-gates = ["vdd"] + ["vbleed"] * (len(columns) - 3) + ["vdd"]
-half_width = strip_width(length, len(gates))
+height, length, nf = fingers("cm_mirror")
+assert nf == 2, "each device is two fingers about its drain"
+trio_width = strip_width(length, 3 * nf)
 well_rail = p_y + height + 0.4
-mirrored = [{"drain_ap": "drain_an", "drain_bp": "drain_bn"}.get(net, net) for net in columns[::-1]]
-bleeds = []
-for x, named in ((AXIS - 5.0 - half_width, columns), (AXIS + 5.0, mirrored)):
-    bleeds.append(strip(x, p_y, "p", height, length, named, gates, "bottom",
-                        pins={net: "c3" for net in named if net != "vdd"}, rail=("vdd", well_rail)))
-    gate_stub(bleeds[-1], 1, "vbleed", "c2")
-
-height, length, _ = fingers("cm_load")
-mirror = strip(bleeds[0]["columns"][0] - COLUMN / 2 - 2.0 - strip_width(length, 2), p_y, "p", height, length,
-               ["cm_dummy", "vdd", "vbleed"], ["cm_dummy", "vbleed"], "bottom", rail=("vdd", well_rail))
-gate_stub(mirror, 0, "cm_dummy", "c2")
-gate_stub(mirror, 1, "vbleed", "c2")
+trio = strip(AXIS - 5.0 - trio_width, p_y, "p", height, length,
+             ["vdd", "cm_mirror", "vdd", "vbleed", "vdd", "vbleed", "vdd"], ["cm_mirror"] * 4 + ["vbleed"] * 2,
+             "bottom", pins={"cm_mirror": "c3", "vbleed": "c3"}, rail=("vdd", well_rail))
+gate_stub(trio, 0, "cm_mirror", "c2")
+gate_stub(trio, 5, "vbleed", "c2")
 height, length, _ = fingers("bleed_off")
-bleed_off = strip(bleeds[1]["right"] + 2.0, p_y, "p", height, length, ["vdd", "vbleed"], ["bias_en"], "bottom",
+bleed_off = strip(AXIS + 5.0, p_y, "p", height, length, ["vdd", "vbleed"], ["bias_en"], "bottom",
                   pins={"vbleed": "c3"}, rail=("vdd", well_rail))
 gate_stub(bleed_off, 0, "bias_en", "c2")
-for x0, x1 in ((mirror["columns"][0] - 1.0, bleeds[0]["right"] + 0.5),
-               (bleeds[1]["columns"][0] - 0.5, bleed_off["right"] + 1.0)):
+for x0, x1, tap_x in ((trio["columns"][0] - 1.0, trio["right"] + 0.5, trio["columns"][0] - 0.7),
+                      (bleed_off["columns"][0] - 0.5, bleed_off["right"] + 1.0, bleed_off["right"] + 0.7)):
     tap_strip(x0, x1, well_rail, "n", "vdd")
     box("nwell", x0 - 0.3, well_bottom, x1 + 0.3, well_rail + 0.34 + 0.3)
-    stub("vdd", (x0 + x1) / 2, well_rail + 0.17, well_rail + 0.17, "c3")
+    stub("vdd", tap_x, well_rail + 0.17, well_rail + 0.17, "c3")
 
 height, length, nf = fingers("sense_cap")
 cap_width = strip_width(length, 1)
@@ -607,7 +679,7 @@ for x in (RING + 1.5, WIDTH - RING - 1.5 - cap_width):
     gate_stub(half, 0, "sense", "c2")
 
 c3 = channel("c3", max(quads[0]["outer"], well_rail + 0.34 + 0.3) + 0.5,
-             ["vdd", "mute", "mute_b", "drain_ap", "drain_an", "drain_bp", "drain_bn", "vbleed"])
+             ["vdd", "mute", "mute_b", "vbleed", "cm_mirror"])
 
 # top row: transmission gates beside their dummies, clamp, hold capacitors over the corners
 WELL = (34.0, WIDTH - 34.0)
@@ -704,13 +776,14 @@ for x, net, spine in ((RING + 1.5, "holdp", 31.5), (WIDTH - RING - 1.5 - width, 
 
 # supplies, spines and ports
 VDD_SPINE = 34.5
-for rail_y in (rail,):
+for rail_y in [rail] + band_rails:
     stack(VDD_SPINE, rail_y + 0.17, "vdd")
     reach.setdefault("vdd", []).append(rail_y + 0.17)
 spines.update({
     "source_ap": 52.0, "source_an": 52.7, "source_bp": 53.4, "source_bn": 54.1, "sense_foot": 55.5,
     "inp": 57.5, "inn": WIDTH - 57.5, "drain_ap": 96.0, "drain_an": 96.7, "drain_bp": 97.4, "drain_bn": 98.1,
-    "preamp_p": 59.0, "preamp_n": WIDTH - 59.0, "bias_en": 50.0, "vbleed": 37.0, "cm_dummy": 36.0,
+    "preamp_p": 59.0, "preamp_n": WIDTH - 59.0, "bias_en": 50.0, "vbleed": 37.0, "cm_mirror": 36.0,
+    "bleed_fixed": 38.0,
     "clamp_b": 80.5, "holdp": 31.5, "holdn": WIDTH - 31.5, "vdd": VDD_SPINE,
 })
 route()
