@@ -421,13 +421,13 @@ FULL = (RING, WIDTH - RING)
 # the rows of a pair face one channel, the lower row wired to its lower half and the upper row to its upper
 # half, so that the stubs of the two rows never meet
 BLEEDS = {"ap": "drain_ap", "an": "drain_an", "bp": "drain_bp", "bn": "drain_bn"}
-height, length, nf = fingers("bleed_fixed")
+_, length, nf = fingers("bleed_fixed")
 fixed_width = strip_width(length, 2 + nf)
 diode_x = AXIS + fixed_width / 2 + 1.5
 clamp_x = diode_x + strip_width(SIZES["bleed_fixed_diode"][1], 1) + 0.7
 clamp_right = clamp_x + strip_width(SIZES["bleed_fixed_off"][1], 1)
-BAND = (WIDTH - clamp_right - 1.0, clamp_right + 1.0)
-band_rails = []
+BLEED_WELL = (WIDTH - clamp_right - 1.0, clamp_right + 1.0)
+bleed_rails = []
 
 
 def bleed_row(size, names, gate, x, y, gate_side, channel_name, rail_y):
@@ -445,8 +445,8 @@ def bleed_row(size, names, gate, x, y, gate_side, channel_name, rail_y):
 
 
 def bleed_pair(bottom, size, rows, gate, names, slots, beside=None, extra=()):
-    tap_strip(*BAND, bottom, "n", "vdd")
-    band_rails.append(bottom)
+    tap_strip(*BLEED_WELL, bottom, "n", "vdd")
+    bleed_rails.append(bottom)
     height, length, nf = fingers(size)
     x = AXIS - strip_width(length, 2 + len(rows[0]) * nf // 2) / 2
     low = bleed_row(size, rows[0], gate, x, bottom + 0.34 + 0.4, "top", names[0], bottom)
@@ -482,11 +482,11 @@ y = bleed_pair(y, "bleed_fixed", (("ap", "an"), ("bp", "bn")), "bleed_fixed", ("
                beside=fixed_diode, extra=["bias_en"])
 y = bleed_pair(y, "bleed_fixed", (("bn", "bp"), ("an", "ap")), "bleed_fixed", ("b2", "b3"), 4)
 y = bleed_pair(y, "bleed", (("ap", "an", "bp", "bn"), ("bn", "bp", "an", "ap")), "vbleed", ("b4", "b5"), 5)
-tap_strip(*BAND, y, "n", "vdd")
-band_rails.append(y)
-box("nwell", BAND[0] - 0.3, band_rails[0] - 0.3, BAND[1] + 0.3, y + 0.34 + 0.3)
+tap_strip(*BLEED_WELL, y, "n", "vdd")
+bleed_rails.append(y)
+box("nwell", BLEED_WELL[0] - 0.3, bleed_rails[0] - 0.3, BLEED_WELL[1] + 0.3, y + 0.34 + 0.3)
 
-# bottom rows: one tail a row, each transconductor's pair about the middle, and the cm loop's nfets
+# tails: one a row, each transconductor's pair about the middle, and the cm loop's nfets
 c0 = channel("c0", y + 0.34 + 0.7, ["source_ap", "cm_tail", "cm_mirror", "vbleed", "sense_foot"])
 rail = c0 + 0.3
 tap_strip(RING + 0.34, WIDTH - RING - 0.34, rail, "p", "vss", reach=FULL)
@@ -553,7 +553,7 @@ for x, columns, gates, net in ((RING + 1.0, ["vss", "vss", "bleed_fixed"], ["vss
                  rail=("vss", middle_rail))
     gate_stub(unit, gates.index("vbt"), "vbt", "c1a")
 
-# second row: load and degeneration resistors, input pairs in deep n-well, sense divider
+# middle row: load and degeneration resistors, input pairs in deep n-well, sense divider
 # the tracks of the stubs from below lie under those of the stubs from above, which share their x
 c1 = channel("c1a", rail + 0.34 + 0.4, ["vbt", "vref", "bias_en", "trim", "source_an", "bleed_fixed", "vbleed"])
 c1 = channel("c1", c1, ["inp", "inn", "source_ap", "source_an", "source_bp", "source_bn"])
@@ -625,7 +625,7 @@ sense_down = resistors(sense["right"] + 3.0, band, "sense_down", [0] * SIZES["se
 resistor_ends(sense_down, 0, "sense", "sense_foot", "c2")
 band_top = max(dnw[3] + 0.5, degeneration["top"], load["top"], sense["top"], sense_down["top"]) + 2.0
 
-# third row: cascodes and quad on the axis, bleeds and the cm loop's pfets in two mirrored n-wells,
+# quad row: cascodes and quad on the axis, the bleed clamp and the cm loop's pfets beside them,
 # the sense capacitor in the corners
 # the preamp outputs are kept short and apart, because their capacitance costs hold-mode sfdr
 c2 = channel("c2", band_top, ["inp", "inn", "drain_ap", "drain_an", "drain_bp", "drain_bn", "sense_foot", "vdd",
@@ -645,25 +645,25 @@ for x, columns, gates in halves:
     for index, net in enumerate(gates):
         gate_stub(quads[-1], index, net, "c3")
 
-# the cm loop's pfets in one n-well left of the quad, the bleed clamp in its own right of it
+# the cm loop's pfets in one n-well right of the quad, the bleed clamp in its own left of it
 # their gate bars face the vss rail, so that the n-wells start clear of its tap
+# the vbleed gate stub comes down next to the quad, so that its track in c2 runs between the preamp outputs
 well_bottom = rail + 0.34 + 0.6
 p_y = well_bottom + 0.3 + 0.55
 height, length, nf = fingers("cm_mirror")
 assert nf == 2, "each device is two fingers about its drain"
-trio_width = strip_width(length, 3 * nf)
 well_rail = p_y + height + 0.4
-trio = strip(AXIS - 5.0 - trio_width, p_y, "p", height, length,
-             ["vdd", "cm_mirror", "vdd", "vbleed", "vdd", "vbleed", "vdd"], ["cm_mirror"] * 4 + ["vbleed"] * 2,
+trio = strip(AXIS + 5.0, p_y, "p", height, length,
+             ["vdd", "vbleed", "vdd", "cm_mirror", "vdd", "vbleed", "vdd"], ["vbleed"] * 2 + ["cm_mirror"] * 4,
              "bottom", pins={"cm_mirror": "c3", "vbleed": "c3"}, rail=("vdd", well_rail))
-gate_stub(trio, 0, "cm_mirror", "c2")
-gate_stub(trio, 5, "vbleed", "c2")
+gate_stub(trio, 0, "vbleed", "c2")
+gate_stub(trio, 2, "cm_mirror", "c3")
 height, length, _ = fingers("bleed_off")
-bleed_off = strip(AXIS + 5.0, p_y, "p", height, length, ["vdd", "vbleed"], ["bias_en"], "bottom",
-                  pins={"vbleed": "c3"}, rail=("vdd", well_rail))
+bleed_off = strip(AXIS - 5.0 - strip_width(length, 1), p_y, "p", height, length, ["vbleed", "vdd"], ["bias_en"],
+                  "bottom", pins={"vbleed": "c3"}, rail=("vdd", well_rail))
 gate_stub(bleed_off, 0, "bias_en", "c2")
-for x0, x1, tap_x in ((trio["columns"][0] - 1.0, trio["right"] + 0.5, trio["columns"][0] - 0.7),
-                      (bleed_off["columns"][0] - 0.5, bleed_off["right"] + 1.0, bleed_off["right"] + 0.7)):
+for x0, x1, tap_x in ((bleed_off["columns"][0] - 1.0, bleed_off["right"] + 0.5, bleed_off["columns"][0] - 0.7),
+                      (trio["columns"][0] - 0.5, trio["right"] + 1.0, trio["right"] + 0.7)):
     tap_strip(x0, x1, well_rail, "n", "vdd")
     box("nwell", x0 - 0.3, well_bottom, x1 + 0.3, well_rail + 0.34 + 0.3)
     stub("vdd", tap_x, well_rail + 0.17, well_rail + 0.17, "c3")
@@ -776,7 +776,7 @@ for x, net, spine in ((RING + 1.5, "holdp", 31.5), (WIDTH - RING - 1.5 - width, 
 
 # supplies, spines and ports
 VDD_SPINE = 34.5
-for rail_y in [rail] + band_rails:
+for rail_y in [rail] + bleed_rails:
     stack(VDD_SPINE, rail_y + 0.17, "vdd")
     reach.setdefault("vdd", []).append(rail_y + 0.17)
 spines.update({
