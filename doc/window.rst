@@ -49,7 +49,7 @@ Reference current
 Crossed corners
 ---------------
 
-``make crossed-sfdr`` runs both records at every crossed corner. On this design it was run at the seven corners of least margin before the switch change, with ``signoff sim corners/crossed.toml sfdr undersampled --corner C --samples 0``:
+``make crossed-sfdr`` runs both records at every crossed corner. On this design it was run at the six corners of least margin before the switch change and at ss_cold_1v9, whose core lost 3 dB with it, with ``signoff sim corners/crossed.toml sfdr undersampled --corner C --samples 0 --at cm=1.0``:
 
 .. begin crossed table
 
@@ -57,11 +57,17 @@ Crossed corners
 corner             15/32 of fs     29/32 of fs
 =================  ==============  ==============
 sf_cold_low_rc     63.6            63.2
+sf_cold_1v7        65.6            65.1
+ff_hot_1v7         65.2            64.9
+sf_hot_1v7         66.0            65.5
+ss_hot_low_rc      66.3            66.3
+ss_cold_low_rc     66.4            65.8
+ss_cold_1v9        75.6            69.4
 =================  ==============  ==============
 
 .. end crossed table
 
-At sf_cold_low_rc, where the previous design read 60.00 dBc in the first zone, the held third harmonic is now -254 - 37j uV in the first zone and -263 - 51j uV in the second. At the same corner with CM 0.9 V the first zone reads 72.4 dBc and with CM 1.1 V 57.6 dBc.
+Every figure meets the aim of 63 dBc. At sf_cold_low_rc, where the previous design read 60.00 dBc in the first zone, the held third harmonic is now -254 - 37j uV in the first zone and -263 - 51j uV in the second. At the same corner with CM 0.9 V the first zone reads 72.4 dBc and with CM 1.1 V 57.6 dBc.
 
 Mismatch at the slow end
 ------------------------
