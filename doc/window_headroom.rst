@@ -1,0 +1,209 @@
+Input-side headroom over the common-mode window
+===============================================
+
+The preamp's input side has to fit two stacks between the input range and the rails. At the bottom of the input range the tail of each transconductor sits under the input device, so its drain-source voltage is the lowest input less the input device's VGS. At the top the input device sits under a cascode (A) or a straight quad switch (B) whose gate is at vdd, so its drain is vdd less the cascode's VGS, and the same cascode drives the preamp output at the bottom of its swing. With the 0.8 Vpp differential input, each input swings 0.2 V about its common mode, so the window of 0.9 V to 1.1 V puts the inputs between 0.7 V and 1.3 V.
+
+The preamp in spice/ and in the drawn core still has the landed sizes of the table below. The third attempt's sizes are a candidate, simulated with the core as a schematic on a study copy of the netlists (with the switched sampling wells, before the split bleed) together with the two tail-unit fingers outside the preamp that must follow it (xcmtail and xboostdiode), and they are drawn with the next redraw of the core. The rows tail_headroom and input_headroom judge the landed preamp until then.
+
+Budgets
+-------
+
+The budgets of the operating window are taken from the schematic preamp by the testbench benches/headroom.sp. It builds the preamp from spice/preamp.spice with its tail bias from the bias block, fed by a pfet mirror as in the fixture, holds the preamp in track with the cm loop closed, and solves the operating point with each input in turn at the end of the range. A margin is VDS - VDSAT as BSIM4 reports it for the device inside the kit's subcircuit.
+
+=================  ==================================================================  ========
+figure             case                                                                limit
+=================  ==================================================================  ========
+tail_margin_v      least of the four tails, CM 0.9 V, one input at 0.7 V               >= 50 mV
+input_margin_v     least of the four input devices, CM 1.1 V, one input at 1.3 V       >= 50 mV
+cascode_margin_v   least of the cascodes and straight switches, as input_margin_v      printed
+=================  ==================================================================  ========
+
+The rows tail_headroom and input_headroom of signoff/risetrack.toml judge the first two at 1 uA. The testbench prints the same three figures at 0.9 uA and 1.1 uA of reference as well (suffixes _low_ibias_v and _high_ibias_v). When any operating point fails, nothing is printed.
+
+The input and cascode margins share one sum. With the output bottom at 0.79 vdd - 0.2 V and the input top at 1.3 V, their total is 0.79 vdd - 1.5 V + VGS(input) - VDSAT(input) - VDSAT(cascode). Before the first attempt it was 0.12 V to 0.16 V at 1.7 V and hot (sf_hot_1v7, ff_hot_1v7, ss_hot), so widening the cascodes mostly moves margin from the cascode to the input device. The tail margin and the input margin pull VGS(input) in opposite directions.
+
+Sizes
+-----
+
+The tails are drawn from a shorter and wider unit, so that they stay in saturation at the bottom of the input range, and the input pairs are narrowed again to give the input devices more margin at the top. RE is trimmed again for unity gain. The cascodes, the quad, the loads, the bleeds and the cm reference divider are as in the first attempt, and every tail still carries eleven units of the 1 uA master current, so the currents are as before (the power testbench was not run).
+
+=================================  ==========================  ==========================  ===============================================
+device                             landed                      first attempt               now
+=================================  ==========================  ==========================  ===============================================
+tails xtailp, xtailn (A and B)     nfet_01v8 88 / 8 um,        as landed                   nfet_01v8 176 / 4 um, eleven fingers of 16 um
+                                   eleven fingers of 8 um
+tail master xdiodetail (bias)      nfet_01v8 8 / 8 um          as landed                   nfet_01v8 16 / 4 um
+input pairs xinp, xinn (A and B)   nfet_01v8_lvt 40 / 1 um     nfet_01v8_lvt 80 / 1 um     nfet_01v8_lvt 50 / 1 um
+degeneration xre (A and B)         res_high_po 1 / 517 um      res_high_po 1 / 518 um      res_high_po 1 / 537 um
+cascodes xcasp, xcasn              nfet_01v8 12 / 0.5 um       nfet_01v8 72 / 0.5 um       as first attempt, four fingers of 18 um
+quad xstraightp/n, xcrossp/n       nfet_01v8 12 / 0.5 um       nfet_01v8 72 / 0.5 um       as first attempt, four fingers of 18 um
+=================================  ==========================  ==========================  ===============================================
+
+The new tail unit has the gate area of the old one (64 um2 a finger) at four times its W/L, so it runs at a lower VDSAT without the larger gate that cost the second attempt its lag.
+
+The cascodes and the quad keep their bulk at vss. Their body effect raises their VGS with vdd by about as much as the output common mode (0.79 vdd) rises, so their own margin at the bottom of the output swing holds from 1.7 V to 1.9 V. Tied to their sources in isolated p-wells, they lose 0.15 V to 0.2 V of VGS and reach triode at 1.9 V and hot (first attempt).
+
+Tail unit and the rest of the bias
+----------------------------------
+
+Two devices outside these files are fingers of the tail master and must follow the unit: the cm loop's tail xcmtail in spice/preamp.spice (two fingers, becoming nfet_01v8 32 / 4 um, nf=2) and the wake-up diode xboostdiode in spice/bias.spice (ten fingers, becoming nfet_01v8 160 / 4 um, nf=10). Every figure of the second and third attempts was simulated with both changed that way, but neither line is part of this change, so both must be changed with it before the macro is simulated. With xcmtail left at 16 / 8 um under a 32 / 8 um unit, its current falls to about a quarter of 2 uA, the cm loop can no longer supply the bleeds, and the static sweep below puts the preamp output common mode at 0.91 V instead of 1.32 V at ss_cold. With xboostdiode left at 80 / 8 um, vbt settles to a different level while clamp is high. The wake-up testbench has not been run with either.
+
+Margins
+-------
+
+Each entry is the least margin over references of 0.9 uA, 1.0 uA and 1.1 uA, in mV, from ``signoff sim signoff/risetrack.toml headroom --corner C --schematic --samples 0`` (corners/crossed.toml for the crossed corners). The tail margin is least at 1.1 uA, the input margin at 0.9 uA.
+
+=================  ======  ======  ======  ======  =======  =======
+corner             tail            input           cascode
+                   first   now     first   now     first    now
+=================  ======  ======  ======  ======  =======  =======
+tt                 166     181     170     184     91       89
+ss_cold            118     129     105     118     154      150
+ss_hot             164     183     86      102     56       54
+ff_cold            162     172     258     271     136      134
+ff_hot             209     227     234     250     41       40
+ss_cold_1v9        117     128     277     290     143      139
+ff_hot_1v7         210     228     65      81      49       48
+ss_cold_low_rc     121     131     100     113     180      179
+ss_hot_low_rc      167     186     79      95      84       83
+ff_cold_high_rc    159     170     263     276     109      104
+ff_hot_high_rc     206     225     240     256     13       10
+sf_cold_1v7        172     181     92      104     130      126
+sf_cold_low_rc     173     183     89      102     144      142
+sf_hot_1v7         218     236     70      86      32       30
+sf_cold_1v9        170     180     263     276     119      116
+sf_hot_1v9         217     235     239     256     24       22
+fs_cold_1v7        109     120     101     114     167      164
+fs_hot_1v7         155     175     81      97      69       68
+fs_cold_1v9        108     120     272     285     157      154
+fs_hot_1v9         154     174     250     267     61       60
+=================  ======  ======  ======  ======  =======  =======
+
+Both budgets hold at every locked and crossed corner over the reference window, the tail by at least 120 mV (fs_cold_1v9) and the input devices by at least 81 mV (ff_hot_1v7). The cascodes, whose margin is printed and not judged, stay as in the first attempt, down to 10 mV at ff_hot_high_rc and 22 mV at sf_hot_1v9.
+
+SFDR3
+-----
+
+SFDR3 of the whole macro with the core as a schematic, from ``signoff sim signoff/risetrack.toml sfdr undersampled --corner C --schematic --samples 0 -j 2`` with ``--at cm=0.9`` or ``--at cm=1.1`` where a CM is given. The third-harmonic phasor (real, imaginary, in uV) follows each figure. The first attempt was run again on the study netlists, with the switched sampling wells and the clock and hold wire loads, at the two edges of the window only.
+
+============  =======  ========  ====================  ====================
+bench         corner   input CM  first attempt         now
+============  =======  ========  ====================  ====================
+sfdr          tt       1.0 V                           72.1 (-80, -56j)
+sfdr          ss_cold  1.0 V                           74.2 (-46, -65j)
+sfdr          ss_hot   1.0 V                           69.2 (-100, -94j)
+sfdr          ff_cold  1.0 V                           71.4 (-100, -37j)
+sfdr          ff_hot   1.0 V                           70.0 (-96, -75j)
+sfdr          ss_cold  0.9 V     60.4 (+328, +202j)    61.1 (+360, +18j)
+sfdr          ff_cold  0.9 V                           78.3 (+45, -17j)
+sfdr          tt       0.9 V                           73.7 (+79, -20j)
+sfdr          ss_hot   1.1 V     61.5 (-282, -175j)    63.4 (-229, -137j)
+sfdr          ff_hot   1.1 V                           68.0 (-129, -82j)
+sfdr          tt       1.1 V                           67.9 (-142, -68j)
+undersampled  tt       1.0 V                           69.7 (-93, -89j)
+undersampled  ss_cold  1.0 V                           71.2 (-72, -84j)
+undersampled  ss_hot   1.0 V                           65.8 (-115, -166j)
+undersampled  ff_cold  1.0 V                           70.2 (-110, -52j)
+undersampled  ff_hot   1.0 V                           66.9 (-113, -133j)
+undersampled  ss_cold  0.9 V     57.0 (+272, +498j)    61.7 (+272, +195j)
+undersampled  ff_cold  0.9 V                           81.2 (+10, +33j)
+undersampled  ss_hot   1.1 V     59.1 (-285, -327j)    61.0 (-237, -256j)
+undersampled  ff_hot   1.1 V                           65.3 (-144, -150j)
+============  =======  ========  ====================  ====================
+
+Every case run meets 60 dBc in both zones. The least figures lie at the edges of the window: 61.1 dBc (sfdr) and 61.7 dBc (undersampled) at ss_cold and CM 0.9 V, and 61.0 dBc (undersampled) at ss_hot and CM 1.1 V, so the aim of 63 dBc is missed at those three. Against the first attempt on the study netlists, the second zone gains 4.7 dB at the bottom edge and 1.9 dB at the top. At the bottom the quadrature part in the second zone falls from +498 uV to +195 uV, because the tails now stay clear of the edge of saturation, and the in-phase part is unchanged. At the nominal CM the least figure is 65.8 dBc (undersampled, ss_hot), and at tt 72.1 dBc and 69.7 dBc.
+
+Held gain and common mode
+-------------------------
+
+The function testbench was run from a copy in build/ that reads the schematic's net names, on the same harness, with ``signoff sim ... --schematic --samples 0`` at tt and ss_cold. The held common mode is the mean of the two hold nodes at the hold centres.
+
+=========  ==================  ===============  ===============  ===============
+corner     sample error (%)    gain error (%)   held CM (V)      input VDS (V)
+=========  ==================  ===============  ===============  ===============
+tt         0.58                -1.15            1.420            0.345
+ss_cold    0.71                +1.42            1.327            0.265
+=========  ==================  ===============  ===============  ===============
+
+The held gain error at ss_cold falls from +2.25 % (first attempt) to +1.42 %, but tt moves to -1.15 %, so the RE that centres the two has not been found. The hold window's top (held CM plus 0.2 V times the held gain) sits 70 mV below the buffer's top (vdd - 0.1 V) at ss_cold and 82 mV below it at tt, against the 30 mV budget, because the divider is unchanged.
+
+Static sweep of the preamp
+--------------------------
+
+To separate the tails from the rest, the preamp of benches/headroom.sp was swept in DC (track, cm loop closed, differential input of +-0.44 V about the CM) at ss_cold and CM 0.9 V, with each variant's netlists copied into a study folder of build/, and the third harmonic of a 0.4 V sine was taken from the transfer curve. Tail variants changed the master and xcmtail with the tails. The sweep has no lag term, so it only ranks the in-phase part.
+
+=====================================  ================  ================
+variant (first attempt otherwise)      HD3 (dBc)         real (uV)
+=====================================  ================  ================
+first attempt, tails 8 / 8 um          -57.0             +578
+tails ideal 11 uA sources              -75.5             -64
+tail unit 16 / 16 um                   -57.4             +552
+tail unit 8 / 4 um                     -57.6             +556
+tail unit 16 / 4 um                    -59.8             +437
+tail unit 16 / 8 um                    -60.4             +396
+tail unit 24 / 8 um                    -62.0             +333
+tail unit 32 / 8 um                    -62.9             +301
+input pairs 120 / 1 um                 -59.7             +423
+input pairs 80 / 0.7 um                -56.8             +596
+input pairs 80 / 0.5 um                -55.8             +669
+=====================================  ================  ================
+
+With ideal tails the static third harmonic at the bottom of the window falls by 18.5 dB, so the tails' drain dependence is nearly all of it. What counts is the tail unit's W/L (its VDSAT), and less its length. A shorter input device gives no headroom back, because its drain pulls on its current.
+
+Attempts
+--------
+
+First attempt: input pairs 80 / 1 um, cascodes and quad 72 / 0.5 um, RE 518 um. Run again on the study netlists it gives 57.0 dBc undersampled at ss_cold and CM 0.9 V and 59.1 dBc at ss_hot and CM 1.1 V, below the limit at both edges. Its variants were run before the switched sampling wells, on the sfdr testbench with the core as a schematic. The margins are from the headroom testbench over all twenty corners and the reference window.
+
+- Cascodes and quad 36 um (two fingers), input pairs unchanged: 62.7 dBc at ss_hot and CM 1.1 V, 55.3 dBc at ss_cold and CM 0.9 V. Margins: input 61 mV, cascode 35 mV, tail 82 mV. The tails are untouched, so CM 0.9 V stays as before.
+- Cascodes and quad 48 um (two fingers), input pairs 80 um, RE 518 um: 61.9 dBc at ss_cold and CM 0.9 V, 60.7 dBc at ss_hot and CM 1.1 V, 67.9 dBc at ff_hot and CM 1.1 V. The input margin is 49 mV at ff_hot_1v7, below the budget.
+- Cascodes and quad 48 um (four fingers), input pairs 60 um, RE 518 um: 62.0 dBc at ss_hot and CM 1.1 V, 59.0 dBc at ss_cold and CM 0.9 V. The tails get too little of the input's VGS back at CM 0.9 V.
+- Cascodes and quad 96 um (eight fingers), input pairs 80 um, RE 518 um: 61.6 dBc at ss_hot and CM 1.1 V, 65.7 dBc at ff_hot and CM 1.1 V. The larger input margin (97 mV at ss_hot) gains nothing, the lag grows, and the cascode margin is 4 mV at ff_hot_high_rc.
+- Cascodes and quad 12 um in isolated p-wells tied to their sources (headroom testbench only): the cascode margin is -71 mV at ff_hot, -87 mV at ff_hot_high_rc and -38 mV at ss_hot. Narrower and longer devices (6 um by 1 um, 3 um by 2 um) do no better, because their VDSAT grows with their VGS.
+
+Wider input devices lower the CM 0.9 V error because the tails' drain voltage rises by their lower VGS. The tails set the CM 0.9 V figure. As a diagnostic only, with the 36 um cascodes and the 40 um input pair, holding the tails' drains at a fixed 0.45 V (an ideal current copy of each tail into its source node) raised SFDR3 at ss_cold and CM 0.9 V from 55.3 dBc to 64.4 dBc, and turned the harmonic from +625 + 327j uV to -209 - 99j uV. At the top of the range the input devices' margin is not the whole story. Beyond about 80 mV at ss_hot, more of it leaves the real part near -270 uV while the added width adds lag.
+
+Second attempt, wider tail fingers. Tail unit 32 / 8 um (master, tails and xcmtail alike), input pairs 80 / 1 um, RE 518 um: at ss_cold and CM 0.9 V, sfdr 56.8 dBc (+59, +595j) and undersampled 51.0 dBc (+140, +1155j). The in-phase part falls as the static sweep predicts, but the quadrature part triples with the tails' fourfold gate area. Tail unit 32 / 4 um with input pairs 40 / 1 um: sfdr 62.7 dBc (+257, +180j) and undersampled 57.7 dBc (+241, +497j) at the same corner, the same failure at half the size. Not kept, because the lag at the sources grows with the tails' gate area and doubles in the second zone.
+
+Third attempt, tail unit 16 / 4 um at the old gate area, with the input pairs' width set between the two edges (RE 518 um unless given, all at the named corner and CM):
+
+- input pairs 80 / 1 um: at ss_cold and CM 0.9 V, sfdr 66.0 dBc (+209, -25j) and undersampled 68.5 dBc (+141, +72j); at ss_hot and CM 1.1 V, sfdr 61.1 dBc (-295, -201j) and undersampled 58.4 dBc (-303, -376j). The bottom edge now has room to spare, and the top misses the limit in the second zone.
+- input pairs 60 / 1 um: at ss_hot and CM 1.1 V, sfdr 62.1 dBc (-271, -167j) and undersampled 59.6 dBc (-280, -313j).
+- input pairs 60 / 1 um with the cm reference divider set for 0.81 vdd at the preamp output (xreftop 928 um, xrefbottom 877 um): at ss_hot and CM 1.1 V, sfdr 62.0 dBc (-270, -174j) and undersampled 59.6 dBc (-268, -327j). The output common mode rises by about 34 mV at 1.7 V, and with it the cascodes' margin, but the figure does not move, so the cascodes do not set the top edge. The divider stays at 0.474 vdd, and the hold window does not move.
+- input pairs 40 / 1 um: at ss_hot and CM 1.1 V, sfdr 63.2 dBc (-245, -137j) and undersampled 60.9 dBc (-255, -258j); at ss_cold and CM 0.9 V, sfdr 60.3 dBc (+408, +21j) and undersampled 60.8 dBc (+305, +230j).
+- input pairs 50 / 1 um: at ss_cold and CM 0.9 V, sfdr 62.1 dBc (+330, +4j) and undersampled 63.0 dBc (+240, +170j); at ss_hot and CM 1.1 V, sfdr 62.6 dBc (-259, -152j) and undersampled 60.3 dBc (-268, -285j).
+- input pairs 50 / 1 um with RE 537 um, kept (figures above). The new tails add about 3 % of static gain, because their conductance carries part of the signal current. The static sweep at tt gives a gain of 0.998 for the first attempt, 1.030 for this candidate with RE 518 um, 1.000 with 536 um and 0.981 with 548 um, so RE is 537 um. The retrim moves about 1 dB from the bottom edge to the top edge.
+
+In the second zone, each 10 um of input width costs the top edge about 0.6 dB and gives the bottom edge 2 dB or more between 40 um and 50 um, and no width tried reaches 63 dBc at both.
+
+Open items
+----------
+
+- xcmtail and xboostdiode must follow the tail unit (see above) when the candidate is taken, and the wake-up testbench must be run again with them, because the boost diode sets vbt while clamp is high.
+- The bottom edge is still set by the tails. Their in-phase term at ss_cold and CM 0.9 V (+360 uV) is what the static sweep attributes to their drain dependence, and a unit of higher W/L at the same gate area (for example 24 / 3 um) has not been tried.
+- The top edge is set by the input devices, not the cascodes. Only narrower input pairs helped it, at the cost of the bottom edge.
+- A W/L of 4 puts the tails closer to weak inversion, so their gm and noise rise. The noise testbench (a stretch row) has not been run.
+
+Layout
+------
+
+The core must be drawn again by layout/core.py with the following changes against the landed core. Nothing else in the core changes.
+
+- Tails xtailp, xtailn of A and B: nfet_01v8 176 um by 4 um each, eleven fingers of 16 um by 4 um in place of eleven of 8 um by 8 um. The gate area of each row is unchanged (704 um2). Each row keeps its order (A p, B n, B p, A n from the bottom up) and its shorted dummy at the source end, now 16 um by 4 um. With fingers twice as wide and half as long, each row is about half as long and twice as tall. The drain and source areas are 27.84 um2 each, six stripes of 16 um.
+- cm tail xcmtail (preamp, outside these files): two fingers of 16 um by 4 um, to the right of the tails as before.
+- Input pairs of A and B: nfet_01v8_lvt 50 um by 1 um each, still two units per device in the common centroid of two rows, each unit 25 um as two fingers of 12.5 um. Each unit keeps its own p-well island in the deep n-well, ringed by a p-tap that li ties to the unit's source, and the two islands of one device are joined on met3. The deep n-well, its n-well ring and n-tap ring, and the n-well strips between the islands shrink with the rows.
+- Cascodes xcasp, xcasn and quad xstraightp, xstraightn, xcrossp, xcrossn: nfet_01v8 72 um by 0.5 um each, four fingers of 18 um, drains on the two inner stripes (10.44 um2) and sources on the three others, in the substrate with the p-tap rail of their strip on vss and no isolated well. The two strips stay mirrored about the axis.
+- Degeneration resistors of A and B: res_high_po 1 um wide, 537 um long, still twelve interleaved segments.
+- The preamp output wiring keeps its present length.
+
+The tail master xdiodetail and the boost diode xboostdiode (16 um by 4 um a finger) are in the bias block, which is not drawn.
+
+Not run
+-------
+
+- Any figure with the core extracted, because the core is not drawn at these sizes.
+- The candidate without xcmtail and xboostdiode changed: every figure of the third attempt has both changed as above.
+- Mismatch (every run used --samples 0), and the power, settling, feedthrough, stability, noise, offset, wake-up and mute testbenches.
+- The function testbench at ss_hot, ff_cold and ff_hot.
+- The sfdr and undersampled testbenches at the crossed corners and at references of 0.9 uA and 1.1 uA, and the first attempt at the nominal CM on the study netlists.
+- The core alone (core_sfdr and its second-zone copy).
