@@ -179,7 +179,19 @@ The offset's 3-sigma of 37.2 mV (30 samples at tt, core extracted) was broken do
 
 A first attempt made the bleeds (and their diode and its dummy) 4 um long instead of 2 um. The offset's 3-sigma fell to 20.3 mV (mean -3.0 mV), but the cm loop's phase margin in track fell to 57.8 deg at ss_cold and 59.2 deg at ss_hot, because vbleed carries twice the gate area behind a diode of less gm. That change was not kept. Without the bleeds the other groups still add up to about 19 mV, so the 10 mV of the stretch row also needs the buffer input pairs and folding sources about three times smaller in offset, and the cm loop compensated again for longer bleeds.
 
+A second breakdown shifted every device alone by its kit sigma, so that the devices of a group were no longer shifted together (doc/offset.rst, ``make offset-breakdown``). On the schematic core it gave 27.8 mV of 31.7 mV, with a correlation of 0.998 against signoff's 30 draws, so no large group was missing there. The bleeds gave 20.3 mV, the buffer input pairs 14.6 mV and the buffers' folding sources 9.8 mV. The second attempt sized the buffers for matching: input pairs of 40 um by 2 um in place of 10 um by 0.5 um, and folding sources of 8 um by 4 um fed from a local diode of the same unit, because 6 um by 3 um units on vbp carried half their current and starved the cascodes. With the core extracted the offset's 3-sigma fell to 20.1 mV at tt. The third attempt split each bleed into a fixed part of about 0.44 of the input device's current, mirrored from one tail finger into 12 um by 15 um pfets, and a part trimmed by the cm loop through 20 um by 6 um pfets, with the cm pair's sense side mirrored into vbleed against a fixed sink so that the loop keeps its gain. On the schematic core it gave 9.32 mV (mean -0.75 mV), and the core was drawn again with both parts in common centroid. The trimmed part carries 29 % to 37 % of the bleed over the window, the cm loop keeps at least 70.1 deg of phase margin, and the macro draws about 8 uW more for the new 1 uA references.
+
 Transmission gate at its knee
 -----------------------------
 
 At the slow, cold, low-supply corners the hold window (1.14 V to 1.54 V at 1.7 V) starts where the sampling pfet, with its n-well on vdd, has about 0.56 V of source-body voltage. Its threshold then nearly equals the gate drive, and the nfet_01v8_lvt beside it is almost off. The switch bench gave 2.21 kOhm at ss_cold and 3.49 kOhm at sf_cold_1v7 and sf_cold_low_rc against the 1.5 kOhm of the window's budget, and undersampled at 29/32 of fs the whole macro gave 65.5 dBc at ss_cold (extracted core) and 59.3 dBc at sf_cold_low_rc (schematic), where the pfet's pedestal and the tracking lag made most of the third harmonic. The pfet and its dummy were moved into an n-well of their own per side, which two small pfets tie to the preamp output in track and to vdd in hold. The worst on-resistance became 960 Ohm (sf_cold_1v7) and the core's SFDR3 at least 65.0 dBc in both zones at every locked and crossed corner (schematic). A well left on the preamp output in hold as well forward-biased the hold-side junction, and at ss_hot the held value drifted 1.3 mV in a hold (61.9 dBc), which is why the well goes to vdd in hold. The attempts and their figures are in doc/window_switch.rst.
+
+Preamp headroom at the edges of the input common mode
+-----------------------------------------------------
+
+Run at an input common mode of 0.9 V and 1.1 V, the macro gave 54.1 dBc at ss_cold and 0.9 V and 57.1 dBc at ss_hot and 1.1 V (extracted core, ``make window``), and less in the second zone. At 0.9 V the tails sit near the edge of saturation at the bottom of the input range, and their drain dependence gives an expansive third harmonic, although their VDS - VDSAT is still 98.6 mV. At 1.1 V the input devices keep 40.8 mV at the top of the range at ss_hot. A first attempt widened the input pairs to 80 um and the cascodes and quad to 72 um, which met both headroom budgets but left the second zone under 60 dBc at both edges and cost 3.6 dB at the nominal input. Cascodes in isolated p-wells lost their own margin at 1.9 V. A second attempt with wider tail fingers cut the in-phase term but tripled the lag term with the tails' gate area. A third attempt with a tail unit of 16 um by 4 um (the old gate area at four times the W/L) and 50 um input pairs reached at least 61.0 dBc in both zones at both edges on the schematic, against an aim of 63 dBc. It is kept as the candidate for the next redraw of the core (doc/window_headroom.rst), and the edges stand in signoff/pending.
+
+Model agreement with the clock and hold wire loads
+--------------------------------------------------
+
+Adding 50 fF to each clock line and 20 fF to each hold node of the macro lowered the transistors' SFDR3 at tt from 74.5 dBc to 73.3 dBc, while the model, fitted from block runs without the loads, stayed at 76.6 dBc, so the model row read 3.32 dB against its limit of 3 dB. The model's block runs now carry the same loads, and the row read 1.79 dB, then 1.32 dB with the split bleed.
