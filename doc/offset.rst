@@ -146,7 +146,7 @@ signoff judges the offset row on mean plus and minus 3-sigma, which for the 30 s
 Layout of the core
 ------------------
 
-The bleed change is in the drawn core, so layout/core.py must draw it before the extracted figures can be taken. The core goes from 47 to 56 devices.
+The bleed change is in the drawn core, and layout/core.py draws it as below (doc/layout.rst). With the switched wells of the sampling pfets the core counts 60 devices, and signoff/core.toml gives DRC and LVS clean.
 
 =========================================  =================================  =====================================================
 devices                                    size (W by L, um)                  placement
@@ -167,7 +167,7 @@ The gate area of the bleeds grows from 176 um2 to 1200 um2, with about 140 um2 m
 Not run
 -------
 
-- The extracted core with the new bleeds, because the layout is not drawn yet.
+- The offset row with the extracted core and the split bleed in this note; the sign-off run gives it (README).
 - Mismatch at ss_cold and at the crossed corners, and every crossed corner.
 - The function and mute testbenches, feedthrough and power-down at corners other than ff_hot, sfdr and settling at ss_hot, ff_cold and ff_hot, undersampled at the other corners, and wake-up at the other corners. Wake-up took 13.55 us at tt and ss_hot, as before.
 - The design before the change in the undersampled, wake-up, power-down and feedthrough testbenches on the schematic, so those rows have no figure before. The feedthrough figure lies below the resolution of the schematic simulation, as before.

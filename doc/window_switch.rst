@@ -180,19 +180,19 @@ Reference ratio.
 Layout
 ------
 
-layout/core.py must draw the following for each side before the change can be judged on the extracted core:
+layout/core.py draws the following for each side (doc/layout.rst):
 
 - An n-well island of its own for the net wellp (welln), holding the switch pfet (30 um by 0.18 um), its dummy (15 um by 0.18 um) in the same diffusion as now, and xwelltrackp (1 um by 0.18 um). Its n-tap strip goes to wellp and not to vdd. The island is kept at least the kit's n-well spacing (nwell.2a, 1.27 um) from every vdd well and from the other side's island.
 - xwelltrackp inside that island, between the preamp output (preamp_p) and wellp, gate on track_b.
 - xwellholdp (1 um by 0.18 um) in a vdd n-well, for example beside the clamp inverter's pfet, between vdd and wellp, gate on track.
 - The wellp wire from the island's n-tap to the two small pfets, short and not run beside holdp, because the well swings between the held level and vdd at each edge.
 
-The nfet halves, the hold capacitors and every other device keep their sizes and places. LVS will count 51 devices instead of 47, with the same 16 ports. The n-well island adds its capacitance to the substrate on the preamp output in track, and the schematic does not contain it. A stand-in of 50 fF from each well to vss (a 5 um by 5 um MIM capacitor, in a study copy of the netlist only) changed core SFDR3 by at most 0.4 dB at ss_hot, ff_hot and sf_cold_low_rc in both zones.
+The nfet halves, the hold capacitors and every other device keep their sizes and places. LVS counts 51 devices instead of 47 for this change, with the same 16 ports. The n-well island adds its capacitance to the substrate on the preamp output in track, and the schematic does not contain it. A stand-in of 50 fF from each well to vss (a 5 um by 5 um MIM capacitor, in a study copy of the netlist only) changed core SFDR3 by at most 0.4 dB at ss_hot, ff_hot and sf_cold_low_rc in both zones.
 
 Not run
 -------
 
-- The extracted core with this change, because the layout script is not changed yet. Every figure above is from schematics.
+- The extracted core in the tables above, which are from schematics. The extracted figures of the drawn switch are in doc/window.rst and the README.
 - The whole-macro sfdr and undersampled benches at corners other than ss_cold and sf_cold_low_rc, and the function bench, since the reference ratio did not move.
 - Mismatch, ibias at 0.9 uA and 1.1 uA, the input common mode on the whole macro, and the noise, offset and stability benches.
 - The track time constant at ss_hot was not simulated. The change lowers the on-resistance there from 543 Ohm to 359 Ohm and adds nothing to the hold node, so it cannot lengthen it.
