@@ -93,86 +93,121 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - Netlist
    * - Held-sample error, tt (%)
      - at most 2 %
-     - 0.3481
-     - 0.3481
-     - 0.3481
+     - 0.7235
+     - 0.7235
+     - 0.7235
      - 
      - core extracted, other blocks schematic
    * - Held-sample error (%)
      - at most 5 %
-     - 0.2297
-     - 0.3481
-     - 1.127
+     - 0.3261
+     - 0.7235
+     - 1.623
      - 
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3 (dBc)
      - at least 60 dBc
-     - 67.05
-     - 74.54
-     - 74.54
+     - 71.22
+     - 75.71
+     - 78.51
      - 
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3, mismatch (dBc)
      - at least 60 dBc
-     - 70.47
+     - 64.45
      - 
-     - 87.24
-     - 75.43 mean, 14.72 3-sigma, 10 samples
+     - 88.83
+     - 75.82 mean, 23.84 3-sigma, 10 samples
      - core extracted, other blocks schematic
    * - Floor of the SFDR3 record (dBc)
      - at most -80 dBc
-     - -111.6
-     - -111.6
-     - -103.8
+     - -102.7
+     - -100.8
+     - -99.71
+     - 
+     - core extracted, other blocks schematic
+   * - Hold-mode SFDR3, input CM 0.9 V (dBc)
+     - at least 60 dBc
+     - 53.83
+     - 
+     - 53.83
+     - 
+     - core extracted, other blocks schematic
+   * - Hold-mode SFDR3, input CM 1.1 V (dBc)
+     - at least 60 dBc
+     - 57.29
+     - 
+     - 57.29
+     - 
+     - core extracted, other blocks schematic
+   * - Hold-mode SFDR3, 29/32 of fs (dBc)
+     - at least 60 dBc
+     - 70.04
+     - 74.84
+     - 78.11
+     - 
+     - core extracted, other blocks schematic
+   * - Floor of the undersampled record (dBc)
+     - at most -80 dBc
+     - -101.4
+     - -99.33
+     - -96.21
+     - 
+     - core extracted, other blocks schematic
+   * - Switch on-resistance over the hold window (Ohm)
+     - at most 1500 Ohm
+     - 199.9
+     - 295.2
+     - 739.7
      - 
      - core extracted, other blocks schematic
    * - SFDR3 of the core alone (dBc)
      - at least 60 dBc
-     - 68.33
-     - 75.54
-     - 75.54
+     - 71.22
+     - 75.69
+     - 78.25
      - 
      - core extracted
    * - Model SFDR3 against transistors (dB)
      - at most 3 dB
-     - 2.092
-     - 2.092
-     - 2.092
+     - 1.318
+     - 1.318
+     - 1.318
      - 
      - model against core extracted
    * - Hold-mode feedthrough (dB)
      - at most -75 dB
-     - -115.3
-     - -113.9
-     - -112.4
+     - -130.2
+     - -128.7
+     - -127.8
      - 
      - core extracted, other blocks schematic
    * - Hold-mode feedthrough, mismatch (dB)
      - at most -75 dB
-     - -117.8
+     - -129.9
      - 
-     - -103.6
-     - -110.1 mean, 11.55 3-sigma, 10 samples
+     - -100.1
+     - -110.6 mean, 27.98 3-sigma, 10 samples
      - core extracted, other blocks schematic
    * - Settling error 600 ns after the hold edge (%)
      - at most 0.05 %
-     - 0.001819
-     - 0.002023
-     - 0.003303
+     - 0.001754
+     - 0.001916
+     - 0.0037
      - 
      - core extracted, other blocks schematic
    * - Mean supply power (uW)
      - at most 220 uW
-     - 150.1
-     - 150.1
-     - 150.1
+     - 158.4
+     - 158.4
+     - 158.4
      - 
      - core extracted, other blocks schematic
    * - Power-down current (nA)
      - at most 500 nA
-     - 53.59
-     - 61.54
-     - 146.1
+     - 53.66
+     - 61.66
+     - 146.4
      - 
      - core extracted, other blocks schematic
    * - Wake-up time (us)
@@ -184,37 +219,37 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - core extracted, other blocks schematic
    * - Output error from ready onward (%)
      - at most 0.05 %
-     - 0.01038
-     - 0.01597
-     - 0.02013
+     - 0.012
+     - 0.01778
+     - 0.02372
      - 
      - core extracted, other blocks schematic
    * - Phase margin (deg)
      - at least 60 deg
-     - 74.41
-     - 78.73
-     - 83.65
+     - 70.12
+     - 75.83
+     - 79.48
      - 
      - core extracted, other blocks schematic
    * - Switch open to mute (ns)
      - at least 3 and at most 10 ns
-     - 3.668
-     - 5.304
-     - 7.67
+     - 3.716
+     - 5.367
+     - 7.759
      - 
      - core extracted, other blocks schematic
    * - Switch closed to unmute (ns)
      - at least 3 and at most 10 ns
-     - 4.18
-     - 6.052
-     - 8.704
+     - 4.247
+     - 6.141
+     - 8.819
      - 
      - core extracted, other blocks schematic
    * - Input-referred noise (estimate) (uV)
      - at most 150 uV, stretch
-     - 431.8
-     - 489.7
-     - 531.6
+     - 409.4
+     - 464.8
+     - 506
      - 
      - core extracted, other blocks schematic
    * - Offset before trim (mV)
@@ -222,7 +257,7 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - 
      - 
      - 
-     - -0.1241 mean, 37.21 3-sigma, 30 samples
+     - -0.1804 mean, 9.231 3-sigma, 30 samples
      - core extracted, other blocks schematic
    * - Sequencer testbench failures
      - at most 0
@@ -284,70 +319,70 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
      - wake-up (us)
    * - tt
      - 3952 ns
-     - 0.7
+     - 0.8
      - 7.95
      - 12.95
      - 13.55
      - 13.55
    * - tt
      - 52 ns
+     - 0.8
+     - 4.05
+     - 9.05
+     - 9.65
+     - 9.65
+   * - ss_cold
+     - 3952 ns
+     - 1.3
+     - 7.95
+     - 12.95
+     - 13.55
+     - 13.55
+   * - ss_cold
+     - 52 ns
+     - 1.3
+     - 4.05
+     - 9.05
+     - 9.65
+     - 9.65
+   * - ss_hot
+     - 3952 ns
+     - 1.1
+     - 7.95
+     - 12.95
+     - 13.55
+     - 13.55
+   * - ss_hot
+     - 52 ns
+     - 1.1
+     - 4.05
+     - 9.05
+     - 9.65
+     - 9.65
+   * - ff_cold
+     - 3952 ns
+     - 0.6
+     - 7.95
+     - 12.95
+     - 13.55
+     - 13.55
+   * - ff_cold
+     - 52 ns
+     - 0.6
+     - 4.05
+     - 9.05
+     - 9.65
+     - 9.65
+   * - ff_hot
+     - 3952 ns
      - 0.7
-     - 4.05
-     - 9.05
-     - 9.65
-     - 9.65
-   * - ss_cold
-     - 3952 ns
-     - 1.2
-     - 7.95
-     - 12.95
-     - 13.55
-     - 13.55
-   * - ss_cold
-     - 52 ns
-     - 1.2
-     - 4.05
-     - 9.05
-     - 9.65
-     - 9.65
-   * - ss_hot
-     - 3952 ns
-     - 1.0
-     - 7.95
-     - 12.95
-     - 13.55
-     - 13.55
-   * - ss_hot
-     - 52 ns
-     - 1.0
-     - 4.05
-     - 9.05
-     - 9.65
-     - 9.65
-   * - ff_cold
-     - 3952 ns
-     - 0.5
-     - 7.95
-     - 12.95
-     - 13.55
-     - 13.55
-   * - ff_cold
-     - 52 ns
-     - 0.6
-     - 4.05
-     - 9.05
-     - 9.65
-     - 9.65
-   * - ff_hot
-     - 3952 ns
-     - 0.6
      - 7.95
      - 12.95
      - 13.55
      - 13.55
    * - ff_hot
      - 52 ns
-     - 0.6
+     - 0.7
      - 4.05
      - 9.05
      - 9.65
@@ -358,7 +393,7 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
 Offset
 ------
 
-The offset is the held differential output with both inputs shorted at 1.0 V, before any trim, over 30 mismatch samples at tt. Its mean and 3-sigma are in the characteristics table. Shifting each device group by one sigma of the kit's mismatch puts 20.6 mV of the 3-sigma on the preamp's pfet bleeds, 14.6 mV on the buffer input pairs, 9.4 mV on the buffer folding sources and 6.1 mV on the preamp tails. The macro has no trim of its own.
+The offset is the held differential output with both inputs shorted at 1.0 V, before any trim, over 30 mismatch samples at tt. Its mean and 3-sigma are in the characteristics table. Shifting each device alone by one sigma of the kit's mismatch, on the schematic core, puts 5.8 mV of the 3-sigma on the preamp tails, 4.1 mV on the trimmed part of the bleeds, 3.7 mV on the buffer input pairs, 2.7 mV on the load resistors, 2.6 mV each on the fixed part of the bleeds and the preamp input pairs, and 2.4 mV each on the buffers' folding sources and mirror loads (9.9 mV in all, the project's doc/offset.rst). In LSB of a 10-bit conversion of 0.8 Vpp (0.78 mV) the 3-sigma offset is about 12 LSB. The macro has no trim of its own.
 
 Area
 ----
@@ -375,22 +410,22 @@ The core is drawn and its area is that of its layout. The sequencer's block is t
      - Area (um2)
      - Source
    * - core (preamp, switches, hold capacitors)
-     - 23,549
+     - 31,242
      - drawn
    * - sequencer
      - 1,600
      - routed by the flow, 40 um by 40 um with 294 um2 of cells
    * - buffer x 2
-     - 5,794
-     - estimate, device area times 1.8 as in the drawn core
+     - 9,695
+     - estimate, device area times 2.1 as in the drawn core
    * - clock_driver
-     - 249
-     - estimate, device area times 1.8 as in the drawn core
+     - 297
+     - estimate, device area times 2.1 as in the drawn core
    * - bias
-     - 6,187
-     - estimate, device area times 1.8 as in the drawn core
+     - 7,378
+     - estimate, device area times 2.1 as in the drawn core
    * - total
-     - 37,380
+     - 50,212
      - drawn, routed and estimated parts together
 
 .. end generated area

@@ -16,64 +16,84 @@ risetrack is a differential track-and-hold hard macro for the 10-bit SAR ADC of 
 
 ## Results
 
-``signoff run signoff/risetrack.toml`` ends SIGNOFF PASS: every locked row is met and the faults are caught. The stretch rows are printed and gate nothing. signoff/pending still lists the two stretch rows (noise and offset) and the crossed-corner case below, under the project's own keys. In CI the two configurations take about 37 minutes on 8 cores, and the whole of .ci/run 40 minutes. Three sources give the columns:
+``signoff run signoff/risetrack.toml`` ends SIGNOFF OPEN: every locked row is met, the second Nyquist zone included, and the four planted faults are caught, but three of the project's own rows for the operating window stand in signoff/pending (SFDR3 at input CM 0.9 V and 1.1 V, and the input devices' headroom). ``signoff run signoff/core.toml`` ends SIGNOFF PASS. The stretch rows are printed and gate nothing. Every figure below is from the clean-clone run of .ci/run described under CI time, with the drawn core simulated from its extracted netlist (capacitance only, coupling kept) and the buffers, clock driver, bias and routed sequencer from their netlists with estimated wire loads, at reltol 1e-5, vntol 1e-9 and abstol 1e-15. signoff's own table labels these runs "schematic", because the other blocks are not drawn. The model column comes from ``make model``, the behavioural model fitted at each corner to block runs of the same extracted core. The whole macro was not run again with the core as a schematic, so there is no schematic column this time; the studies behind the changes ran parts of it on the schematic (doc/window_switch.rst, doc/window_headroom.rst, doc/offset.rst).
 
-- extracted: ``signoff run signoff/risetrack.toml``, with the drawn core simulated from its extracted netlist (capacitance only, coupling kept) and the buffers, clock driver, bias and routed sequencer from their netlists with estimated wire loads;
-- schematic: ``signoff sim ... --schematic --samples 0`` on the same configuration. function, power, powerdown and wakeup ran again with the sequencer inside the macro, function from a copy of its deck that probes the schematic's net names. The sfdr, feedthrough, settling, stability and noise figures are those of the previous sign-off's schematic runs, whose analog netlists are unchanged and whose decks differ only in the harness's name;
-- model: ``make model``, the behavioural model fitted at each corner to block runs of the extracted core and run on the same record.
-
-All of them ran at reltol 1e-5, vntol 1e-9 and abstol 1e-15, the configuration's tolerances. signoff's own table labels these runs "schematic", because the other blocks are not drawn; only the core is extracted.
-
-| row: figure | limit | model, tt / worst | schematic, worst | extracted, tt | extracted, worst | status |
-|---|---|---|---|---|---|---|
-| function: sample_error_pct | 2 % at tt, 5 % at every corner | | 1.21 % (ss_cold) | 0.35 % | 1.13 % (ss_cold) | met |
-| sfdr: sfdr3_dbc | at least 60 dBc | 76.6 / 67.9 dBc (ss_cold) | 68.0 dBc (ss_cold) | 74.5 dBc | 67.1 dBc (ss_cold) | met |
-| sfdr: floor_dbc (own row) | at most -80 dBc | | -119.8 dBc (ff_hot) | -111.6 dBc | -103.8 dBc (ss_cold) | met |
-| sfdr, 10 mismatch samples at tt (own row) | at least 60 dBc | | | | 70.5 dBc | met |
-| model: sfdr3_error_db | at most 3 dB at tt | 2.09 dB at tt, 2.14 dB worst (ff_cold) | | | | met |
-| feedthrough: feedthrough_db | at most -75 dB | -115.1 / -113.5 dB (ff_hot) | below resolution | -113.9 dB | -112.4 dB (ff_hot) | met |
-| feedthrough, 10 mismatch samples at tt | at most -75 dB (stretch -85 dB) | | | | -103.6 dB | met |
-| settling: error_pct | at most 0.05 % | 0.0001 % / 0.0008 % (ss_hot) | 0.0018 % (ff_hot) | 0.0020 % | 0.0033 % (ff_hot) | met |
-| power: power_uw | at most 220 uW at tt | | 150.2 uW | 150.1 uW | | met |
-| powerdown: current_na, clock running | at most 500 nA | | 146.2 nA (ff_hot) | 61.5 nA | 146.1 nA (ff_hot) | met |
-| wakeup: wakeup_us | at most 16 us | | 13.55 us | 13.55 us | 13.55 us | met |
-| wakeup: ready_early_error_pct (own row) | at most 0.05 % | | 0.020 % (ss_hot) | 0.016 % | 0.020 % (ss_hot) | met |
-| stability: phase_margin_deg | at least 60 deg | | 78.3 deg (ff_hot) | 78.7 deg | 74.4 deg (ss_cold) | met |
-| mute: mute_lag_hold_ns, mute_lag_track_ns (own rows) | 3 ns to 10 ns | | | 5.30 ns, 6.05 ns | 3.67 ns (ff_cold) to 8.70 ns (ss_hot) | met |
-| sequencer: failures | 0 | | | 0 (RTL in Icarus) | | met |
-| flow: slack_slow_ns, slack_fast_ns, violations | at least 0 ns, at least 0 ns, 0 | | | 0.663 ns, 0.166 ns, 0 (routed, 5 % derate) | | met |
-| noise: input_noise_uvrms (estimate) | at most 150 uV (stretch) | 508 / 566 uV (ff_hot) | 545 uV (ff_hot) | 490 uV | 532 uV (ff_hot) | unmet, stretch |
-| offset: offset_mv, 30 samples at tt (own stretch row) | 3-sigma at most 10 mV | | | | mean -0.1 mV, 3-sigma 37.2 mV | unmet, stretch |
+| row: figure | limit | model, tt / worst | extracted, tt | extracted, worst | status |
+|---|---|---|---|---|---|
+| function: sample_error_pct | 2 % at tt, 5 % at every corner | | 0.72 % | 1.62 % (ff_hot) | met |
+| sfdr: sfdr3_dbc | at least 60 dBc | 77.0 / 71.5 dBc (ff_hot) | 75.7 dBc | 71.2 dBc (ff_hot) | met |
+| undersampled: sfdr3_dbc, 29/32 of fs | at least 60 dBc | 73.7 / 68.2 dBc (ss_hot) | 74.8 dBc | 70.0 dBc (ff_hot) | met |
+| sfdr and undersampled: floor_dbc (own rows) | at most -80 dBc | | -100.8 dBc, -99.3 dBc | -99.7 dBc, -96.2 dBc | met |
+| sfdr, 10 mismatch samples at tt (own row) | at least 60 dBc | | | 64.5 dBc | met |
+| sfdr at input CM 0.9 V, ss_cold (own row) | at least 60 dBc | | | 53.8 dBc | unmet, pending |
+| sfdr at input CM 1.1 V, ss_hot (own row) | at least 60 dBc | | | 57.3 dBc | unmet, pending |
+| switch: ron_max_ohm (own row, schematic sampler) | at most 1500 Ohm | | 295 Ohm | 740 Ohm (ss_cold) | met |
+| headroom: tail_margin_v (own row, schematic preamp) | at least 50 mV | | 144 mV | 98.6 mV (ss_cold) | met |
+| headroom: input_margin_v (own row, schematic preamp) | at least 50 mV | | 130 mV | 40.8 mV (ss_hot) | unmet, pending |
+| model: sfdr3_error_db | at most 3 dB at tt | 1.32 dB at tt | | | met |
+| feedthrough: feedthrough_db | at most -75 dB | -129.1 / -127.9 dB (ss_cold) | -128.7 dB | -127.8 dB (ss_cold) | met |
+| feedthrough, 10 mismatch samples at tt | at most -75 dB (stretch -85 dB) | | | -100.1 dB | met |
+| settling: error_pct | at most 0.05 % | 0.0081 % / 0.0116 % (ff_hot) | 0.0019 % | 0.0037 % (ff_hot) | met |
+| power: power_uw | at most 220 uW at tt | | 158.4 uW | | met |
+| powerdown: current_na, clock running | at most 500 nA | | 61.7 nA | 146.4 nA (ff_hot) | met |
+| wakeup: wakeup_us | at most 16 us | | 13.55 us | 13.55 us | met |
+| wakeup: ready_early_error_pct (own row) | at most 0.05 % | | 0.018 % | 0.024 % (ss_cold) | met |
+| stability: phase_margin_deg | at least 60 deg | | 75.8 deg | 70.1 deg (ss_cold) | met |
+| mute: mute_lag_hold_ns, mute_lag_track_ns (own rows) | 3 ns to 10 ns | | 5.37 ns, 6.14 ns | 3.72 ns (ff_cold) to 8.82 ns (ss_hot) | met |
+| sequencer: failures | 0 | | 0 (RTL in Icarus) | | met |
+| flow: slack_slow_ns, slack_fast_ns, violations | at least 0 ns, at least 0 ns, 0 | | 0.663 ns, 0.166 ns, 0 (routed, 5 % derate) | | met |
+| offset: offset_mv, 30 samples at tt (own stretch row) | 3-sigma at most 10 mV | | | mean -0.18 mV, 3-sigma 9.23 mV | met, stretch |
+| noise: input_noise_uvrms (estimate) | at most 150 uV (stretch) | 495 / 555 uV (ff_hot) | 465 uV | 506 uV (ff_hot) | unmet, stretch |
 
 Per corner, extracted (tt 1.8 V 27 C; ss 1.7 V with high R and C; ff 1.9 V with low R and C), with the model's figure after the slash where it has one:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function (%) | at most 5 | 0.35 | 1.13 | 0.23 | 0.48 | 0.46 |
-| held gain error (%) | | 0.71 / 0.70 | 2.28 / 2.32 | 0.48 / 0.48 | 0.96 / 0.95 | -0.88 / -0.94 |
-| sfdr3 (dBc) | at least 60 | 74.5 / 76.6 | 67.1 / 67.9 | 71.6 / 72.7 | 72.9 / 75.0 | 72.1 / 72.5 |
-| model sfdr3 error (dB) | at most 3 at tt | 2.09 | 0.89 | 1.05 | 2.14 | 0.42 |
-| sfdr floor (dBc) | at most -80 | -111.6 | -103.8 | -109.0 | -108.4 | -107.8 |
-| feedthrough (dB) | at most -75 | -113.9 / -115.1 | -115.3 / -116.7 | -113.4 / -114.7 | -114.3 / -115.4 | -112.4 / -113.5 |
-| settling (%) | at most 0.05 | 0.0020 | 0.0018 | 0.0025 | 0.0023 | 0.0033 |
-| powerdown (nA) | at most 500 | 61.5 | 53.6 | 58.0 | 66.5 | 146.1 |
+| function (%) | at most 5 | 0.72 | 0.33 | 0.80 | 0.63 | 1.62 |
+| held gain error (%) | | -1.35 / -1.36 | 0.58 / 0.62 | -1.49 / -1.50 | -1.14 / -1.16 | -3.12 / -3.19 |
+| sfdr3 (dBc) | at least 60 | 75.7 / 77.0 | 78.5 / 82.2 | 72.2 / 71.8 | 73.4 / 75.2 | 71.2 / 71.5 |
+| undersampled sfdr3 (dBc) | at least 60 | 74.8 / 73.7 | 78.1 / 75.8 | 70.1 / 68.2 | 73.1 / 73.6 | 70.0 / 69.4 |
+| model sfdr3 error, both zones (dB) | at most 3 at tt | 1.32, 1.16 | 3.65, 2.32 | 0.31, 1.92 | 1.82, 0.51 | 0.30, 0.64 |
+| sfdr floor (dBc) | at most -80 | -100.8 | -100.0 | -99.7 | -102.7 | -102.5 |
+| switch on-resistance (Ohm) | at most 1500 | 295 | 740 | 359 | 239 | 200 |
+| tail headroom, input headroom (mV) | at least 50 | 144, 130 | 98.6, 71.4 | 139, 40.8 | 143, 224 | 183, 188 |
+| feedthrough (dB) | at most -75 | -128.7 / -129.1 | -127.8 / -127.9 | -128.7 / -128.9 | -129.0 / -129.8 | -130.2 / -131.2 |
+| settling (%) | at most 0.05 | 0.0019 | 0.0018 | 0.0024 | 0.0021 | 0.0037 |
+| powerdown (nA) | at most 500 | 61.7 | 53.7 | 58.2 | 66.5 | 146.4 |
 | wakeup (us) | at most 16 | 13.55 | 13.55 | 13.55 | 13.55 | 13.55 |
-| wakeup_ready_valid (%) | at most 0.05 | 0.016 | 0.014 | 0.020 | 0.010 | 0.019 |
-| stability (deg) | at least 60 | 78.7 | 74.4 | 74.7 | 83.7 | 78.3 |
-| noise (uV, stretch) | at most 150 | 490 / 508 | 432 / 444 | 504 / 547 | 438 / 450 | 532 / 566 |
-| input_vds_min_v (V) | | 0.292 | 0.219 | 0.214 | 0.371 | 0.362 |
+| wakeup_ready_valid (%) | at most 0.05 | 0.018 | 0.024 | 0.023 | 0.012 | 0.019 |
+| stability (deg) | at least 60 | 75.8 | 70.1 | 73.7 | 79.5 | 72.4 |
+| noise (uV, stretch) | at most 150 | 465 / 495 | 409 / 430 | 475 / 531 | 415 / 438 | 506 / 555 |
 
-The drawn core alone, from ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC and LVS clean, area 23,549 um2), gives core_sfdr3 of 75.5 dBc at tt, 68.3 dBc at ss_cold, 71.9 dBc at ss_hot, 73.6 dBc at ff_cold and 71.3 dBc at ff_hot on the hold nodes, against a limit of 60 dBc. ``make converge`` ran the sfdr bench on the extracted core with the tolerances ten times tighter (reltol 1e-6) and moved SFDR3 by 0.34 dB at most (doc/failures.rst).
+The drawn core alone, from ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC and LVS clean, 60 devices, area 31,242 um2), gives core_sfdr3 of 75.7 dBc at tt, 78.3 dBc at ss_cold, 72.4 dBc at ss_hot, 73.4 dBc at ff_cold and 71.2 dBc at ff_hot on the hold nodes, against a limit of 60 dBc. core_sfdr now takes its clocks from the clock driver and its bias from the bias block, and the macro carries 50 fF on each clock line and 20 fF on each hold node until they are drawn (DR20).
 
-The power-down figure is taken with the clock running. Run alone at tt, the routed sequencer draws 60.9 nA of the 61.5 nA while its flip-flops are held in reset, and only 0.4 nA between clock edges, so nearly all of it is switching in its clock buffers (three clkbuf_8 cells from the flow's clock tree) and flip-flop clock inputs, and stopping the clock in power-down removes it.
+The operating window is not closed. At the edges of the input common mode SFDR3 falls to 53.8 dBc (ss_cold, 0.9 V) and 57.3 dBc (ss_hot, 1.1 V), and lower in the second zone. Three attempts at the preamp's headroom are recorded in doc/window_headroom.rst. The third meets 60 dBc in both zones at both edges on the schematic (61.0 dBc at worst) and is the candidate for the next redraw of the core. The window's records (``make window``, ``make crossed``) are in doc/window.rst. At the crossed corners of least margin both zones read at least 63.2 dBc (sf_cold_low_rc), where the previous design read 60.00 dBc, because the sampling pfets now sit in n-wells of their own, switched to the preamp output in track and to vdd in hold (doc/window_switch.rst). The held gain now spreads from -3.12 % (ff_hot) to +0.58 % (ss_cold), about 2 % lower than before the split bleed, against the window's budget of +-1 %, which is listed in signoff/pending.
 
-The model is 0.4 dB to 2.1 dB optimistic on SFDR3 at every corner. At tt its in-phase third-order terms (preamp -89.8 dBc, pedestal -80.0 dBc) add to about -77.6 dBc against the transistors' -74.5 dBc, and its two quadrature terms (switch resistance and a level-dependent sampling instant) nearly cancel, so an in-phase term of about -85 dBc is missing from it. The aim of 1 dB at every corner is met at ss_cold and ff_hot only. Its settling figure comes from a single-pole buffer and is an order of magnitude below the transistors'. Its gain error, feedthrough and noise follow the transistor benches within 0.1 % of gain, 1.4 dB and 9 %.
+The offset's stretch row is met: 3-sigma 9.23 mV about a mean of -0.18 mV over 30 samples at tt with the core extracted, against 37.2 mV before. The hold buffers were sized for matching and each bleed was split into a fixed part mirrored from a tail finger and a part trimmed by the cm loop, both drawn in common centroid (doc/offset.rst, doc/failures.rst). The new references add about 8 uW, so power is 158.4 uW at tt.
 
-Mismatch is drawn at tt with fixed seeds (signoff's own): 10 samples for sfdr and feedthrough, 30 for offset. SFDR3 ranges from 70.5 dBc to 87.2 dBc over the ten samples. The offset before any trim is -0.1 mV mean with a 3-sigma of 37.2 mV, against 10 mV in the project's stretch row. The bleeds give 20.6 mV of it and the buffers 17.5 mV, and the first attempt at it (longer bleeds) is in doc/failures.rst.
+The model reads within 1.32 dB of the transistors at tt on the sfdr record and within 1.16 dB on the undersampled record, against an aim of 1 dB, and up to 3.65 dB (ss_cold) elsewhere, where it is optimistic. Its settling figure comes from a single-pole buffer and reads higher than the transistors' at tt and ff_hot.
 
-The noise figure is an estimate from .noise in track (hold nodes) and in hold (outputs), integrated from 1 kHz, with kT/C, because ngspice has no periodic noise analysis. On the schematic the feedthrough lies below the resolution of the simulation. On the extracted core it is set by the 7.6 fF of wiring between each hold node and its preamp output.
+The noise figure is an estimate from .noise in track (hold nodes) and in hold (outputs), integrated from 1 kHz, with kT/C, because ngspice has no periodic noise analysis. On the extracted core the feedthrough lies 50 dB under its limit.
 
-At the crossings of the supply, temperature, process and passive ranges that the locked corners leave out (doc/crossed.rst), every block meets every row, but the whole macro's SFDR3 at sf, 1.7 V, -40 C with low resistors and capacitors is 60.00 dBc (extracted), on the limit. That case stands in signoff/pending with its cause and a proposed mend.
+The power-down figure is taken with the clock running. Run alone at tt, the routed sequencer draws 60.9 nA of the 61.7 nA while its flip-flops are held in reset, and only 0.4 nA between clock edges (measured before this change), so nearly all of it is switching in its clock buffers and flip-flop clock inputs.
+
+### CI time
+
+The clean clone (``git clone``, ../shared beside it, an empty HOME, ``CI=true bash .ci/run``) on 8 cores took 61.9 minutes (3712 s, exit 0) for the whole of .ci/run, on the tree of commit 28ac26a, whose later commits change only documents, the pending list, the model's curves and the datasheet. Of that, signoff/risetrack.toml took 2799 s for its rows and 394 s for its faults, and signoff/core.toml 348 s for its row after DRC, LVS and extraction. This is over the aim of 30 minutes. The rows ran about 385 CPU-minutes, read from the run folders under build/signoff/risetrack/spec (each run's first and last file, one thread each, the model bench three):
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 135.0 |
+| wakeup | 5 | 52.7 |
+| undersampled (new) | 5 | 41.9 |
+| function | 5 | 39.1 |
+| offset (30 samples) | 30 | 25.0 |
+| feedthrough (5 corners, 10 samples) | 15 | 23.8 |
+| settling, powerdown, power | 11 | 35.5 |
+| model (two records and block runs, at tt) | 1 | about 25 |
+| flow, mute, noise, stability, headroom (new), switch (new), sequencer | 27 | 7.1 |
+
+A 136 us record took about 8 CPU-minutes in this run, against about 3.5 in the previous sign-off. Since then the extracted core has grown to 60 devices and 2,331 fF of wiring (from 1,342 fF) and the clock and hold nets carry new loads. Which of these costs the time was not measured. The undersampled record and the two window rows add seven such records. The record time is the main cost to win back.
 
 ## Design
 
