@@ -89,7 +89,7 @@ window: rtl layout sequencer
 	signoff sim $(CONFIG) sfdr undersampled --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
 	    --at cm=0.9,1.1 -j 4 --out build/window/cm
 	signoff sim $(CONFIG) sfdr undersampled --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
-	    --at reference=0.9u,1.1u -j 4 --out build/window/reference
+	    --at cm=1.0 --at reference=0.9u,1.1u -j 4 --out build/window/reference
 
 # both zones under mismatch, ten samples at the slow, cold end of the window, outside CI
 window-mismatch: rtl layout sequencer
