@@ -38,13 +38,22 @@ Eight of the twenty figures miss the aim of 63 dBc and six miss the limit of 60 
 Reference current
 -----------------
 
-``make window`` (second command) runs the same records at 0.9 uA and 1.1 uA. It was run at tt, ss_cold and ss_hot only on this design, with the command ``signoff sim signoff/risetrack.toml sfdr undersampled --corner tt,ss_cold,ss_hot --samples 0 --at reference=0.9u,1.1u``:
+``make window`` (second command) runs the same records at 0.9 uA and 1.1 uA. It was run at tt, ss_cold and ss_hot only, on the design with the split bleed, with ``signoff sim signoff/risetrack.toml sfdr undersampled --corner tt,ss_cold,ss_hot --samples 0 --at cm=1.0 --at reference=0.9u,1.1u``:
 
 .. begin reference table
 
-(The run had not finished when this note was written.)
+=========  ==============  ==============  ==============  ==============
+corner     0.9 uA,         0.9 uA,         1.1 uA,         1.1 uA,
+           15/32 of fs     29/32 of fs     15/32 of fs     29/32 of fs
+=========  ==============  ==============  ==============  ==============
+tt         71.6            70.7            82.5            81.8
+ss_cold    72.2            72.6            92.0            77.1
+ss_hot     68.9            67.2            76.6            73.9
+=========  ==============  ==============  ==============  ==============
 
 .. end reference table
+
+Every figure meets the aim of 63 dBc. SFDR3 is lower at 0.9 uA than at 1.1 uA at every corner run, least at ss_hot (67.2 dBc in the second zone). The parts of the harmonic were not split for this sweep. The floor lies at or under -95.8 dBc.
 
 Crossed corners
 ---------------
@@ -78,6 +87,7 @@ Not run
 -------
 
 - The reference sweep at ff_cold and ff_hot.
+- The common-mode sweep and the crossed corners with the split bleed: they ran before it, on the design with the switched wells and the buffers sized for matching.
 - The crossed corners other than those in the table.
 - Mismatch at the slow end.
 - Any of the records with the split bleed or a preamp that meets the headroom budgets.
