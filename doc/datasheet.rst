@@ -71,7 +71,7 @@ Electrical characteristics
 
 Minimum, typical and maximum are taken over the five corners, and mismatch over fixed-seed samples at tt. The figures come from ``signoff run signoff/risetrack.toml`` and ``signoff run signoff/core.toml`` at reltol 1e-5, vntol 1e-9 and abstol 1e-15. The core (preamp, switches and hold capacitors) is simulated from its extracted layout, and the buffers, clock driver, bias and sequencer from their netlists with estimated wire loads. The model row compares the behavioural model with the transistors on the same record. Noise is an estimate from .noise in track and in hold with kT/C, because ngspice has no periodic noise analysis.
 
-The design window is an input common mode of 0.9 V to 1.1 V and a reference of 0.9 uA to 1.1 uA. It is not closed yet. At the ends of the common-mode range SFDR3 falls to 54.1 dBc (ss_cold, 0.9 V) and 57.1 dBc (ss_hot, 1.1 V) in the first zone and to 51.2 dBc and 56.5 dBc in the second, so the figures below hold at 1.0 V and 1 uA only. The records of the window are in the project's doc/window.rst.
+The design window is an input common mode of 0.9 V to 1.1 V and a reference of 0.9 uA to 1.1 uA. It is not closed yet. At the ends of the common-mode range SFDR3 falls to 53.8 dBc (ss_cold, 0.9 V) and 57.3 dBc (ss_hot, 1.1 V) in the first zone, and in the second zone it read 51.2 dBc and 56.5 dBc before the split bleed, so the figures below hold at 1.0 V only. Over a reference of 0.9 uA to 1.1 uA SFDR3 stays at or above 67.2 dBc at tt, ss_cold and ss_hot, the corners run. The records of the window are in the project's doc/window.rst.
 
 Inputs between 125 kHz and 250 kHz are sampled in the second Nyquist zone with no change of mode. They alias to the first zone, and the held third harmonic folds with them, so a tone at 29/32 of fs is held as a tone at 3/32 of fs with its third harmonic at 9/32.
 
