@@ -75,7 +75,7 @@ The design window is an input common mode of 0.9 V to 1.1 V and a reference of 0
 
 Inputs between 125 kHz and 250 kHz are sampled in the second Nyquist zone with no change of mode. They alias to the first zone, and the held third harmonic folds with them, so a tone at 29/32 of fs is held as a tone at 3/32 of fs with its third harmonic at 9/32.
 
-The sign-off corners pair slow transistors with high resistors and capacitors, and fast ones with low. At the other pairings that the supply, temperature and process ranges allow, the least SFDR3 is 63.6 dBc in the first zone and 63.2 dBc in the second, with a slow nfet and a fast pfet at 1.7 V and -40 C with low resistors and capacitors (crossed corners, in the project's doc/crossed.rst and doc/window.rst).
+The sign-off corners pair slow transistors with high resistors and capacitors, and fast ones with low. At the seven of the other pairings that were run (those of least margin), the least SFDR3 is 63.6 dBc in the first zone and 63.2 dBc in the second, before the split bleed, with a slow nfet and a fast pfet at 1.7 V and -40 C with low resistors and capacitors (crossed corners, in the project's doc/crossed.rst and doc/window.rst).
 
 .. begin generated characteristics
 .. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
