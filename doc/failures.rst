@@ -195,3 +195,8 @@ Model agreement with the clock and hold wire loads
 --------------------------------------------------
 
 Adding 50 fF to each clock line and 20 fF to each hold node of the macro lowered the transistors' SFDR3 at tt from 74.5 dBc to 73.3 dBc, while the model, fitted from block runs without the loads, stayed at 76.6 dBc, so the model row read 3.32 dB against its limit of 3 dB. The model's block runs now carry the same loads, and the row read 1.79 dB, then 1.32 dB with the split bleed.
+
+Held gain after the split bleed
+-------------------------------
+
+With the split bleed the function bench's held gain error moved by about -2 %, to -1.35 % at tt, -3.12 % at ff_hot and +0.58 % at ss_cold (extracted core, sign-off run), against -0.88 % to +2.28 % before and the window's budget of +-1 %. The sample error stays within its rows (1.62 % at worst against 5 %). The cause was not split between the bleeds' output resistance, the higher preamp output common mode (1.448 V at tt against 1.42 V) and the trim mirror, and RE was not trimmed again, because the headroom candidate changes the input pairs and RE anyway. In the same run the worst of the ten mismatch samples of SFDR3 at tt fell from 70.5 dBc to 64.5 dBc, which was not traced either. The gain budget stands in signoff/pending.
