@@ -199,4 +199,4 @@ Adding 50 fF to each clock line and 20 fF to each hold node of the macro lowered
 Held gain after the split bleed
 -------------------------------
 
-With the split bleed the function bench's held gain error moved by about -2 %, to -1.35 % at tt, -3.12 % at ff_hot and +0.58 % at ss_cold (extracted core, sign-off run), against -0.88 % to +2.28 % before and the window's budget of +-1 %. The sample error stays within its rows (1.62 % at worst against 5 %). The cause was not split between the bleeds' output resistance, the higher preamp output common mode (1.448 V at tt against 1.42 V) and the trim mirror, and RE was not trimmed again, because the headroom candidate changes the input pairs and RE anyway. In the same run the worst of the ten mismatch samples of SFDR3 at tt fell from 70.5 dBc to 64.5 dBc, which was not traced either. The gain budget stands in signoff/pending.
+With the split bleed the function bench's held gain error moved by about -2 %, to -1.35 % at tt, -3.12 % at ff_hot and +0.58 % at ss_cold (extracted core, sign-off run), against -0.88 % to +2.28 % before and the window's budget of +-1 %. The sample error stays within its rows (1.62 % at worst against 5 %). The cause was not split between the bleeds' output resistance, the held common mode (1.448 V at tt, against the cm loop's target of 0.79 vdd, 1.422 V) and the trim mirror, and RE was not trimmed again, because the headroom candidate changes the input pairs and RE anyway. In the same run the worst of the ten mismatch samples of SFDR3 at tt fell from 70.5 dBc to 64.5 dBc, which was not traced either. The gain budget stands in signoff/pending.
