@@ -21,7 +21,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp out
 .control
 set num_threads=1
 save outp outn clk_drive drive_p drive_n
-tran 5n 42u
+tran 5n 42u 0 100n
 let vdiff = v(outp) - v(outn)
 let vin = v(drive_p) - v(drive_n)
 let clk = v(clk_drive)

@@ -33,7 +33,7 @@ save outp outn drive_p drive_n clk_drive vdd xbench.xdut.xanalog.holdp xbench.xd
 + xbench.xdut.xanalog.xcore.xpreamp_drain_ap xbench.xdut.xanalog.xcore.xpreamp_drain_an xbench.xdut.xanalog.xcore.xpreamp_drain_bp
 + xbench.xdut.xanalog.xcore.xpreamp_drain_bn xbench.xdut.xanalog.xcore.xpreamp_xa_source_p xbench.xdut.xanalog.xcore.xpreamp_xa_source_n
 + xbench.xdut.xanalog.xcore.xpreamp_xb_source_p xbench.xdut.xanalog.xcore.xpreamp_xb_source_n
-tran 5n 44u
+tran 5n 44u 0 100n
 
 * input devices at the top of the range, late in the tracks of the +0.4 v (inp at 1.2 v) and -0.4 v
 * (inn at 1.2 v) levels; taken from nets of the drawn core's extracted netlist, whose devices have

@@ -22,7 +22,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp out
 .control
 set num_threads=1
 save vdd xbench.xdut.track xbench.xdut.mute
-tran 5n 9u
+tran 5n 9u 0 50n
 
 * the switch must open before the mute edge and close before the unmute edge
 let switch_level = 0.5 * v(vdd)[0]

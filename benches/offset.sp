@@ -22,7 +22,7 @@ xbench vdd vdd_ref vss drive drive clk_drive bias_drive clamp_drive outp outn ib
 .control
 set num_threads=1
 save outp outn clk_drive
-tran 5n 16u
+tran 5n 16u 0 100n
 let vdiff = v(outp) - v(outn)
 let clock_level = 0.5 * v(clk_drive)[0]
 

@@ -21,7 +21,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp o
 .control
 set num_threads=1
 save vdd vdd#branch vibias#branch
-tran 2n 32u
+tran 2n 32u 0 50n
 meas tran supply_a avg vdd#branch from=16u to=32u
 meas tran reference_a avg vibias#branch from=16u to=32u
 meas tran supply_v avg v(vdd) from=16u to=32u

@@ -21,7 +21,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp o
 .control
 set num_threads=1
 save vdd#branch vibias#branch
-tran 10n 30u
+tran 10n 30u 0 100n
 meas tran supply_a avg vdd#branch from=20u to=30u
 meas tran reference_a avg vibias#branch from=20u to=30u
 let current_na = (reference_a - supply_a) * 1e9

@@ -23,7 +23,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp out
 .control
 set num_threads=1
 save outp outn clk_drive
-tran 2n 24u
+tran 2n 24u 0 20n
 let vdiff = v(outp) - v(outn)
 let clk = v(clk_drive)
 set wr_singlescale

@@ -97,12 +97,30 @@ def read_waveforms(path, required=()):
         raise WaveformError(f"{path}: {len(rows)} data rows, at least 2 are needed")
 
     table = np.array(rows)
-    steps = np.diff(table[:, 0])
-    if np.any(steps <= 0):
-        row = int(np.argmax(steps <= 0)) + 3
-        raise WaveformError(f"{path}:{row}: time does not increase")
+    try:
+        keep = distinct_times(table[:, 0])
+    except MeasureError as error:
+        raise WaveformError(f"{path}:{error}") from None
+    if keep.size < 2:
+        raise WaveformError(f"{path}: {keep.size} distinct times, at least 2 are needed")
 
-    return {name: table[:, column].copy() for column, name in enumerate(names)}
+    return {name: table[keep, column].copy() for column, name in enumerate(names)}
+
+
+def distinct_times(time):
+    """Rows to keep from a printed time column: the last row of each run of equal times.
+
+    ngspice can place two time points closer than wrdata prints them, so two
+    rows may print one time. They are one point, and the later row is kept. A
+    time that goes back raises MeasureError, whose text starts with the file's
+    line number (header on line 1).
+    """
+    time = np.asarray(time, dtype=float)
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        row = int(np.argmax(steps < 0)) + 3
+        raise MeasureError(f"{row}: time goes back")
+    return np.append(np.nonzero(steps > 0)[0], time.size - 1)
 
 
 def _trace(time, value):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from risetrack import measure
+
 BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 250e3
 TRACK_TIME = 1e-6
@@ -404,7 +406,13 @@ def read_table(path, required=()):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise FitError(f"{path}: value is not finite")
-    return {name: table[:, column] for column, name in enumerate(names)}
+    keep = np.arange(len(rows))
+    if "time" in names:
+        try:
+            keep = measure.distinct_times(table[:, names.index("time")])
+        except measure.MeasureError as error:
+            raise FitError(f"{path}:{error}") from None
+    return {name: table[keep, column] for column, name in enumerate(names)}
 
 
 def read_figure(path, name):

@@ -207,7 +207,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save holdp holdn track
-tran 5n {stop:.9g}
+tran 5n {stop:.9g} 0 100n
 let held_diff = v(holdp) - v(holdn)
 let track_level = v(track)
 wrdata pedestal.txt held_diff track_level

@@ -49,13 +49,33 @@ def test_read_waveforms_columns():
     ("bad_inf", "not finite"),
     ("bad_empty", "empty"),
     ("bad_header", "expected 'time'"),
-    ("bad_time", "time does not increase"),
+    ("bad_time", ":12: time goes back"),
     ("bad_single_row", "at least 2"),
     ("missing", "not found"),
 ])
 def test_read_waveforms_refuses_damaged_file(case, message):
     with pytest.raises(WaveformError, match=message):
         load(case, "sfdr.txt", ("time", "vdiff", "clk"))
+
+
+def test_read_waveforms_takes_equal_times_as_one_point():
+    waves = load("equal_time", "sfdr.txt", ("time", "vdiff", "clk"))
+    plain = load("sfdr_62dbc", "sfdr.txt")
+    assert waves["time"].size == plain["time"].size
+    for name in ("time", "vdiff", "clk"):
+        assert np.array_equal(waves[name], plain[name])
+
+
+def test_distinct_times_keeps_the_later_row():
+    assert measure.distinct_times([0.0, 1.0, 1.0, 2.0, 2.0, 2.0, 3.0]).tolist() == [0, 2, 5, 6]
+    assert measure.distinct_times([0.0, 1.0]).tolist() == [0, 1]
+
+
+def test_distinct_times_refuses_time_going_back():
+    with pytest.raises(MeasureError, match="^4: time goes back"):
+        measure.distinct_times([0.0, 1.0, 1.0, 0.5])
+    with pytest.raises(MeasureError, match="^3: time goes back"):
+        measure.distinct_times([1.0, 0.999999])
 
 
 def test_read_waveforms_refuses_missing_column():

@@ -269,6 +269,21 @@ def test_fit_fails_on_truncated_table(runs):
         fit(runs)
 
 
+def test_read_table_takes_equal_times_as_one_point(tmp_path):
+    table = tmp_path / "pedestal.txt"
+    table.write_text(" time held_diff\n 0 1\n 1e-6 2\n 1e-6 3\n 2e-6 4\n")
+    read = model.read_table(table, ("time", "held_diff"))
+    assert read["time"].tolist() == [0, 1e-6, 2e-6]
+    assert read["held_diff"].tolist() == [1, 3, 4]
+
+
+def test_read_table_refuses_time_going_back(tmp_path):
+    table = tmp_path / "pedestal.txt"
+    table.write_text(" time held_diff\n 0 1\n 2e-6 2\n 1e-6 3\n")
+    with pytest.raises(model.FitError, match="pedestal.txt:4: time goes back"):
+        model.read_table(table, ("time", "held_diff"))
+
+
 def test_fit_fails_on_garbled_number(runs):
     lines = (runs / "buffer_dc.txt").read_text().splitlines()
     lines[5] = lines[5].replace("e", "x", 1)

@@ -45,6 +45,10 @@ def test_sfdr():
     assert math.hypot(result["hd3_real_uv"], result["hd3_imag_uv"]) == pytest.approx(0.4e6 * 10 ** (-62 / 20), rel=1e-3)
 
 
+def test_sfdr_reads_two_rows_at_one_printed_time_as_one_point():
+    assert figures("sfdr", "equal_time") == figures("sfdr", "sfdr_62dbc")
+
+
 def test_undersampled():
     result = figures("undersampled", "undersampled_60dbc")
     assert result["sfdr3_dbc"] == pytest.approx(60.0, abs=0.1)
@@ -137,6 +141,7 @@ def test_feedthrough_needs_a_stopped_clock():
     ("sfdr", "garbled_nan", "not finite"),
     ("sfdr", "bad_empty", "empty"),
     ("sfdr", "bad_header", "expected 'time'"),
+    ("sfdr", "bad_time", "sfdr.txt:12: time goes back"),
     ("wakeup", "bad_column", "missing column ready"),
     ("function", "sfdr_62dbc", "function.txt: file not found"),
 ])

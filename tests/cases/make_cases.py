@@ -16,6 +16,7 @@ CLK_HIGH = 1.8
 SFDR_AMPLITUDE = 0.4
 SFDR_DBC = 62.0
 SFDR_PHASE = 0.3
+EQUAL_TIME_VALUE = "5.00000000e-01"
 UNDERSAMPLED_CYCLES = 29
 UNDERSAMPLED_DBC = 60.0
 
@@ -92,7 +93,13 @@ garbled_ragged              sfdr.txt           sfdr_62dbc with a row that lost i
 garbled_nan                 sfdr.txt           sfdr_62dbc with a NaN value.
 bad_empty                   sfdr.txt           Empty file.
 bad_header                  sfdr.txt           Rows without the wr_vecnames header line.
-bad_time                    sfdr.txt           A repeated row, so time does not increase.
+bad_time                    sfdr.txt           Two rows repeated after the row that follows them,
+                                               so time goes back.
+equal_time                  sfdr.txt           sfdr_62dbc with a row of vdiff = 0.5 V put before
+                                               line 120 at its printed time (46.5005 us, a
+                                               hold-centre sample), as ngspice writes two points
+                                               closer than it prints them. Read as one point,
+                                               the later row (sfdr3_dbc = 62.0).
 bad_single_row              sfdr.txt           Header and one row.
 bad_inf                     sfdr.txt           An infinite value.
 bad_column                  wakeup.txt         wakeup_ready_late without the ready column.
@@ -320,7 +327,9 @@ def cases():
         "garbled_nan/sfdr.txt": replace_field(sfdr, 150, 1, "nan"),
         "bad_empty/sfdr.txt": "",
         "bad_header/sfdr.txt": "\n".join(sfdr_lines[1:21]) + "\n",
-        "bad_time/sfdr.txt": "\n".join(sfdr_lines[:11] + sfdr_lines[10:21]) + "\n",
+        "bad_time/sfdr.txt": "\n".join(sfdr_lines[:11] + sfdr_lines[9:21]) + "\n",
+        "equal_time/sfdr.txt": "\n".join(sfdr_lines[:119] + [replace_field(sfdr_lines[119], 0, 1, EQUAL_TIME_VALUE)]
+                                         + sfdr_lines[119:]),
         "bad_single_row/sfdr.txt": "\n".join(sfdr_lines[:2]) + "\n",
         "bad_inf/sfdr.txt": replace_field("\n".join(sfdr_lines[:21]) + "\n", 7, 2, "inf"),
         "bad_column/wakeup.txt": remove_column(wakeup["wakeup_ready_late"], 4),
