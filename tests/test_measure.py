@@ -72,7 +72,7 @@ def test_distinct_times_keeps_the_later_row():
 
 
 def test_distinct_times_refuses_time_going_back():
-    with pytest.raises(MeasureError, match="^4: time goes back"):
+    with pytest.raises(MeasureError, match="^5: time goes back"):
         measure.distinct_times([0.0, 1.0, 1.0, 0.5])
     with pytest.raises(MeasureError, match="^3: time goes back"):
         measure.distinct_times([1.0, 0.999999])
