@@ -9,11 +9,8 @@ risetrack samples a 0.8 Vpp differential input about a 1.0 V common mode at 250 
 Features
 --------
 
-- Hold-mode SFDR3 of 67 dBc or more near Nyquist at the sign-off corners, with the drawn core extracted
-- Hold-mode feedthrough below -100 dB, also under mismatch
-- About 150 uW at 250 kS/s, and under 150 nA in power-down with the clock running
-- Wake-up from enable to valid outputs in 13.55 us at most, with ready raised only once they are valid
-- 1.7 V to 1.9 V supply, -40 C to 85 C, one 1 uA reference current
+.. begin generated features
+.. end generated features
 
 Block diagram
 -------------
@@ -69,13 +66,13 @@ The corners of every figure below are tt (1.8 V, 27 C), ss_cold and ss_hot (slow
 Electrical characteristics
 --------------------------
 
-Minimum, typical and maximum are taken over the five corners, and mismatch over fixed-seed samples at tt. The figures come from ``signoff run signoff/risetrack.toml`` and ``signoff run signoff/core.toml`` at reltol 1e-5, vntol 1e-9 and abstol 1e-15. The core (preamp, switches and hold capacitors) is simulated from its extracted layout, and the buffers, clock driver, bias and sequencer from their netlists with estimated wire loads. The model row compares the behavioural model with the transistors on the same record. Noise is an estimate from .noise in track and in hold with kT/C, because ngspice has no periodic noise analysis.
+Minimum, typical and maximum are taken over the five corners, and mismatch over fixed-seed samples at tt. The figures come from ``signoff run signoff/risetrack.toml`` and ``signoff run signoff/core.toml`` at reltol 1e-5, vntol 1e-9 and abstol 1e-15. The core (preamp, switches and hold capacitors) is simulated from its extracted layout, and the buffers, clock driver, bias and sequencer from their netlists with estimated wire loads. The switch and headroom rows simulate schematic children of the drawn core (the sampler, and the preamp with the bias block), as their netlist column says. The model row compares the behavioural model with the transistors on the same record. Noise is an estimate from .noise in track and in hold with kT/C, because ngspice has no periodic noise analysis.
 
-The design window is an input common mode of 0.9 V to 1.1 V and a reference of 0.9 uA to 1.1 uA. It is not closed yet. At the ends of the common-mode range SFDR3 falls to 53.8 dBc (ss_cold, 0.9 V) and 57.3 dBc (ss_hot, 1.1 V) in the first zone, and in the second zone it read 51.2 dBc and 56.5 dBc before the split bleed, so the figures below hold at 1.0 V only. Over a reference of 0.9 uA to 1.1 uA SFDR3 stays at or above 67.2 dBc at tt, ss_cold and ss_hot, the corners run. The records of the window are in the project's doc/window.rst.
+The design window is an input common mode of 0.9 V to 1.1 V and a reference of 0.9 uA to 1.1 uA. Its edges are judged by the rows at input CM 0.9 V (ss_cold) and 1.1 V (ss_hot) in the table, and by the headroom rows, and the window is not closed while one of them misses its limit. Every other figure below is taken at 1.0 V and 1 uA. The sweeps over the window, over the reference current and at the crossed corners are recorded in the project's doc/window.rst.
 
 Inputs between 125 kHz and 250 kHz are sampled in the second Nyquist zone with no change of mode. They alias to the first zone, and the held third harmonic folds with them, so a tone at 29/32 of fs is held as a tone at 3/32 of fs with its third harmonic at 9/32.
 
-The sign-off corners pair slow transistors with high resistors and capacitors, and fast ones with low. At the seven of the other pairings that were run (those of least margin), the least SFDR3 is 63.6 dBc in the first zone and 63.2 dBc in the second, before the split bleed, with a slow nfet and a fast pfet at 1.7 V and -40 C with low resistors and capacitors (crossed corners, in the project's doc/crossed.rst and doc/window.rst).
+The sign-off corners pair slow transistors with high resistors and capacitors, and fast ones with low. The other pairings (crossed corners) are run outside the sign-off, and their records are in the project's doc/crossed.rst and doc/window.rst.
 
 .. begin generated characteristics
 .. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/

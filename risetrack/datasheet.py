@@ -29,6 +29,8 @@ ROWS = [
     ("risetrack", "sfdr3_undersampled", "Hold-mode SFDR3, 29/32 of fs"),
     ("risetrack", "undersampled_floor", "Floor of the undersampled record"),
     ("risetrack", "switch_ron", "Switch on-resistance over the hold window"),
+    ("risetrack", "tail_headroom", "Tail VDS - VDSAT, input CM 0.9 V"),
+    ("risetrack", "input_headroom", "Input-device VDS - VDSAT, input CM 1.1 V"),
     ("core", "core_sfdr3", "SFDR3 of the core alone"),
     ("risetrack", "model_sfdr3", "Model SFDR3 against transistors"),
     ("risetrack", "feedthrough", "Hold-mode feedthrough"),
@@ -54,9 +56,11 @@ NETLISTS = {
     "risetrack": "core extracted, other blocks schematic",
     "core": "core extracted",
 }
-COMMAND_ROWS = {"model_sfdr3": "model against core extracted", "sequencer_bench": "RTL",
-                "sequencer_slack_slow": "routed gates", "sequencer_slack_fast": "routed gates",
-                "sequencer_routing": "routed gates"}
+# rows whose bench simulates something else than its configuration's netlists
+BENCH_ROWS = {"model_sfdr3": "model against core extracted", "sequencer_bench": "RTL",
+              "sequencer_slack_slow": "routed gates", "sequencer_slack_fast": "routed gates",
+              "sequencer_routing": "routed gates", "switch_ron": "schematic sampler, a child of the core",
+              "tail_headroom": "schematic preamp and bias", "input_headroom": "schematic preamp and bias"}
 
 
 # frame around each device, in um, for its diffusion ends, contacts and spacing
@@ -118,12 +122,18 @@ def number(value):
     return f"{value:.4g}"
 
 
-def characteristic(name, row, entries):
-    """Minimum, typical, maximum over the corners and the mismatch spread of one row."""
+def split_entries(entries):
+    """Figures of one row by corner, by mismatch sample and as statistic bounds."""
     # a row run at a parameter value reads "corner name=value"
     corners = {where: value for where, value, _ in entries if re.split(r"[ ,]", where)[0] in CORNERS and " sample " not in where and "sigma" not in where}
     samples = [value for where, value, _ in entries if " sample " in where]
     statistic = [value for where, value, _ in entries if "sigma" in where]
+    return corners, samples, statistic
+
+
+def characteristic(name, row, entries):
+    """Minimum, typical, maximum over the corners and the mismatch spread of one row."""
+    corners, samples, statistic = split_entries(entries)
     cells = {"min": "", "typ": "", "max": "", "spread": ""}
     if corners:
         cells["min"] = number(min(corners.values()))
@@ -161,7 +171,74 @@ def characteristics(values, rows):
         unit = row.get("unit", "")
         lines += [f"   * - {label}" + (f" ({unit})" if unit else ""), f"     - {limit_text(row)}",
                   f"     - {cells['min']}", f"     - {cells['typ']}", f"     - {cells['max']}",
-                  f"     - {cells['spread']}", f"     - {COMMAND_ROWS.get(name, NETLISTS[config])}"]
+                  f"     - {cells['spread']}", f"     - {BENCH_ROWS.get(name, NETLISTS[config])}"]
+    return lines
+
+
+def at_least(value, digits=1):
+    scale = 10 ** digits
+    return f"{math.floor(value * scale) / scale:.{digits}f}"
+
+
+def at_most(value, digits=1):
+    scale = 10 ** digits
+    return f"{math.ceil(value * scale) / scale:.{digits}f}"
+
+
+def figures_of(values, name):
+    entries = values.get(name)
+    if not entries:
+        raise DatasheetError(f"row {name} has no value in the run")
+    return split_entries(entries)
+
+
+def worst_corner(corners, low):
+    where = (min if low else max)(corners, key=corners.get)
+    return where.split(",")[0].split()[0], corners[where]
+
+
+def features(values, rows):
+    """Feature lines of the datasheet, each from the figures of the rows that it quotes."""
+    macro = values["risetrack"]
+    sfdr, _, _ = figures_of(macro, "sfdr3")
+    undersampled, _, _ = figures_of(macro, "sfdr3_undersampled")
+    _, mismatch, _ = figures_of(macro, "sfdr3_mismatch")
+    feedthrough, _, _ = figures_of(macro, "feedthrough")
+    _, feedthrough_mismatch, _ = figures_of(macro, "feedthrough_mismatch")
+    power, _, _ = figures_of(macro, "power")
+    powerdown, _, _ = figures_of(macro, "powerdown")
+    wakeup, _, _ = figures_of(macro, "wakeup")
+    valid, _, _ = figures_of(macro, "wakeup_ready_valid")
+    if not (mismatch and feedthrough_mismatch and "tt" in power):
+        raise DatasheetError("the run has no mismatch samples or no power at tt")
+
+    lines = [f"- Hold-mode SFDR3 of {at_least(min(sfdr.values()))} dBc or more at 15/32 of fs and "
+             f"{at_least(min(undersampled.values()))} dBc or more at 29/32 of fs, at every sign-off corner "
+             f"with the input common mode at 1.0 V and the drawn core extracted",
+             f"- Hold-mode SFDR3 of {at_least(min(mismatch))} dBc or more over {len(mismatch)} mismatch samples at tt",
+             f"- Hold-mode feedthrough of {at_most(max(feedthrough.values()))} dB or less, and "
+             f"{at_most(max(feedthrough_mismatch))} dB or less under mismatch",
+             f"- {power['tt']:.0f} uW at 250 kS/s (tt), and {at_most(max(powerdown.values()), 0)} nA or less "
+             f"in power-down with the clock running"]
+    wake = f"- Wake-up from enable to valid outputs in {at_most(max(wakeup.values()), 2)} us at most"
+    if max(valid.values()) <= rows["wakeup_ready_valid"]["max"]:
+        wake += ", with ready raised only once they are valid"
+    lines.append(wake)
+
+    # the window's edges, met or not
+    edges = []
+    for name, level in (("sfdr3_cm_low", "0.9 V"), ("sfdr3_cm_high", "1.1 V")):
+        corners, _, _ = figures_of(macro, name)
+        corner, value = worst_corner(corners, low=True)
+        edges.append((value, level, corner, rows[name]["min"]))
+    if all(value >= limit for value, _, _, limit in edges):
+        lines.append(f"- Input common mode from 0.9 V to 1.1 V, with SFDR3 of "
+                     f"{at_least(min(value for value, *_ in edges))} dBc or more at its edges")
+    else:
+        quoted = " and ".join(f"{value:.1f} dBc at {level} ({corner})" for value, level, corner, _ in edges)
+        lines.append(f"- Input common mode of 0.9 V to 1.1 V not yet held: SFDR3 reads {quoted}, "
+                     f"against {edges[0][3]:g} dBc")
+    lines.append("- 1.7 V to 1.9 V supply, -40 C to 85 C, one 1 uA reference current")
     return lines
 
 
@@ -384,7 +461,8 @@ def main(argv=None):
         rows = {config: read_rows(Path("signoff") / f"{config}.toml") for config in NETLISTS}
         spec = args.run / "risetrack" / "spec"
         core_area = read_figure(args.run / "core" / "report.json", "core.area_um2")
-        blocks = {"characteristics": characteristics(values, rows), "wakeup": wakeup_table(spec),
+        blocks = {"features": features(values, rows["risetrack"]),
+                  "characteristics": characteristics(values, rows), "wakeup": wakeup_table(spec),
                   "area": area_table(core_area, flow_area(args.flow))}
         text = replace_blocks(args.datasheet.read_text(), blocks, f"{args.run}/*/spec, {args.flow} and spice/")
         draw_wakeup(spec / "wakeup" / "tt" / "wakeup.txt", args.figures / "wakeup_timing.png")

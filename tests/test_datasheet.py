@@ -47,3 +47,53 @@ def test_blocks_are_replaced_and_a_missing_one_refused():
     assert "old" not in result and "\nnew\n" in result and result.endswith("End\n")
     with pytest.raises(datasheet.DatasheetError, match="wakeup"):
         datasheet.replace_blocks(text, {"wakeup": ["x"]}, "a run")
+
+
+RUN = [
+    "sfdr3,tt,75.7,dBc,schematic", "sfdr3,ff_hot,71.24,dBc,schematic",
+    "sfdr3_undersampled,tt,74.8,dBc,schematic", "sfdr3_undersampled,ff_hot,70.06,dBc,schematic",
+    "sfdr3_mismatch,tt sample 1,64.45,dBc,schematic", "sfdr3_mismatch,tt sample 2,70.1,dBc,schematic",
+    "feedthrough,tt,-128.7,dB,schematic", "feedthrough,ss_cold,-127.81,dB,schematic",
+    "feedthrough_mismatch,tt sample 1,-100.1,dB,schematic", "feedthrough_mismatch,tt sample 2,-110.3,dB,schematic",
+    "power,tt,158.4,uW,schematic", "powerdown,tt,61.7,nA,schematic", "powerdown,ff_hot,146.4,nA,schematic",
+    "wakeup,tt,13.55,us,schematic", "wakeup,ss_cold,13.551,us,schematic",
+    "wakeup_ready_valid,tt,0.018,%,schematic", "wakeup_ready_valid,ss_cold,0.024,%,schematic",
+]
+ROWS = {"wakeup_ready_valid": {"max": 0.05}, "sfdr3_cm_low": {"min": 60}, "sfdr3_cm_high": {"min": 60}}
+
+
+def run_features(tmp_path, edges):
+    values = datasheet.read_values(write_values(tmp_path / "values.csv", RUN + edges))
+    return datasheet.features({"risetrack": values}, ROWS)
+
+
+def test_features_quote_the_worst_figures(tmp_path):
+    lines = run_features(tmp_path, ['sfdr3_cm_low,"ss_cold, cm=0.9",61.2,dBc,schematic',
+                                    'sfdr3_cm_high,"ss_hot, cm=1.1",63.0,dBc,schematic'])
+    text = "\n".join(lines)
+    assert "SFDR3 of 71.2 dBc or more at 15/32 of fs and 70.0 dBc or more at 29/32" in text
+    assert "64.4 dBc or more over 2 mismatch samples" in text
+    assert "-127.8 dB or less, and -100.1 dB or less under mismatch" in text
+    assert "158 uW" in text and "147 nA or less" in text
+    assert "13.56 us at most, with ready raised only once they are valid" in text
+    assert "0.9 V to 1.1 V, with SFDR3 of 61.2 dBc or more at its edges" in text
+
+
+def test_features_say_an_open_window_with_its_figures(tmp_path):
+    lines = run_features(tmp_path, ['sfdr3_cm_low,"ss_cold, cm=0.9",53.8,dBc,schematic',
+                                    'sfdr3_cm_high,"ss_hot, cm=1.1",63.0,dBc,schematic'])
+    window = [line for line in lines if "common mode of 0.9 V" in line]
+    assert window == ["- Input common mode of 0.9 V to 1.1 V not yet held: SFDR3 reads 53.8 dBc at 0.9 V (ss_cold) "
+                      "and 63.0 dBc at 1.1 V (ss_hot), against 60 dBc"]
+
+
+def test_features_refuse_a_run_without_a_row(tmp_path):
+    values = datasheet.read_values(write_values(tmp_path / "values.csv", RUN))
+    with pytest.raises(datasheet.DatasheetError, match="sfdr3_cm_low"):
+        datasheet.features({"risetrack": values}, ROWS)
+
+
+def test_budget_rows_name_the_schematic_they_simulate():
+    assert datasheet.BENCH_ROWS["switch_ron"].startswith("schematic sampler")
+    assert {name for _, name, _ in datasheet.ROWS} >= {"switch_ron", "tail_headroom", "input_headroom"}
+    assert datasheet.BENCH_ROWS["tail_headroom"] == datasheet.BENCH_ROWS["input_headroom"] == "schematic preamp and bias"
