@@ -40,6 +40,8 @@ let cascode_margin = vector(3)
 let tails = vector(8)
 let inputs = vector(8)
 let cascodes = vector(8)
+let output_cm = vector(2)
+let trim_share = vector(2)
 
 * a failed operating point leaves the device vectors at their last solution, so any failure
 * withholds every margin
@@ -62,12 +64,17 @@ while index < 3
     if $sim_status ne 0
       let failed = 1
     end
+    set opplot = $curplot
     setplot const
     let slot = 4 * side
     let tails[slot] = @m.xpreamp.xa.xtailp.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xa.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
     let tails[slot + 1] = @m.xpreamp.xa.xtailn.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xa.xtailn.msky130_fd_pr__nfet_01v8[vdsat]
     let tails[slot + 2] = @m.xpreamp.xb.xtailp.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xb.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
     let tails[slot + 3] = @m.xpreamp.xb.xtailn.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xb.xtailn.msky130_fd_pr__nfet_01v8[vdsat]
+    if index eq 0 & side eq 0
+      let output_cm[0] = ({$opplot}.outp + {$opplot}.outn) / 2
+      let trim_share[0] = 100 * @m.xpreamp.xbleedap.msky130_fd_pr__pfet_01v8[id] / (@m.xpreamp.xbleedap.msky130_fd_pr__pfet_01v8[id] + @m.xpreamp.xbleedfixedap.msky130_fd_pr__pfet_01v8[id])
+    end
     destroy all
     let side = side + 1
   end
@@ -88,6 +95,7 @@ while index < 3
     if $sim_status ne 0
       let failed = 1
     end
+    set opplot = $curplot
     setplot const
     let slot = 4 * side
     let inputs[slot] = @m.xpreamp.xa.xinp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpreamp.xa.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -98,6 +106,10 @@ while index < 3
     let cascodes[slot + 1] = @m.xpreamp.xcasn.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
     let cascodes[slot + 2] = @m.xpreamp.xstraightp.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xstraightp.msky130_fd_pr__nfet_01v8[vdsat]
     let cascodes[slot + 3] = @m.xpreamp.xstraightn.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xstraightn.msky130_fd_pr__nfet_01v8[vdsat]
+    if index eq 0 & side eq 0
+      let output_cm[1] = ({$opplot}.outp + {$opplot}.outn) / 2
+      let trim_share[1] = 100 * @m.xpreamp.xbleedap.msky130_fd_pr__pfet_01v8[id] / (@m.xpreamp.xbleedap.msky130_fd_pr__pfet_01v8[id] + @m.xpreamp.xbleedfixedap.msky130_fd_pr__pfet_01v8[id])
+    end
     destroy all
     let side = side + 1
   end
@@ -107,19 +119,32 @@ while index < 3
   let index = index + 1
 end
 
-let tail_margin_v = tail_margin[0]
-let input_margin_v = input_margin[0]
-let cascode_margin_v = cascode_margin[0]
+* rows judge the least margin over the reference window
+let tail_margin_v = vecmin(tail_margin)
+let input_margin_v = vecmin(input_margin)
+let cascode_margin_v = vecmin(cascode_margin)
+let tail_margin_nominal_ibias_v = tail_margin[0]
+let input_margin_nominal_ibias_v = input_margin[0]
+let cascode_margin_nominal_ibias_v = cascode_margin[0]
 let tail_margin_low_ibias_v = tail_margin[1]
 let input_margin_low_ibias_v = input_margin[1]
 let cascode_margin_low_ibias_v = cascode_margin[1]
 let tail_margin_high_ibias_v = tail_margin[2]
 let input_margin_high_ibias_v = input_margin[2]
 let cascode_margin_high_ibias_v = cascode_margin[2]
+
+* output cm and trimmed share of xbleedap at each end, 1 ua
+let output_cm_bottom_v = output_cm[0]
+let output_cm_top_v = output_cm[1]
+let trim_share_bottom_pct = trim_share[0]
+let trim_share_top_pct = trim_share[1]
+
 if failed eq 0
   print tail_margin_v input_margin_v cascode_margin_v
+  print tail_margin_nominal_ibias_v input_margin_nominal_ibias_v cascode_margin_nominal_ibias_v
   print tail_margin_low_ibias_v input_margin_low_ibias_v cascode_margin_low_ibias_v
   print tail_margin_high_ibias_v input_margin_high_ibias_v cascode_margin_high_ibias_v
+  print output_cm_bottom_v output_cm_top_v trim_share_bottom_pct trim_share_top_pct
 end
 .endc
 
