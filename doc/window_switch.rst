@@ -21,36 +21,42 @@ At ss, -40 C and 1.7 V the hold nodes sit at 1.14 V to 1.54 V. With its well on 
 Switch on-resistance
 --------------------
 
-benches/switch.sp holds the gates on as in track (track = vdd, track_b = 0, clamp = 0), sweeps both gates together across the hold window (0.79 vdd +- 0.21 V, in 5 mV steps), and prints the larger of the two gates' resistances from a 2 mV difference across each. The bodies are tied as in the schematic, so with the well switch the well follows the preamp side. The figure is ron_max_ohm, with ron_bottom_ohm and ron_top_ohm at the ends of the window. A sweep that stops short prints nothing. The row switch_ron holds ron_max_ohm at or under 1500 Ohm. The largest value lies at the bottom of the window at every corner.
+benches/switch.sp holds the gates on as in track (track = vdd, track_b = 0, clamp = 0), sweeps both gates together across the hold window in 101 points, and prints the larger of the two gates' resistances from a 2 mV difference across each. The bodies are tied as in the schematic, so with the well switch the well follows the preamp side.
 
-Figures from ``signoff sim signoff/risetrack.toml switch --corner C --samples 0`` (corners/crossed.toml for the crossed corners):
+The window is found in the same testbench. The schematic preamp is solved at its operating point in track, with the bias block, a 1 uA reference from a pfet mirror and the cm loop closed (sense to trim), as in the headroom testbench. Its output common mode at zero differential input and an input common mode of 1.0 V stands for the held common mode, which the pedestal moves by a few millivolts. Its gain is the differential output at +-0.2 V per side divided by 0.4 V. The sweep spans the held common mode +- (0.2 V times the gain + 4.6 mV + 20 mV), where 4.6 mV is half the 3-sigma offset of 9.23 mV (offset row, 30 samples at tt with the core extracted). The preamp is powered down for the sweep itself, because its cm loop otherwise takes gmin stepping at every point, which makes the run about five times as long.
 
-=================  =================  =================  ==============
-corner             well on vdd (Ohm)  switched well      top, switched
-=================  =================  =================  ==============
-tt                 421                295                148
-ss_cold            2210               740                177
-ss_hot             543                359                174
-ff_cold            322                239                122
-ff_hot             244                200                129
-ss_cold_1v9        521                325                145
-ff_hot_1v7         364                274                147
-ss_cold_low_rc     2210               740                177
-ss_hot_low_rc      543                359                174
-ff_cold_high_rc    322                239                122
-ff_hot_high_rc     244                200                129
-sf_cold_1v7        3494               960                181
-sf_cold_low_rc     3494               960                181
-sf_hot_1v7         583                372                174
-sf_cold_1v9        609                354                146
-sf_hot_1v9         333                250                150
-fs_cold_1v7        667                393                145
-fs_hot_1v7         358                273                149
-fs_cold_1v9        306                232                123
-fs_hot_1v9         247                204                131
-=================  =================  =================  ==============
+The figure is ron_max_ohm, with ron_bottom_ohm and ron_top_ohm at the ends of the sweep. The testbench also prints sweep_bottom_v, sweep_top_v, centre_v and gain. A failed operating point or a sweep that stops short prints nothing. The row switch_ron holds ron_max_ohm at or under 1500 Ohm.
 
-With the well on vdd the row fails at ss_cold, sf_cold_1v7 and sf_cold_low_rc. With the switched well it holds at every corner, the worst being 960 Ohm (sf_cold_1v7 and sf_cold_low_rc). Resistor and capacitor corners do not change the figure, because the bench contains transistors and hold capacitors only.
+Figures from ``signoff sim signoff/risetrack.toml switch headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`` and from ``signoff sim corners/crossed.toml switch headroom --corner C --samples 0 -j 1`` with all fifteen crossed corners. The bottom of the sweep is also its largest value at every corner. The columns of the previous sweep (0.79 vdd +- 0.21 V) come from the testbench before this change. The figures with the well on vdd were not run again on the new window.
+
+=================  ========  =======  ===============  ===========  ========  ===========  =============
+corner             centre    gain     sweep            bottom       top       bottom,      well on vdd,
+                   (V)                (V)              (Ohm)        (Ohm)     previous     previous
+                                                                              sweep (Ohm)  sweep (Ohm)
+=================  ========  =======  ===============  ===========  ========  ===========  =============
+tt                 1.434     0.997    1.210 to 1.658   297          144       295          421
+ss_cold            1.343     1.019    1.115 to 1.571   858          172       740          2210
+ss_hot             1.344     0.996    1.120 to 1.567   373          171       359          543
+ff_cold            1.526     0.998    1.302 to 1.750   232          118       239          322
+ff_hot             1.526     0.978    1.306 to 1.747   196          126       200          244
+ss_cold_1v9        1.508     1.023    1.279 to 1.737   339          141       325          521
+ff_hot_1v7         1.359     0.974    1.140 to 1.579   270          144       274          364
+ss_cold_low_rc     1.361     0.990    1.139 to 1.584   708          169       740          2210
+ss_hot_low_rc      1.363     0.970    1.144 to 1.582   349          169       359          543
+ff_cold_high_rc    1.506     1.026    1.277 to 1.736   248          119       239          322
+ff_hot_high_rc     1.505     1.004    1.280 to 1.730   203          127       200          244
+sf_cold_1v7        1.354     1.005    1.129 to 1.580   1001         173       960          3494
+sf_cold_low_rc     1.365     0.989    1.143 to 1.588   879          171       960          3494
+sf_hot_1v7         1.354     0.985    1.133 to 1.576   373          170       372          583
+sf_cold_1v9        1.520     1.009    1.293 to 1.746   351          141       354          609
+sf_hot_1v9         1.520     0.989    1.298 to 1.743   247          147       250          333
+fs_cold_1v7        1.346     1.010    1.120 to 1.573   418          142       393          667
+fs_hot_1v7         1.346     0.988    1.124 to 1.568   279          147       273          358
+fs_cold_1v9        1.512     1.014    1.284 to 1.739   236          120       232          306
+fs_hot_1v9         1.512     0.992    1.289 to 1.735   204          129       204          247
+=================  ========  =======  ===============  ===========  ========  ===========  =============
+
+The row holds at every corner, the worst being 1001 Ohm at sf_cold_1v7, where the window reaches down to 1.129 V. At ss_cold it reaches 1.115 V and the figure is 858 Ohm. The previous sweep gave 740 Ohm at ss_cold and 960 Ohm at sf_cold_1v7 and sf_cold_low_rc, the figures used in the sections below, and with the well on vdd it failed the row at ss_cold, sf_cold_1v7 and sf_cold_low_rc. The preamp's resistors now set the centre and the gain, so the resistor corner moves the figure (858 Ohm at ss_cold against 708 Ohm at ss_cold_low_rc).
 
 Hold-mode distortion
 --------------------
