@@ -4,7 +4,7 @@
 
 * p side gate, pfet halved from 60 um because its charge injection set hd3
 xswnp inp track holdp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, conducts at the bottom of the window; 5 um, because its charge at the bottom of the window set hd3 at ss_cold
-xswpp inp track_b holdp wellp sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ own n-well, under 1 kohm in the window at every corner; 0.18 long because 0.15 leaks 95 pa open at ff_hot
+xswpp inp track_b holdp wellp sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ own n-well, about 1 kohm at worst over the hold window (sf_cold_1v7); 0.18 long because 0.15 leaks 95 pa open at ff_hot
 xdumnp holdp track_b holdp vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half size, takes half the channel charge
 xdumpp holdp track holdp wellp sky130_fd_pr__pfet_01v8 w=15 l=0.18 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ half size, in the switch's n-well
 xholdp holdp vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pf, kt/c and track tau
