@@ -82,7 +82,8 @@ crossed-sfdr: rtl layout sequencer
 	        --out build/crossed/$$corner/sfdr; \
 	done
 
-# sfdr in both zones at the edges of the input common-mode and reference window, every corner, outside CI
+# sfdr in both zones at the edges of the input common-mode and reference window, every corner, and at
+# the common-mode edges of the crossed corners of least margin, outside CI
 comma := ,
 space := $(subst ,, )
 window: rtl layout sequencer
@@ -90,6 +91,8 @@ window: rtl layout sequencer
 	    --at cm=0.9,1.1 -j 4 --out build/window/cm
 	signoff sim $(CONFIG) sfdr undersampled --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
 	    --at cm=1.0 --at reference=0.9u,1.1u -j 4 --out build/window/reference
+	signoff sim corners/crossed.toml sfdr undersampled --corner sf_cold_low_rc,sf_cold_1v7,sf_hot_1v7,ff_hot_1v7 \
+	    --samples 0 --at cm=0.9,1.1 -j 4 --out build/window/crossed
 
 # both zones under mismatch, ten samples at the slow, cold end of the window, outside CI
 window-mismatch: rtl layout sequencer
