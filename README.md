@@ -138,7 +138,7 @@ function, power, powerdown and wakeup drive the whole macro through its pins, fr
 | `make model` | runs the model bench at every corner and draws the model's SFDR3 curves into doc/ (needs matplotlib) |
 | `make converge` | runs the sfdr bench at every corner with the tolerances ten times tighter than the configuration's |
 | `make crossed` | runs each block's shortest bench (`make crossed-blocks`) and the sfdr and undersampled records (`make crossed-sfdr`) at the crossed corners of corners/crossed.toml, outside CI |
-| `make window` | runs the sfdr and undersampled records at input CM 0.9 V and 1.1 V and at a reference of 0.9 uA and 1.1 uA, at every corner, outside CI |
+| `make window` | runs the sfdr and undersampled records at input CM 0.9 V and 1.1 V and at a reference of 0.9 uA and 1.1 uA, at every corner, and at input CM 0.9 V and 1.1 V at the crossed corners sf_cold_low_rc, sf_cold_1v7, sf_hot_1v7 and ff_hot_1v7, outside CI |
 | `make window-mismatch` | runs both records under 10 mismatch samples at ss_cold and at sf_cold_low_rc (corners/mismatch.toml), outside CI |
 | `make offset-breakdown` | splits the offset at tt by device group on the schematic core, each device shifted alone by its kit sigma (doc/offset.rst) |
 | `make sizing` | sweeps the gm/ID, delay and switch tables and the preamp transfer in ngspice again |
