@@ -76,7 +76,25 @@ ss_cold_1v9        75.6            69.4
 
 .. end crossed table
 
-Every figure meets the aim of 63 dBc. At sf_cold_low_rc, where the previous design read 60.00 dBc in the first zone, the held third harmonic is now -254 - 37j uV in the first zone and -263 - 51j uV in the second. At the same corner with CM 0.9 V the first zone reads 72.4 dBc and with CM 1.1 V 57.6 dBc.
+Every figure meets the aim of 63 dBc. At sf_cold_low_rc, where the previous design read 60.00 dBc in the first zone, the held third harmonic is now -254 - 37j uV in the first zone and -263 - 51j uV in the second. Before the split bleed the same corner read 72.4 dBc in the first zone with CM 0.9 V and 57.6 dBc with CM 1.1 V.
+
+``make window`` (third command) runs both records at CM 0.9 V and 1.1 V at the four crossed corners of least margin. It was run on the landed design (switched wells of the sampling pfets, split bleed, core extracted, maximum time step 100 ns) with ``signoff sim corners/crossed.toml sfdr undersampled --corner sf_cold_low_rc,sf_cold_1v7,sf_hot_1v7,ff_hot_1v7 --samples 0 --at cm=0.9,1.1 -j 3 --out build/window/crossed``:
+
+.. begin crossed window table
+
+==============  ==============  ==============  ==============  ==============
+corner          CM 0.9 V,       CM 0.9 V,       CM 1.1 V,       CM 1.1 V,
+                15/32 of fs     29/32 of fs     15/32 of fs     29/32 of fs
+==============  ==============  ==============  ==============  ==============
+sf_cold_low_rc  75.3            68.4            57.9            57.2
+sf_cold_1v7     72.6            65.3            59.1            58.1
+sf_hot_1v7      94.4            88.7            53.8            53.0
+ff_hot_1v7      81.1            80.3            52.4            51.9
+==============  ==============  ==============  ==============  ==============
+
+.. end crossed window table
+
+Every figure at CM 1.1 V misses the limit of 60 dBc, in both zones at all four corners, and the hot corners miss it by the most (51.9 dBc at ff_hot_1v7 in the second zone). Every figure at CM 0.9 V meets the aim of 63 dBc, the least being 65.3 dBc (sf_cold_1v7, second zone). At CM 1.1 V the held third harmonic is compressive at every corner, from -414 uV in phase at sf_cold_1v7 to -889 uV at ff_hot_1v7 in the first zone, and its quadrature part (-133 uV to -231 uV) nearly doubles in the second zone (-248 uV to -435 uV). The largest terms are at the hot corners at 1.7 V, and the input devices have their least headroom at the top of the input range at ff_hot_1v7 (16 mV, under Budgets). At CM 0.9 V the in-phase part is small (-50 uV to +61 uV, expansive at sf_cold_1v7 only), and the quadrature part grows in the second zone at the cold corners (+206 uV at sf_cold_1v7), which is why the second zone reads lower there. The floor lies at or under -91.5 dBc. Each of the 13 records that were timed took 3.0 to 3.9 CPU-minutes on one thread, and the whole command took 59 CPU-minutes in 23 minutes on 3 cores of a shared machine.
 
 Mismatch at the slow end
 ------------------------
@@ -87,7 +105,7 @@ Not run
 -------
 
 - The reference sweep at ff_cold and ff_hot.
-- The common-mode sweep and the crossed corners with the split bleed: they ran before it, on the design with the switched wells and the buffers sized for matching.
-- The crossed corners other than those in the table.
+- The common-mode sweep at the locked corners and the crossed corners at the nominal CM with the split bleed: they ran before it, on the design with the switched wells and the buffers sized for matching.
+- The crossed corners other than those in the tables, and the CM edges at ss_hot_low_rc, ss_cold_low_rc and ss_cold_1v9.
 - Mismatch at the slow end.
-- Any of the records with the split bleed or a preamp that meets the headroom budgets.
+- Any of the records with a preamp that meets the headroom budgets.
