@@ -106,7 +106,7 @@ The preamp's cubic term changes sign with the resistor corner. RL and RE are the
 Proposed change
 ---------------
 
-This change was not taken. The sampling pfets got n-wells of their own instead, switched to the preamp output in track and to vdd in hold (doc/window_switch.rst). With them the whole macro reads 63.6 dBc at sf_cold_low_rc in the first zone and 63.2 dBc in the second with the core extracted, and at least 64.9 dBc at the other crossed corners of least margin (doc/window.rst). The rest of this section records the change as it was studied.
+This change was not taken. The sampling pfets got n-wells of their own instead, switched to the preamp output in track and to vdd in hold (doc/window_switch.rst). With them the whole macro reads 63.6 dBc at sf_cold_low_rc in the first zone and 63.2 dBc in the second with the core extracted, and at least 64.9 dBc at the other crossed corners of least margin (doc/window.rst), all at the nominal input common mode of 1.0 V. At an input common mode of 1.1 V the same four corners read 51.9 dBc to 59.1 dBc (doc/window.rst). The rest of this section records the change as it was studied.
 
 The change narrows the sampling pfet from 30 um to 24 um (dummies 12 um), enlarges the hold capacitors from 27 um to 30 um square (about 1.8 pF), and lengthens RE from 517 um to 595 um and RL from 137 um to 158 um in proportion. The pfet and capacitor changes cut the pedestal by a third. The tracking error grows, but it lies in quadrature and adds less to the total. The resistors raise gm RE / 2 by 15 %, which shifts the preamp term toward expansion by 20 uV to 45 uV at ss_cold and sf_cold_low_rc. At sf_cold_low_rc the parts become -109, +14j (preamp), -3, -155j (tracking) and -154, +3j (pedestal) uV. Core SFDR3 on the schematic (dBc):
 

@@ -1,7 +1,7 @@
 Operating window
 ================
 
-risetrack is specified at an input common mode of 1.0 V and a reference of 1 uA. A driver in a microcontroller gives neither exactly, so the macro is designed for an input common mode of 0.9 V to 1.1 V and a reference of 0.9 uA to 1.1 uA at every locked corner, and for the nominal input at the crossed corners of doc/crossed.rst, in both Nyquist zones. The records below run outside CI. Each table names the command that made it and the design it ran on. Figures are SFDR3 in dBc from the 32-point hold-centre record, 15/32 of fs (first zone) and 29/32 of fs (second zone), with the core extracted and the other blocks as schematics, at the configuration's tolerances (reltol 1e-5).
+risetrack is specified at an input common mode of 1.0 V and a reference of 1 uA. A driver in a microcontroller gives neither exactly, so the macro is designed for an input common mode of 0.9 V to 1.1 V and a reference of 0.9 uA to 1.1 uA at every locked corner and at the crossed corners of doc/crossed.rst, in both Nyquist zones. The crossed corners were first run at the nominal input only, and their common-mode edges are run at the four of least margin. The records below run outside CI. Each table names the command that made it and the design it ran on. Figures are SFDR3 in dBc from the 32-point hold-centre record, 15/32 of fs (first zone) and 29/32 of fs (second zone), with the core extracted and the other blocks as schematics, at the configuration's tolerances (reltol 1e-5).
 
 Budgets
 -------
