@@ -21,7 +21,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp out
 .control
 set num_threads=1
 save outp outn clk_drive
-tran 5n 136u 0 100n
+tran 5n 136u 0 50n
 let vdiff = v(outp) - v(outn)
 let clk = v(clk_drive)
 set wr_singlescale

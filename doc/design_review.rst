@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reading and hand calculation, with no simulation, and a second reading of the plan added DR8. The first cut was then reviewed by reading its netlists and benches and by running its decks again, which gave DR9 to DR14. The signed-off macro was reviewed the same way outside its locked conditions (input common mode and reference moved, the second Nyquist zone, a late input step, the switch alone), which gave DR15 to DR22, and the plan's sections on the operating window, undersampling, accuracy and the drawn macro were reviewed before that work, which gave DR23 to DR28. Rows whose fix belongs to a later step are marked not built yet. Each row gives the failing case, its severity, the fix taken into the design and the run that covers it now.
+The plan was reviewed before circuit work by reading and hand calculation, with no simulation, and a second reading of the plan added DR8. The first cut was then reviewed by reading its netlists and benches and by running its decks again, which gave DR9 to DR14. The signed-off macro was reviewed the same way outside its locked conditions (input common mode and reference moved, the second Nyquist zone, a late input step, the switch alone), which gave DR15 to DR22, and the plan's sections on the operating window, undersampling, accuracy and the drawn macro were reviewed before that work, which gave DR23 to DR28. The window's first landing was reviewed by running the sign-off decks again from their run folders and by reading its netlists, notes and datasheet, which gave DR29 to DR34. Rows whose fix belongs to a later step are marked not built yet. Each row gives the failing case, its severity, the fix taken into the design and the run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -130,12 +130,12 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR24
      - At 1.7 V and -40 C the hold window must carry the swing at the held gain, the top budget and half the 3-sigma offset, and closes only with a smaller offset and gain error; mismatch was drawn at tt only.
      - serious
-     - The switch's knee no longer bounds the window's bottom (960 Ohm worst). The offset fell to 20.1 mV 3-sigma at tt. ``make window-mismatch`` draws 10 samples in both zones at ss_cold and sf_cold_low_rc.
+     - The switch's knee no longer bounds the window's bottom (1001 Ohm at worst over the hold window of DR31, sf_cold_1v7). The offset is 9.23 mV 3-sigma about a mean of -0.18 mV at tt with the split bleed drawn. ``make window-mismatch`` draws 10 samples in both zones at ss_cold and sf_cold_low_rc. The held gain spreads from -3.12 % to +0.58 % over the corners, outside the window's +-1 %, which stands in the pending list.
      - ``make window-mismatch``, recorded in doc/window.rst
    * - DR25
      - The cm loop's trimmed part of a split bleed must span 0 to about 40 % of the bleed over the window, and the named groups explained only part of the offset.
      - serious
-     - The offset was broken down by every device group on the schematic core (27.8 mV of 31.7 mV, correlation 0.998 with signoff's 30 draws). The split bleed (fixed part mirrored from the tail master, trimmed part 29 % to 37 % of the bleed) gave 9.32 mV on the schematic and is being drawn.
+     - The offset was broken down by every device group on the schematic core (27.8 mV of 31.7 mV, correlation 0.998 with signoff's 30 draws). The split bleed (fixed part mirrored from the tail master, trimmed part 26 % to 39 % of the bleed over the locked and crossed corners at both ends of the window) is drawn in common centroid and gives 9.23 mV 3-sigma at tt with the core extracted.
      - ``make offset-breakdown``; offset and stability benches
    * - DR26
      - The assembled macro would be checked nowhere, and coupling between its wires is seen in no extraction.
