@@ -1,5 +1,7 @@
 * bias
 
+.include tail_unit.spice
+
 .subckt bias vbn vbp vbpc vbt vref ibias bias_en clamp vdd vss
 
 * power-down control
@@ -23,7 +25,7 @@ xvbpcoff vbpc bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as
 
 * tail master of the transconductors, same unit as their tails
 xsourcetail vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 1 ua
-xdiodetail vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the tails, so the ratio is whole
+xdiodetail vbt vbt vss vss sky130_fd_pr__nfet_01v8 w={tail_unit_w} l={tail_unit_l} nf=1 ad={tail_unit_stripe} as={tail_unit_stripe} pd={tail_unit_perimeter} ps={tail_unit_perimeter} $ one finger of the tails, so the ratio is whole
 xtailoff vbt pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum clamp
 
 * wake-up charge of the tail gates
@@ -44,7 +46,7 @@ xboostsource8 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=
 xboostsource9 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
 xboostsource10 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
 xboostswitch vbt clamp_b boost vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small; 0.15 long leaked 26 na into the master at ff_hot
-xboostdiode vbt vbt boost_foot vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=10 ad=12.76 as=12.76 pd=6.96 ps=6.96 $ ten fingers of the master
+xboostdiode vbt vbt boost_foot vss sky130_fd_pr__nfet_01v8 w={10*tail_unit_w} l={tail_unit_l} nf=10 ad={5.5*tail_unit_stripe} as={5.5*tail_unit_stripe} pd={10*tail_unit_w} ps={10*tail_unit_w} $ ten fingers of the master
 xboostfoot boost_foot clamp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, 0.3 mv at 10 ua
 
 * cm reference, 0.6 of 0.79 vdd, opened in power-down

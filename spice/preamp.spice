@@ -1,5 +1,6 @@
 * preamp
 
+.include tail_unit.spice
 .include transconductor.spice
 
 .subckt preamp outp outn inp inn mute mute_b vbt vref sense trim bias_en vdd vss
@@ -22,7 +23,7 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=1 l=137 $ as xrlp
 
 * bleeds, a fixed part of about 0.44 of each input device current, mirrored from one finger of the
 * tail master, and a part trimmed by the cm loop, about a third of the bleed over the window
-xbleedref bleed_fixed vbt vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the tail master, 1 ua
+xbleedref bleed_fixed vbt vss vss sky130_fd_pr__nfet_01v8 w={tail_unit_w} l={tail_unit_l} nf=1 ad={tail_unit_stripe} as={tail_unit_stripe} pd={tail_unit_perimeter} ps={tail_unit_perimeter} $ one finger of the tail master, 1 ua
 xbleedfixeddiode bleed_fixed bleed_fixed vdd vdd sky130_fd_pr__pfet_01v8 w=2.14 l=15 nf=1 ad=0.6206 as=0.6206 pd=4.86 ps=4.86 $ width set from simulation
 xbleedfixedap drain_ap bleed_fixed vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 180 um2, vsd about 0.75 v
 xbleedfixedan drain_an bleed_fixed vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xbleedfixedap
@@ -46,10 +47,10 @@ xsensecap vss sense vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14
 * mirror master carries the difference and the loop keeps its gain with the smaller trimmed part
 xcmsense cm_mirror trim cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion for gain
 xcmref vbleed vref cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcmsense
-xcmtail cm_tail vbt vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=2.32 pd=2.58 ps=2.58 $ two fingers of the tail master, 2 ua
+xcmtail cm_tail vbt vss vss sky130_fd_pr__nfet_01v8 w={2*tail_unit_w} l={tail_unit_l} nf=2 ad={tail_unit_stripe} as={2*tail_unit_stripe} pd={2*tail_unit_w} ps={2*tail_unit_w} $ two fingers of the tail master, 2 ua
 xcmload cm_mirror cm_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as xbleeddiode
 xcmmirror vbleed cm_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as xcmload
-xcmsink vbleed vbt vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the tail master, 1 ua at balance in the trim mirror master
+xcmsink vbleed vbt vss vss sky130_fd_pr__nfet_01v8 w={tail_unit_w} l={tail_unit_l} nf=1 ad={tail_unit_stripe} as={tail_unit_stripe} pd={tail_unit_perimeter} ps={tail_unit_perimeter} $ one finger of the tail master, 1 ua at balance in the trim mirror master
 xbleeddiode vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ trim mirror master
 
 * power-down clamps of the bleed gates
