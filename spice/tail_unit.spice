@@ -8,6 +8,6 @@
 * devices of several fingers take their gate width as pd and ps, which the kit's bsim4 (permod 1)
 * reads as no sidewall off the gate
 
-* ngspice picks the model bin of a size written as an expression with a tolerance, so at a bin
-* edge of the kit (l of 4 um or 8 um) these fingers take the shorter bin where a literal size takes
-* the longer one; the two agree at tt and differ by 8 to 19 uv of threshold at ss and ff
+* ngspice in hsa mode, as signoff runs it, bins a size written as an expression with a tolerance,
+* so at a bin edge of the kit (l of 4 um or 8 um) these fingers take the shorter bin where a literal
+* size takes the longer one; the two agree at tt and differ by 8 to 19 uv of threshold at ss and ff
