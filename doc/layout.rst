@@ -35,7 +35,9 @@ Matching
 
 The input devices of A and B (nfet_01v8_lvt, 40 um by 1 um each) are split into two units of two fingers. The eight units form a common centroid of two rows. The lower row holds A p, A n, B p and B n, and the upper row the same in reverse order, so that the two units of each device are mirrored through the centre of the block. A shorted dummy finger ends each row on both sides. Each unit sits in its own p-well island, ringed by a p-tap that li ties to the unit's source, because the schematic ties each input device's body to its own source. The two islands of one device are joined on met3.
 
-The tails (88 um by 8 um, eleven fingers of 8 um each) are drawn one to a row, A p, B n, B p and A n from the bottom up, so that the two tails of each transconductor lie symmetrically about the middle of the block. The gate bars of neighbouring rows face each other and are strapped on met1. With an odd finger count one end of a row is a drain column, so each row has a shorted dummy at its source end only.
+Every finger on vbt is one tail unit, 8 um wide and 8 um long, which layout/core.py reads from spice/tail_unit.spice as the netlists do. The script sets only the finger counts: eleven for each tail, two for the cm tail and one each for xbleedref and xcmsink.
+
+The tails (88 um by 8 um, eleven fingers) are drawn one to a row, A p, B n, B p and A n from the bottom up, so that the two tails of each transconductor lie symmetrically about the middle of the block. The gate bars of neighbouring rows face each other and are strapped on met1. With an odd finger count one end of a row is a drain column, so each row has a shorted dummy at its source end only.
 
 The reference of the fixed bleed (xbleedref) and the sink of the trim mirror (xcmsink) are one finger of the tail unit each, 8 um by 8 um. They are drawn in their own diffusions at the two ends of the B p tail row, at its height and with its gate bar, xbleedref on the left and xcmsink mirrored on the right. Each has a shorted dummy on its outer side and its drain toward the tails, as the tails have at their source ends.
 

@@ -1,12 +1,30 @@
 import pathlib
+import re
 
 import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+# one finger of the tail master, width and length in um, as the netlists take it
+def tail_unit():
+    text = (ROOT / "spice" / "tail_unit.spice").read_text()
+    values = dict(re.findall(r"\b(tail_unit_[wl])=([0-9.]+)", text))
+    return float(values["tail_unit_w"]), float(values["tail_unit_l"])
+
+
+UNIT_WIDTH, UNIT_LENGTH = tail_unit()
+
+
+def unit_fingers(count):
+    return (count * UNIT_WIDTH, UNIT_LENGTH, count)
+
 
 # sizes of spice/transconductor, preamp and sampler: width and length in um, fingers
 # (resistors: width, length, straight segments; capacitors: width, length)
 SIZES = {
     "input": (40, 1, 4),            # xa, xb: xinp, xinn, half the fingers in each of two isolated p-wells
-    "tail": (88, 8, 11),            # xa, xb: xtailp, xtailn
+    "tail": unit_fingers(11),       # xa, xb: xtailp, xtailn
     "degeneration": (1, 517, 12),   # xa, xb: xre
     "quad": (12, 0.5, 1),           # xcasp/n, xstraightp/n, xcrossp/n
     "load": (1, 137, 4),            # xrlp, xrln
@@ -14,13 +32,13 @@ SIZES = {
     "bleed_fixed": (12, 15, 4),     # xbleedfixedap/an/bp/bn
     "bleed_fixed_diode": (2.14, 15, 1),  # xbleedfixeddiode
     "bleed_fixed_off": (1, 0.18, 1),     # xbleedfixedoff
-    "tail_unit": (8, 8, 1),         # xbleedref, xcmsink
+    "tail_unit": unit_fingers(1),   # xbleedref, xcmsink
     "sense": (0.35, 900, 22),       # xsensep, xsensen
     "sense_down": (0.35, 675, 16),  # xsensedown
     "sense_off": (1, 0.5, 1),       # xsenseoff
     "sense_cap": (50, 20, 2),       # xsensecap, one finger in each corner
     "cm_pair": (4, 1, 1),           # xcmsense, xcmref
-    "cm_tail": (16, 8, 2),          # xcmtail
+    "cm_tail": unit_fingers(2),     # xcmtail
     "cm_mirror": (5.6, 6, 2),       # xcmload, xcmmirror, xbleeddiode
     "bleed_off": (1, 0.15, 1),      # xbleedoff
     "switch_n": (5, 0.15, 2),       # xswnp, xswnn
@@ -800,6 +818,6 @@ for net in ("track", "track_b", "clamp", "mute", "mute_b", "vbt", "vref", "trim"
     channel_name = next(name for owner, _, _, _, name in stubs if owner == net)
     label(net, x, track_y(channel_name, net), "met3")
 
-out = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds"
+out = ROOT / "build" / "gds"
 out.mkdir(parents=True, exist_ok=True)
 library.write_gds(out / "core.gds")
