@@ -3,7 +3,7 @@ Input-side headroom over the common-mode window
 
 The preamp's input side has to fit two stacks between the input range and the rails. At the bottom of the input range the tail of each transconductor sits under the input device, so its drain-source voltage is the lowest input less the input device's VGS. At the top the input device sits under a cascode (A) or a straight quad switch (B) whose gate is at vdd, so its drain is vdd less the cascode's VGS, and the same cascode drives the preamp output at the bottom of its swing. With the 0.8 Vpp differential input, each input swings 0.2 V about its common mode, so the window of 0.9 V to 1.1 V puts the inputs between 0.7 V and 1.3 V.
 
-The preamp in spice/ and in the drawn core still has the landed sizes of the table below. The third attempt's sizes are a candidate, simulated with the core as a schematic on a study copy of the netlists (with the switched sampling wells, before the split bleed) together with the two tail-unit fingers outside the preamp that must follow it (xcmtail and xboostdiode), and they are drawn with the next redraw of the core. The rows tail_headroom and input_headroom judge the landed preamp until then.
+The preamp in spice/ and in the drawn core still has the landed sizes of the table below. The third attempt's sizes are a candidate, simulated with the core as a schematic on a study copy of the netlists (with the switched sampling wells, before the split bleed) together with the two tail-unit fingers outside the preamp that must follow it (xcmtail and xboostdiode), and they are drawn with the next redraw of the core. The last section runs the candidate again on the split-bleed netlists, with every finger of the tail master following the unit. The rows tail_headroom and input_headroom judge the landed preamp until then.
 
 Budgets
 -------
@@ -46,7 +46,7 @@ The cascodes and the quad keep their bulk at vss. Their body effect raises their
 Tail unit and the rest of the bias
 ----------------------------------
 
-Two devices outside these files are fingers of the tail master and must follow the unit: the cm loop's tail xcmtail in spice/preamp.spice (two fingers, becoming nfet_01v8 32 / 4 um, nf=2) and the wake-up diode xboostdiode in spice/bias.spice (ten fingers, becoming nfet_01v8 160 / 4 um, nf=10). Every figure of the second and third attempts was simulated with both changed that way, but neither line is part of this change, so both must be changed with it before the macro is simulated. With xcmtail left at 16 / 8 um under a 32 / 8 um unit, its current falls to about a quarter of 2 uA, the cm loop can no longer supply the bleeds, and the static sweep below puts the preamp output common mode at 0.91 V instead of 1.32 V at ss_cold. With xboostdiode left at 80 / 8 um, vbt settles to a different level while clamp is high. The wake-up testbench has not been run with either.
+Every device whose gate sits on vbt is a finger of the tail master: the tails, the master xdiodetail, the wake-up diode xboostdiode (ten fingers), the cm loop's tail xcmtail (two fingers) and, since the split bleed, the fixed bleed's reference xbleedref and the trim mirror's sink xcmsink (one finger each). Each takes its width and length from one tail unit in spice/tail_unit.spice, which layout/core.py reads as well, so setting the unit there changes all of them. Every figure of the second and third attempts above was simulated with xcmtail and xboostdiode changed with the tails, before the split bleed. With xcmtail left at 16 / 8 um under a 32 / 8 um unit, its current falls to about a quarter of 2 uA, the cm loop can no longer supply the bleeds, and the static sweep below puts the preamp output common mode at 0.91 V instead of 1.32 V at ss_cold. A finger left behind on the split-bleed netlists does the same (see the last section).
 
 Margins
 -------
@@ -179,7 +179,6 @@ In the second zone, each 10 um of input width costs the top edge about 0.6 dB an
 Open items
 ----------
 
-- xcmtail and xboostdiode must follow the tail unit (see above) when the candidate is taken, and the wake-up testbench must be run again with them, because the boost diode sets vbt while clamp is high.
 - The bottom edge is still set by the tails. Their in-phase term at ss_cold and CM 0.9 V (+360 uV) is what the static sweep attributes to their drain dependence, and a unit of higher W/L at the same gate area (for example 24 / 3 um) has not been tried.
 - The top edge is set by the input devices, not the cascodes. Only narrower input pairs helped it, at the cost of the bottom edge.
 - A W/L of 4 puts the tails closer to weak inversion, so their gm and noise rise. The noise testbench (a stretch row) has not been run.
@@ -187,10 +186,11 @@ Open items
 Layout
 ------
 
-The core must be drawn again by layout/core.py with the following changes against the landed core. Nothing else in the core changes.
+The core must be drawn again by layout/core.py with the following changes against the landed core. The tails, xcmtail, xbleedref and xcmsink follow the tail unit of spice/tail_unit.spice in the script. Nothing else in the core changes.
 
 - Tails xtailp, xtailn of A and B: nfet_01v8 176 um by 4 um each, eleven fingers of 16 um by 4 um in place of eleven of 8 um by 8 um. The gate area of each row is unchanged (704 um2). Each row keeps its order (A p, B n, B p, A n from the bottom up) and its shorted dummy at the source end, now 16 um by 4 um. With fingers twice as wide and half as long, each row is about half as long and twice as tall. The drain and source areas are 27.84 um2 each, six stripes of 16 um.
-- cm tail xcmtail (preamp, outside these files): two fingers of 16 um by 4 um, to the right of the tails as before.
+- cm tail xcmtail: two fingers of 16 um by 4 um, to the right of the tails as before.
+- Fixed bleed reference xbleedref and trim mirror sink xcmsink: one finger of 16 um by 4 um each, at the two ends of the B p tail row as before.
 - Input pairs of A and B: nfet_01v8_lvt 50 um by 1 um each, still two units per device in the common centroid of two rows, each unit 25 um as two fingers of 12.5 um. Each unit keeps its own p-well island in the deep n-well, ringed by a p-tap that li ties to the unit's source, and the two islands of one device are joined on met3. The deep n-well, its n-well ring and n-tap ring, and the n-well strips between the islands shrink with the rows.
 - Cascodes xcasp, xcasn and quad xstraightp, xstraightn, xcrossp, xcrossn: nfet_01v8 72 um by 0.5 um each, four fingers of 18 um, drains on the two inner stripes (10.44 um2) and sources on the three others, in the substrate with the p-tap rail of their strip on vss and no isolated well. The two strips stay mirrored about the axis.
 - Degeneration resistors of A and B: res_high_po 1 um wide, 537 um long, still twelve interleaved segments.
@@ -203,7 +203,103 @@ Not run
 
 - Any figure with the core extracted, because the core is not drawn at these sizes.
 - The candidate without xcmtail and xboostdiode changed: every figure of the third attempt has both changed as above.
-- Mismatch (every run used --samples 0), and the power, settling, feedthrough, stability, noise, offset, wake-up and mute testbenches.
+- Mismatch (every run used --samples 0), and the power, settling, feedthrough, stability, noise, offset, wake-up and mute testbenches. Offset, stability and wake-up were run on the split-bleed netlists (last section).
 - The function testbench at ss_hot, ff_cold and ff_hot.
 - The sfdr and undersampled testbenches at the crossed corners and at references of 0.9 uA and 1.1 uA, and the first attempt at the nominal CM on the study netlists.
 - The core alone (core_sfdr and its second-zone copy).
+
+The candidate on the split-bleed netlists
+-----------------------------------------
+
+The figures above were taken before the split bleed, which added two fingers of the tail master to the preamp (xbleedref and xcmsink). The candidate was run again on the split-bleed netlists with the tail unit set to 16 um by 4 um in spice/tail_unit.spice, so that every finger on vbt follows it:
+
+==========================  ===============  =======  ================
+device                      block            fingers  candidate
+==========================  ===============  =======  ================
+xtailp, xtailn (A and B)    transconductor   11       176 / 4 um
+xdiodetail                  bias             1        16 / 4 um
+xboostdiode                 bias             10       160 / 4 um
+xcmtail                     preamp           2        32 / 4 um
+xbleedref, xcmsink          preamp           1        16 / 4 um
+==========================  ===============  =======  ================
+
+The rest is the third attempt: input pairs 50 / 1 um, RE 537 um, cascodes and quad 72 / 0.5 um in four fingers of 18 um. RE was not trimmed again, because the static gain at tt stays at 0.998 (landed 0.997). The netlists and testbenches were copied into build/study and changed there, and every run used a copy of signoff/risetrack.toml (build/study/risetrack.toml, and build/study/crossed.toml for the crossed corners) whose library and decks point at the copies and which gives the core no layout. The core is therefore a schematic in every figure of this section, and each command also carried ``--schematic``. The landed design was run in the same way from an unchanged copy (build/landed/risetrack.toml), so the landed columns below are schematic figures too and differ from the extracted ones in the Results of the project's README.
+
+The testbenches must be copied with the netlists. A testbench's own includes bring in the netlists of spice/ after the cells that signoff supplies, the headroom testbench takes its preamp from them, and the last .param of the tail unit wins. A copy of the configuration that points only its library at other netlists therefore runs at the landed unit (seen with the headroom testbench at ss_cold).
+
+Note that the fingers take their sizes as expressions, which ngspice bins with a tolerance, so at 4 um (a bin edge of the kit) they take the shorter bin, where a literal length or the extracted netlist of a drawn core takes the longer one. At ss and ff the threshold voltages of the two bins differ by 8 uV to 19 uV. They agree at tt.
+
+Common mode and bleed
+~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim build/study/risetrack.toml operating --corner C --schematic --samples 0`` (and build/landed/risetrack.toml), whose deck (benches/operating.sp of the copy) holds the preamp and bias of the headroom testbench in track at 1 uA. At the bottom the inputs sit at 0.7 V and 1.1 V (CM 0.9 V), at the top at 1.3 V and 0.9 V (CM 1.1 V). The output CM is the mean of the two preamp outputs, against a target of 0.79 vdd (1.343 V at 1.7 V). The trimmed share is the current of xbleedap over that of xbleedap and xbleedfixedap. The third row of each corner keeps xbleedref and xcmsink at 8 um by 8 um under the 16 um by 4 um unit, the case of two fingers left behind (build/left/risetrack.toml, a copy of the study with those two lines changed).
+
+=======  =========================================  ==========  ==========  ============  ============
+corner   design                                     CM bottom   CM top      trim bottom   trim top
+=======  =========================================  ==========  ==========  ============  ============
+ss_cold  landed                                     1.345 V     1.342 V     37.1 %        38.2 %
+ss_cold  candidate                                  1.345 V     1.340 V     37.4 %        39.2 %
+ss_cold  candidate, xbleedref and xcmsink 8 / 8 um  1.242 V     1.236 V     78.1 %        78.7 %
+ss_hot   landed                                     1.345 V     1.343 V     37.8 %        38.5 %
+ss_hot   candidate                                  1.345 V     1.341 V     38.2 %        39.3 %
+ss_hot   candidate, xbleedref and xcmsink 8 / 8 um  1.207 V     1.202 V     79.7 %        80.1 %
+=======  =========================================  ==========  ==========  ============  ============
+
+With every finger on the unit, the output CM lies within 3 mV of its target and of the landed design at both ends, and the trim carries 37 % to 39 % of each bleed, as in the landed design. The cm pair is steered as in the landed design (51 % to 53 % of its tail on the sense side). With the two fingers left at 8 um by 8 um, the trim carries 78 % to 80 % of the bleed, the sense side of the cm pair carries 17 % to 19 % of its tail, and the output CM settles 101 mV to 107 mV low at ss_cold, 136 mV to 142 mV low at ss_hot and 101 mV to 106 mV low at tt. The cascode margin at ss_hot is then -38 mV at 1 uA (headroom testbench).
+
+Margins
+~~~~~~~
+
+Least margin over references of 0.9 uA, 1.0 uA and 1.1 uA, in mV, from ``signoff sim build/study/risetrack.toml headroom --corner C --schematic --samples 0``. The column "before" repeats the candidate's figures from the margins table above, taken before the split bleed.
+
+=======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+corner   tail                    input                   cascode
+         landed  before  now     landed  before  now     landed   before   now
+=======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+tt       135     181     181     128     184     186     159      89       107
+ss_cold  92      129     129     70      118     120     217      150      167
+ss_hot   129     183     183     39      102     104     125      54       65
+ff_cold  135     172     172     222     271     273     205      134      159
+ff_hot   173     227     227     187     250     253     115      40       59
+=======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+
+The tail margins are as before the split bleed, the input margins 2 mV to 3 mV higher and the cascode margins 11 mV to 25 mV higher. Both judged budgets hold at every locked corner with at least 104 mV (input, ss_hot), where the landed preamp has 39 mV. The crossed corners were not run through this testbench.
+
+SFDR3 at the edges of the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim build/study/risetrack.toml sfdr undersampled --corner C --at cm=X --schematic --samples 0 -j 2`` (build/study/crossed.toml for sf_cold_low_rc), in dBc with the third-harmonic phasor in uV. The column "before" repeats the SFDR3 table above.
+
+============  ==============  ========  ====================  ====================  ====================
+bench         corner          input CM  landed                before                now
+============  ==============  ========  ====================  ====================  ====================
+sfdr          ss_cold         0.9 V     54.5 (+648, +407j)    61.1 (+360, +18j)     61.2 (+353, +21j)
+undersampled  ss_cold         0.9 V     51.0 (+591, +970j)    61.7 (+272, +195j)    61.1 (+306, +183j)
+sfdr          ss_hot          1.1 V     57.0 (-538, -139j)    63.4 (-229, -137j)    63.2 (-231, -144j)
+undersampled  ss_hot          1.1 V     56.5 (-516, -272j)    61.0 (-237, -256j)    60.7 (-232, -273j)
+sfdr          sf_cold_low_rc  1.1 V     57.2 (-529, -97j)                           61.5 (-311, -96j)
+undersampled  sf_cold_low_rc  1.1 V     56.9 (-528, -180j)                          60.6 (-313, -179j)
+============  ==============  ========  ====================  ====================  ====================
+
+Every case meets 60 dBc in both zones, and the three edges gain 3.7 dB to 10.1 dB on the landed design. The margin is small. The least figures are 60.6 dBc (undersampled, sf_cold_low_rc, CM 1.1 V) and 60.7 dBc (undersampled, ss_hot, CM 1.1 V), and only the first zone at ss_hot with CM 1.1 V reaches the aim of 63 dBc. Against the runs before the split bleed, the bottom edge loses 0.6 dB in the second zone and the top edge 0.2 dB to 0.3 dB.
+
+Offset, stability and wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=========================================  =========================================================  ====================  ====================  ========
+figure                                     command (build/study/risetrack.toml, --schematic)          landed                candidate             limit
+=========================================  =========================================================  ====================  ====================  ========
+held offset, 30 samples at tt              ``offset --corner tt --samples 30``                        mean +0.37 mV,        mean +0.34 mV,        10 mV
+                                                                                                      3-sigma 8.10 mV       3-sigma 9.15 mV       (stretch)
+phase margin, ss_cold                      ``stability --corner ss_cold --samples 0``                 72.2 deg              72.6 deg              60 deg
+phase margin, ss_hot                       ``stability --corner ss_hot --samples 0``                  74.2 deg              74.2 deg              60 deg
+wake-up, ss_cold                           ``wakeup --corner ss_cold --samples 0``                    13.55 us              13.55 us              16 us
+ready before valid outputs, ss_cold        ``wakeup --corner ss_cold --samples 0``                    0.014 %               0.020 %               0.05 %
+=========================================  =========================================================  ====================  ====================  ========
+
+With the boost diode on the new unit, vbt is ready in time and the wake-up is unchanged. The offset's 3-sigma grows by about 1 mV against the landed design on the schematic, and mean plus 3-sigma reaches 9.49 mV of the 10 mV stretch limit. With the core extracted, the landed design's 3-sigma is 9.23 mV (Results of the project's README), 1.1 mV above its schematic figure, so the candidate may exceed the limit once drawn.
+
+Judgement
+~~~~~~~~~
+
+On the split-bleed netlists, with every finger of the tail master on the 16 um by 4 um unit, the candidate keeps the output CM in place, holds every margin it held before the split bleed, keeps the cm loop above 72 deg and wakes up in 13.55 us. It meets 60 dBc in both zones at both edges of the window and at sf_cold_low_rc with CM 1.1 V, where the landed design fails, but by only 0.6 dB to 1.1 dB in the second zone. No RE trim was made. Not run for the candidate on these netlists: any figure with the core extracted, the function testbench (held gain and CM), the crossed corners other than sf_cold_low_rc, references of 0.9 uA and 1.1 uA in the sfdr records, mismatch in the sfdr records, and the power, settling, feedthrough, noise and mute testbenches.
