@@ -152,3 +152,33 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
      - minor
      - Not built yet.
      - noise bench (stretch row)
+   * - DR29
+     - A new tail unit would leave xbleedref and xcmsink, two fingers of the tail master added with the split bleed, at 8 by 8 um, so the fixed bleed and the cm sink fall to about a quarter and the preamp output cm settles 90 mV to 130 mV low. The headroom candidate was judged before the split bleed.
+     - serious
+     - TAIL_UNIT_FIX
+     - TAIL_UNIT_COVER
+   * - DR30
+     - The crossed corners were run at the nominal common mode only, while at sf_cold_low_rc with CM 1.1 V SFDR3 is 57.6 dBc.
+     - serious
+     - ``make window`` runs both records at CM 0.9 V and 1.1 V at sf_cold_low_rc, sf_cold_1v7, sf_hot_1v7 and ff_hot_1v7. At CM 1.1 V all eight figures miss 60 dBc (51.9 dBc at worst, ff_hot_1v7, second zone) and stand in the pending list. At CM 0.9 V they read 65.3 dBc or more.
+     - ``make window``, recorded in doc/window.rst
+   * - DR31
+     - The switch bench swept 0.79 vdd +- 0.21 V, above the bottom of the hold window at ss_cold, and the headroom rows judged 1 uA only.
+     - moderate
+     - The switch bench solves the schematic preamp for the held common mode and gain of its corner and sweeps +-(0.2 V times the gain + half the 3-sigma offset + 20 mV) about it (1.115 V to 1.571 V at ss_cold, 858 Ohm at worst). The headroom rows take the least margin over 0.9, 1.0 and 1.1 uA, the tails binding at 1.1 uA and the input devices at 0.9 uA.
+     - switch and headroom benches at every corner
+   * - DR32
+     - The offset row held only mean + 3 sigma, so a large negative mean would pass.
+     - moderate
+     - The row holds min = -10 mV beside max = 10 mV.
+     - offset row (stretch), 30 samples
+   * - DR33
+     - Every transient bench stepped at most at its print step, so tran 5n 136u never stepped over 5 ns, and CI's time was given from a loaded machine.
+     - serious for CI
+     - STEP_FIX
+     - every transient row at tt and its binding corner, before and after (README, CI time); the clean clone's CI time in the README
+   * - DR34
+     - The datasheet labelled the switch row by its configuration although its bench simulates the schematic sampler, claimed SFDR3 of 67 dBc or more beside a mismatch figure of 64.45 dBc, and said nothing of the window.
+     - minor
+     - Each row names what its bench simulates (the switch and headroom rows their schematic children of the core), and the feature lines are written by the generator from the figures they quote, the window's edges among them.
+     - tests of the datasheet generator; the datasheet written from the sign-off run

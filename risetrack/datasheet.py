@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from risetrack import measure, post
+from risetrack import measure, netlist, post
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SOURCE = "python3 -m risetrack.datasheet"
@@ -288,10 +288,11 @@ def wakeup_table(run):
     return lines
 
 
-def device_area(netlist, instances=None):
+def device_area(path):
     """Area of the kit devices of a netlist in um2, each with a small frame, and its subckt calls."""
     area, calls = 0.0, []
-    for line in Path(netlist).read_text().splitlines():
+    sizes = netlist.parameters(Path(path).parent)
+    for line in Path(path).read_text().splitlines():
         fields = line.split("$")[0].split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
@@ -300,7 +301,7 @@ def device_area(netlist, instances=None):
         if not model.startswith("sky130_fd_pr__"):
             calls.append(model)
             continue
-        width, length = float(params["w"]), float(params["l"])
+        width, length = netlist.evaluate(params["w"], sizes), netlist.evaluate(params["l"], sizes)
         fingers = int(params.get("nf", 1))
         if "cap_mim" in model:
             area += (width + FRAME) * (length + FRAME)

@@ -11,9 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
+from risetrack import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 HARNESS = ROOT / "benches" / "harness.spice"
+SIZES = netlist.parameters(SPICE)
 CONFIG = ROOT / "signoff" / "risetrack.toml"
 PREFIX = "xbench.xdut"
 STOP = 3e-6
@@ -159,7 +162,7 @@ def flatten(subcircuits, cell, prefix=""):
             raise ValueError(f"{path}: unknown master {master}")
         model = master[len("sky130_fd_pr__"):]
         values = parameters(words)
-        width, length = float(values["w"]), float(values["l"])
+        width, length = netlist.evaluate(values["w"], SIZES), netlist.evaluate(values["l"], SIZES)
         mult = float(values.get("mult", values.get("m", 1)))
         if model in THRESHOLD_SIGMA:
             elements.append(Element(path, "mos", model, width, length, mult))
