@@ -155,8 +155,8 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR29
      - A new tail unit would leave xbleedref and xcmsink, two fingers of the tail master added with the split bleed, at 8 by 8 um, so the fixed bleed and the cm sink fall to about a quarter and the preamp output cm settles 90 mV to 130 mV low. The headroom candidate was judged before the split bleed.
      - serious
-     - TAIL_UNIT_FIX
-     - TAIL_UNIT_COVER
+     - Every finger on vbt (the tails, xbleedref, xcmsink, xcmtail, the master xdiodetail and xboostdiode) takes its width and length from one tail unit in the netlists, and the layout script draws the drawn ones from the same unit. The headroom bench prints the preamp output cm and the trimmed share of the bleed at both ends of the window (1.34 V and 37 % to 39 % at ss_cold and ss_hot). Run again on the split-bleed netlists with the core as a schematic, the candidate holds the output cm within 3 mV of the landed one with the trim at 37 % to 39 %, keeps at least 104 mV of input headroom and reads 60.6 dBc to 63.2 dBc at the edges of the window in both zones. It is not drawn yet.
+     - headroom bench at every corner; the netlist test that every finger on vbt reads the unit; the candidate's records, offset, stability and wake-up runs in doc/window_headroom.rst
    * - DR30
      - The crossed corners were run at the nominal common mode only, while at sf_cold_low_rc with CM 1.1 V SFDR3 is 57.6 dBc.
      - serious
