@@ -44,6 +44,7 @@ xloadn holdn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as xloadp
 
 .control
 set num_threads=1
+option klu
 save holdp holdn clk
 tran 5n 136u 0 100n
 let vdiff = v(holdp) - v(holdn)

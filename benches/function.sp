@@ -29,6 +29,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp o
 
 .control
 set num_threads=1
+option klu
 save outp outn drive_p drive_n clk_drive vdd xbench.xdut.xanalog.holdp xbench.xdut.xanalog.holdn
 + xbench.xdut.xanalog.xcore.xpreamp_drain_ap xbench.xdut.xanalog.xcore.xpreamp_drain_an xbench.xdut.xanalog.xcore.xpreamp_drain_bp
 + xbench.xdut.xanalog.xcore.xpreamp_drain_bn xbench.xdut.xanalog.xcore.xpreamp_xa_source_p xbench.xdut.xanalog.xcore.xpreamp_xa_source_n

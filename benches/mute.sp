@@ -21,6 +21,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp out
 
 .control
 set num_threads=1
+option klu
 save vdd xbench.xdut.track xbench.xdut.mute
 tran 5n 9u 0 50n
 

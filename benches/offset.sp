@@ -21,6 +21,7 @@ xbench vdd vdd_ref vss drive drive clk_drive bias_drive clamp_drive outp outn ib
 
 .control
 set num_threads=1
+option klu
 save outp outn clk_drive
 tran 5n 16u 0 100n
 let vdiff = v(outp) - v(outn)

@@ -20,6 +20,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp o
 
 .control
 set num_threads=1
+option klu
 save vdd vdd#branch vibias#branch
 tran 2n 32u 0 50n
 meas tran supply_a avg vdd#branch from=16u to=32u

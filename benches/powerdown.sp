@@ -20,6 +20,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp o
 * the op of a powered-down macro leaves nodes floating, so the figure comes from a transient
 .control
 set num_threads=1
+option klu
 save vdd#branch vibias#branch
 tran 10n 30u 0 100n
 meas tran supply_a avg vdd#branch from=20u to=30u

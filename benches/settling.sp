@@ -22,6 +22,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp out
 
 .control
 set num_threads=1
+option klu
 save outp outn clk_drive
 tran 2n 24u 0 20n
 let vdiff = v(outp) - v(outn)

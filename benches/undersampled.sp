@@ -20,6 +20,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp out
 
 .control
 set num_threads=1
+option klu
 save outp outn clk_drive
 tran 5n 136u 0 50n
 let vdiff = v(outp) - v(outn)

@@ -22,6 +22,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp o
 
 .control
 set num_threads=1
+option klu
 save outp outn clk_drive enable_drive ready xbench.xdut.bias_en xbench.xdut.clamp
 tran 5n 60u 0 50n
 let vdiff = v(outp) - v(outn)

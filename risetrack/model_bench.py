@@ -204,6 +204,7 @@ xcore holdp holdn inp inn track track_b mute mute_b clamp vbt vref sense sense b
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save holdp holdn track
