@@ -18,7 +18,7 @@ input_margin_v     least of the four input devices, CM 1.1 V, one input at 1.3 V
 cascode_margin_v   least of the cascodes and straight switches, as input_margin_v      printed
 =================  ==================================================================  ========
 
-The rows tail_headroom and input_headroom of signoff/risetrack.toml judge the first two at 1 uA. The testbench prints the same three figures at 0.9 uA and 1.1 uA of reference as well (suffixes _low_ibias_v and _high_ibias_v). When any operating point fails, nothing is printed.
+Each figure is the least over references of 0.9 uA, 1.0 uA and 1.1 uA, and the rows tail_headroom and input_headroom of signoff/risetrack.toml judge the first two. The testbench also prints each figure at each reference (suffixes _nominal_ibias_v, _low_ibias_v and _high_ibias_v), and at 1 uA the preamp output common mode and the trimmed part's share of the bleed at the bottom and the top of the window (output_cm_bottom_v, output_cm_top_v, trim_share_bottom_pct and trim_share_top_pct). When any operating point fails, nothing is printed.
 
 The input and cascode margins share one sum. With the output bottom at 0.79 vdd - 0.2 V and the input top at 1.3 V, their total is 0.79 vdd - 1.5 V + VGS(input) - VDSAT(input) - VDSAT(cascode). Before the first attempt it was 0.12 V to 0.16 V at 1.7 V and hot (sf_hot_1v7, ff_hot_1v7, ss_hot), so widening the cascodes mostly moves margin from the cascode to the input device. The tail margin and the input margin pull VGS(input) in opposite directions.
 
