@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TIGHT := build/converge/risetrack.toml
 SEQUENCER := build/spice/sequencer.spice
 
-.PHONY: all rtl layout sequencer sequencer-tb test sizing converge model crossed crossed-blocks crossed-sfdr window window-mismatch offset-breakdown clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
+.PHONY: all rtl layout sequencer sequencer-tb test signoff-macro signoff-core sizing converge model crossed crossed-blocks crossed-sfdr window window-mismatch offset-breakdown clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
 
 # layout and sequencer, then the whole macro at tt, one bench after another (make -j runs them side by side)
 all: layout sequencer sequencer-tb $(addprefix sim-,$(BENCHES))
@@ -35,10 +35,17 @@ sequencer-tb:
 
 test: rtl layout sequencer
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-macro signoff-core
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# both configurations side by side, because the core's checks would otherwise wait for the macro's
+# last rows on idle cores; each prints whole when it ends
+signoff-macro:
+	signoff run $(CONFIG)
+
+signoff-core:
+	signoff run signoff/core.toml
 
 sizing:
 	$(PYTHON) -m risetrack.sizing
