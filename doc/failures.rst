@@ -200,3 +200,13 @@ Held gain after the split bleed
 -------------------------------
 
 With the split bleed the function bench's held gain error moved by about -2 %, to -1.35 % at tt, -3.12 % at ff_hot and +0.58 % at ss_cold (extracted core, sign-off run), against -0.88 % to +2.28 % before and the window's budget of +-1 %. The sample error stays within its rows (1.62 % at worst against 5 %). The cause was not split between the bleeds' output resistance, the held common mode (1.448 V at tt, against the cm loop's target of 0.79 vdd, 1.422 V) and the trim mirror, and RE was not trimmed again, because the headroom candidate changes the input pairs and RE anyway. In the same run the worst of the ten mismatch samples of SFDR3 at tt fell from 70.5 dBc to 64.5 dBc, which was not traced either. The gain budget stands in signoff/pending.
+
+Undersampled floor at a 100 ns maximum step
+-------------------------------------------
+
+With the maximum time step of every record raised from the print step (5 ns) to 100 ns, the undersampled record's floor at tt rose from -99.3 dBc to -96.8 dBc, a move of 2.6 dB against a tenth of its 19.3 dB margin to the -80 dBc limit. Its SFDR3 moved by 0.04 dB. The 29/32 tone moves twice as fast in track as the 15/32 one, and the even bins show the difference of the step points. At 50 ns the floor read -99.6 dBc at tt and -101.2 dBc at ff_hot for 4 % more time than at 100 ns, so the undersampled record runs at 50 ns and the sfdr record stays at 100 ns (README, CI time).
+
+Tail unit written as an expression
+----------------------------------
+
+When every finger on vbt took its width and length from one tail unit as netlist expressions, the stability bench at ss_cold moved from 70.1155 deg to 70.1217 deg, with every size unchanged. In the HSPICE-compatible mode that signoff runs ngspice in, a length written as an expression that lands on a bin edge of the kit (4 um or 8 um) picks the shorter bin, where the same length written as a number picks the longer one. The two bins agree at tt and differ by 8 uV to 19 uV of threshold at the ss and ff corners, so the schematic master xdiodetail and the drawn tails, which the extraction writes as numbers, sit in different bins by that much. The effect is about 2e-4 of the tail current and was kept, with a note in the tail unit's netlist. The candidate's 4 um unit sits on a bin edge as well.
