@@ -97,7 +97,7 @@ A 136 us record took about 8 CPU-minutes in this run, against about 3.5 in the p
 
 ## Design
 
-The preamp is a unity-gain pair of transconductors, each an nfet_01v8_lvt pair (40 um by 1 um) with a res_high_po degeneration resistor between split tails. The tails are eleven 8 um by 8 um fingers each, mirrored from one finger of the same size, so their output resistance stays far above the degeneration down to the bottom of the input range. Transconductor A feeds the loads through cascodes whose gates sit at vdd and is never switched. Transconductor B feeds them through a quad of current switches, straight in track (the two add) and crossed in hold (B cancels A). The clock driver opens the transmission gates 3.7 ns to 8.7 ns before it mutes the preamp, at both edges. Each bleed has a fixed part, mirrored from one tail finger, and a part that a slow cm loop trims so that the preamp output sits at 0.79 vdd. Both parts are drawn in common centroid. The loop closes at the core's pins (sense to trim), so that the stability bench can break it on the drawn core. The input pairs sit in isolated p-wells tied to their sources. Each sampling pfet and its dummy sit in an n-well of their own, which two small pfets tie to the preamp output in track and to vdd in hold, so the pfet has no body effect where it conducts and keeps under 1 kOhm over the hold window at every corner (doc/window_switch.rst). The hold buffers' input pairs (40 um by 2 um) and folding sources (8 um by 4 um) are sized for matching. Each block is one hand-written SPICE file in spice/. The sizes come from the tables in risetrack/sizing.
+The preamp is a unity-gain pair of transconductors, each an nfet_01v8_lvt pair (40 um by 1 um) with a res_high_po degeneration resistor between split tails. The tails are eleven 8 um by 8 um fingers each, mirrored from one finger of the same size, so their output resistance stays far above the degeneration down to the bottom of the input range. Every device whose gate sits on the tail master's vbt (the tails, the master, the wake-up diode, the cm loop's tail, the fixed bleed's reference and the trim mirror's sink) is a whole number of fingers of one tail unit, defined once in spice/tail_unit.spice, which the layout script reads as well. Transconductor A feeds the loads through cascodes whose gates sit at vdd and is never switched. Transconductor B feeds them through a quad of current switches, straight in track (the two add) and crossed in hold (B cancels A). The clock driver opens the transmission gates 3.7 ns to 8.7 ns before it mutes the preamp, at both edges. Each bleed has a fixed part, mirrored from one tail finger, and a part that a slow cm loop trims so that the preamp output sits at 0.79 vdd. Both parts are drawn in common centroid. The loop closes at the core's pins (sense to trim), so that the stability bench can break it on the drawn core. The input pairs sit in isolated p-wells tied to their sources. Each sampling pfet and its dummy sit in an n-well of their own, which two small pfets tie to the preamp output in track and to vdd in hold, so the pfet has no body effect where it conducts and keeps its on-resistance at about 1 kOhm at worst over the hold window at every locked and crossed corner (doc/window_switch.rst). The hold buffers' input pairs (40 um by 2 um) and folding sources (8 um by 4 um) are sized for matching. Each block is one hand-written SPICE file in spice/. The sizes come from the tables in risetrack/sizing.
 
 The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gdstk. It is 149.3 um by 209.3 um (31,242 um2) and is DRC and LVS clean as signoff runs them. Every extracted figure above is simulated with the core's extracted netlist (capacitance only, coupling kept).
 
@@ -124,14 +124,16 @@ Its testbench (rtl/sequencer_tb.sv) checks the RTL against a reference model aft
 
 ## Benches
 
-function, power, powerdown and wakeup drive the whole macro through its pins, from power-down at the operating point, so ready rises 13 us into each run and their stimuli start 12 us later than before the sequencer was inside. The sequencer's standard cells doubled ngspice's time per microsecond of the function bench (measured at tt with a 14-cell netlist of it from Yosys, before the routed one), so sfdr, settling, feedthrough, offset, noise, stability and the short mute bench drive the analog level (subcircuit analog) with bias_en high and clamp low, as the sequencer holds them once ready. An operating point cannot set the sequencer's flip-flops, so the small-signal benches could not use the whole macro in any case. The model bench runs the text of benches/sfdr.sp and benches/undersampled.sp for its transistor records. undersampled is the sfdr record with the tone at 29/32 of fs (226.5625 kHz), which folds to bin 3 with its third harmonic in bin 9. switch sweeps the schematic sampler's on-resistance over the hold window, and headroom solves the schematic preamp's operating point at the ends of the input common-mode window; both read children of the drawn core, so they judge its schematic.
+function, power, powerdown and wakeup drive the whole macro through its pins, from power-down at the operating point, so ready rises 13 us into each run and their stimuli start 12 us later than before the sequencer was inside. The sequencer's standard cells doubled ngspice's time per microsecond of the function bench (measured at tt with a 14-cell netlist of it from Yosys, before the routed one), so sfdr, settling, feedthrough, offset, noise, stability and the short mute bench drive the analog level (subcircuit analog) with bias_en high and clamp low, as the sequencer holds them once ready. An operating point cannot set the sequencer's flip-flops, so the small-signal benches could not use the whole macro in any case. The model bench runs the text of benches/sfdr.sp and benches/undersampled.sp for its transistor records. undersampled is the sfdr record with the tone at 29/32 of fs (226.5625 kHz), which folds to bin 3 with its third harmonic in bin 9. switch solves the schematic preamp for the held common mode and gain of its corner and sweeps the schematic sampler's on-resistance over the hold window about them (the swing at the held gain, half the 3-sigma offset and 20 mV on each side), and headroom solves the schematic preamp's operating point at the ends of the input common-mode window, taking the least margin over references of 0.9 uA to 1.1 uA. Both read children of the drawn core, so they judge its schematic.
+
+Every transient bench gives tran a maximum time step, because ngspice's default is the print step. The sfdr, function, feedthrough, offset and powerdown records and the model's pedestal run step at most 100 ns, the undersampled record 50 ns, mute, power and wakeup 50 ns, and settling 20 ns. The transient benches select the KLU solver in their control section, which cut their time by a fifth to a third with the same figures. The small-signal benches keep ngspice's sparse solver, because KLU breaks .noise.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | draws the core, routes the sequencer, runs its testbench and every bench of the whole macro at tt, printing their figures (`make -j` runs the benches side by side) |
-| `make test` | the test command: pytest on the measurement and model code, then `signoff run` of signoff/risetrack.toml and signoff/core.toml, then prints signoff/pending |
+| `make test` | the test command: pytest on the measurement and model code, then `signoff run` of signoff/risetrack.toml and signoff/core.toml side by side, each printed whole when it ends, then prints signoff/pending |
 | `make layout` | writes build/gds/core.gds from layout/core.py |
 | `make sequencer` | runs the stock OpenROAD flow on rtl/sequencer.sv in build/flow and writes its routed netlist as standard-cell spice, build/spice/sequencer.spice |
 | `make sequencer-tb` | runs the sequencer's self-checking testbench in Icarus |
