@@ -126,7 +126,7 @@ Its testbench (rtl/sequencer_tb.sv) checks the RTL against a reference model aft
 
 function, power, powerdown and wakeup drive the whole macro through its pins, from power-down at the operating point, so ready rises 13 us into each run and their stimuli start 12 us later than before the sequencer was inside. The sequencer's standard cells doubled ngspice's time per microsecond of the function bench (measured at tt with a 14-cell netlist of it from Yosys, before the routed one), so sfdr, settling, feedthrough, offset, noise, stability and the short mute bench drive the analog level (subcircuit analog) with bias_en high and clamp low, as the sequencer holds them once ready. An operating point cannot set the sequencer's flip-flops, so the small-signal benches could not use the whole macro in any case. The model bench runs the text of benches/sfdr.sp and benches/undersampled.sp for its transistor records. undersampled is the sfdr record with the tone at 29/32 of fs (226.5625 kHz), which folds to bin 3 with its third harmonic in bin 9. switch solves the schematic preamp for the held common mode and gain of its corner and sweeps the schematic sampler's on-resistance over the hold window about them (the swing at the held gain, half the 3-sigma offset and 20 mV on each side), and headroom solves the schematic preamp's operating point at the ends of the input common-mode window, taking the least margin over references of 0.9 uA to 1.1 uA. Both read children of the drawn core, so they judge its schematic.
 
-Every transient bench gives tran a maximum time step, because ngspice's default is the print step. The sfdr, function, feedthrough, offset and powerdown records and the model's pedestal run step at most 100 ns, the undersampled record 50 ns, mute, power and wakeup 50 ns, and settling 20 ns. The transient benches select the KLU solver in their control section, which cut their time by a fifth to a third with the same figures. The small-signal benches keep ngspice's sparse solver, because KLU breaks .noise.
+Every transient bench gives tran a maximum time step, because ngspice's default is the print step. The sfdr, core_sfdr, function, feedthrough, offset and powerdown benches and the model's pedestal run step at most 100 ns, the undersampled record 50 ns, mute, power and wakeup 50 ns, and settling 20 ns. The transient benches select the KLU solver in their control section, which cut their time by a fifth to a third with the same figures. The small-signal benches keep ngspice's sparse solver, because KLU breaks .noise.
 
 ## Commands
 
