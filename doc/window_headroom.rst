@@ -283,6 +283,18 @@ undersampled  sf_cold_low_rc  1.1 V     56.9 (-528, -180j)                      
 
 Every case meets 60 dBc in both zones, and the three edges gain 3.7 dB to 10.1 dB on the landed design. The margin is small. The least figures are 60.6 dBc (undersampled, sf_cold_low_rc, CM 1.1 V) and 60.7 dBc (undersampled, ss_hot, CM 1.1 V), and only the first zone at ss_hot with CM 1.1 V reaches the aim of 63 dBc. Against the runs before the split bleed, the bottom edge loses 0.6 dB in the second zone and the top edge 0.2 dB to 0.3 dB.
 
+At three more of the crossed corners of least margin, at CM 1.1 V with the core as a schematic, from ``signoff sim build/study/crossed.toml sfdr undersampled --corner sf_hot_1v7,ff_hot_1v7,sf_cold_1v7 --at cm=1.1 --schematic --samples 0 -j 3`` (dBc, third-harmonic phasor in uV). The landed design reads 51.9 dBc to 59.1 dBc at the same corners with the core extracted (doc/window.rst).
+
+==============  ====================  ====================
+corner          first zone            second zone
+==============  ====================  ====================
+sf_hot_1v7      60.6 (-320, -167j)    58.6 (-335, -307j)
+ff_hot_1v7      60.9 (-317, -137j)    59.3 (-321, -258j)
+sf_cold_1v7     62.9 (-261, -108j)    61.5 (-267, -198j)
+==============  ====================  ====================
+
+The candidate misses 60 dBc in the second zone at sf_hot_1v7 and ff_hot_1v7, the hot corners at 1.7 V where the input devices' headroom is least. Its compressive in-phase part is about -320 uV at both, and the lag part doubles in the second zone. So the candidate does not close the window at the crossed corners, and its sizes alone are not enough to draw it as the fix of the top edge.
+
 Offset, stability and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
