@@ -175,7 +175,7 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR33
      - Every transient bench stepped at most at its print step, so tran 5n 136u never stepped over 5 ns, and CI's time was given from a loaded machine.
      - serious for CI
-     - STEP_FIX
+     - Every transient bench gives tran its maximum step (100 ns for sfdr, core_sfdr, function, feedthrough, offset, powerdown and the model's pedestal run, 50 ns for undersampled, mute, power and wakeup, 20 ns for settling) and selects the KLU solver. Against the print-step runs at tt and at each bench's binding corner every figure moved by less than a tenth of its margin. The undersampled floor moved 2.6 dB at 100 ns, so that record runs at 50 ns. make test runs the two configurations side by side, and the clean clone's wall and CPU time are measured with nothing else running.
      - every transient row at tt and its binding corner, before and after (README, CI time); the clean clone's CI time in the README
    * - DR34
      - The datasheet labelled the switch row by its configuration although its bench simulates the schematic sampler, claimed SFDR3 of 67 dBc or more beside a mismatch figure of 64.45 dBc, and said nothing of the window.
