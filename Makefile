@@ -33,15 +33,15 @@ $(SEQUENCER): rtl/sequencer.sv $(wildcard flow/*)
 sequencer-tb:
 	$(PYTHON) rtl/sequencer_tb.py build/sequencer_tb
 
-test: rtl layout sequencer
+test: rtl layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
-	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-macro signoff-core
+	$(MAKE) --no-print-directory -j 3 --output-sync=target signoff-macro signoff-core
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# both configurations side by side, because the core's checks would otherwise wait for the macro's
-# last rows on idle cores; each prints whole when it ends
-signoff-macro:
+# the core's sign-off needs no sequencer, so it runs beside the flow and then beside the macro's rows;
+# each prints whole when it ends
+signoff-macro: sequencer
 	signoff run $(CONFIG)
 
 signoff-core:

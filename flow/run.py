@@ -67,12 +67,16 @@ def main():
     make = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
             f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=2"]
 
+    # the stock flow's makefile is not safe in parallel, and a make that calls this script (make -j,
+    # make test) would hand it its job server through MAKEFLAGS
+    alone = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
     start = time.monotonic()
-    run(make, work / "flow.log", work)
+    run(make, work / "flow.log", work, alone)
     elapsed = time.monotonic() - start
 
     # corner libraries as the flow saw them
-    printed = run(make + ["print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"], work / "libraries.log", work)
+    printed = run(make + ["print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"], work / "libraries.log", work, alone)
     libraries = dict(re.findall(r"^(SLOW|FAST)_LIB_FILES: (\S+)$", printed, re.MULTILINE))
     if set(libraries) != {"SLOW", "FAST"}:
         fail(f"corner libraries not found in {work / 'libraries.log'}")
