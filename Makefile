@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TIGHT := build/converge/risetrack.toml
 SEQUENCER := build/spice/sequencer.spice
 
-.PHONY: all rtl layout sequencer sequencer-tb test signoff-macro signoff-core sizing converge model crossed crossed-blocks crossed-sfdr window window-mismatch offset-breakdown clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
+.PHONY: all rtl layout sequencer sequencer-tb test pytest signoff-macro signoff-core sizing converge model crossed crossed-blocks crossed-sfdr window window-mismatch offset-breakdown clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
 
 # layout and sequencer, then the whole macro at tt, one bench after another (make -j runs them side by side)
 all: layout sequencer sequencer-tb $(addprefix sim-,$(BENCHES))
@@ -34,13 +34,15 @@ sequencer-tb:
 	$(PYTHON) rtl/sequencer_tb.py build/sequencer_tb
 
 test: rtl layout
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
-	$(MAKE) --no-print-directory -j 3 --output-sync=target signoff-macro signoff-core
+	$(MAKE) --no-print-directory -j 4 --output-sync=target pytest signoff-macro signoff-core
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the core's sign-off needs no sequencer, so it runs beside the flow and then beside the macro's rows;
-# each prints whole when it ends
+pytest:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# the tests and the core's sign-off need no sequencer, so they run beside the flow and then beside the
+# macro's rows; each prints whole when it ends
 signoff-macro: sequencer
 	signoff run $(CONFIG)
 
