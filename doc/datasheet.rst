@@ -10,6 +10,16 @@ Features
 --------
 
 .. begin generated features
+.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
+
+- Hold-mode SFDR3 of 71.2 dBc or more at 15/32 of fs and 69.9 dBc or more at 29/32 of fs, at every sign-off corner with the input common mode at 1.0 V and the drawn core extracted
+- Hold-mode SFDR3 of 67.4 dBc or more over 10 mismatch samples at tt
+- Hold-mode feedthrough of -127.7 dB or less, and -100.1 dB or less under mismatch
+- 158 uW at 250 kS/s (tt), and 147 nA or less in power-down with the clock running
+- Wake-up from enable to valid outputs in 13.55 us at most, with ready raised only once they are valid
+- Input common mode of 0.9 V to 1.1 V not yet held: SFDR3 reads 53.8 dBc at 0.9 V (ss_cold) and 57.3 dBc at 1.1 V (ss_hot), against 60 dBc
+- 1.7 V to 1.9 V supply, -40 C to 85 C, one 1 uA reference current
+
 .. end generated features
 
 Block diagram
@@ -90,37 +100,37 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - Netlist
    * - Held-sample error, tt (%)
      - at most 2 %
-     - 0.7235
-     - 0.7235
-     - 0.7235
+     - 0.7233
+     - 0.7233
+     - 0.7233
      - 
      - core extracted, other blocks schematic
    * - Held-sample error (%)
      - at most 5 %
-     - 0.3261
-     - 0.7235
+     - 0.326
+     - 0.7233
      - 1.623
      - 
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3 (dBc)
      - at least 60 dBc
-     - 71.22
-     - 75.71
-     - 78.51
+     - 71.26
+     - 75.76
+     - 78.39
      - 
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3, mismatch (dBc)
      - at least 60 dBc
-     - 64.45
+     - 67.48
      - 
-     - 88.83
-     - 75.82 mean, 23.84 3-sigma, 10 samples
+     - 87.61
+     - 74.87 mean, 20.81 3-sigma, 10 samples
      - core extracted, other blocks schematic
    * - Floor of the SFDR3 record (dBc)
      - at most -80 dBc
-     - -102.7
-     - -100.8
-     - -99.71
+     - -103.2
+     - -101.2
+     - -100.1
      - 
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3, input CM 0.9 V (dBc)
@@ -139,37 +149,51 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3, 29/32 of fs (dBc)
      - at least 60 dBc
-     - 70.04
-     - 74.84
-     - 78.11
+     - 70
+     - 74.83
+     - 78.04
      - 
      - core extracted, other blocks schematic
    * - Floor of the undersampled record (dBc)
      - at most -80 dBc
-     - -101.4
-     - -99.33
-     - -96.21
+     - -100.9
+     - -99.56
+     - -96.24
      - 
      - core extracted, other blocks schematic
    * - Switch on-resistance over the hold window (Ohm)
      - at most 1500 Ohm
-     - 199.9
-     - 295.2
-     - 739.7
+     - 196.2
+     - 297
+     - 858.1
      - 
-     - core extracted, other blocks schematic
+     - schematic sampler, a child of the core
+   * - Tail VDS - VDSAT, input CM 0.9 V (V)
+     - at least 0.05 V
+     - 0.09158
+     - 0.1352
+     - 0.1735
+     - 
+     - schematic preamp and bias
+   * - Input-device VDS - VDSAT, input CM 1.1 V (V)
+     - at least 0.05 V
+     - 0.03882
+     - 0.1279
+     - 0.2221
+     - 
+     - schematic preamp and bias
    * - SFDR3 of the core alone (dBc)
      - at least 60 dBc
-     - 71.22
-     - 75.69
-     - 78.25
+     - 71.21
+     - 75.7
+     - 78.23
      - 
      - core extracted
    * - Model SFDR3 against transistors (dB)
      - at most 3 dB
-     - 1.318
-     - 1.318
-     - 1.318
+     - 1.3
+     - 1.3
+     - 1.3
      - 
      - model against core extracted
    * - Hold-mode feedthrough (dB)
@@ -181,16 +205,16 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - core extracted, other blocks schematic
    * - Hold-mode feedthrough, mismatch (dB)
      - at most -75 dB
-     - -129.9
+     - -129.6
      - 
-     - -100.1
-     - -110.6 mean, 27.98 3-sigma, 10 samples
+     - -100.2
+     - -110.6 mean, 27.69 3-sigma, 10 samples
      - core extracted, other blocks schematic
    * - Settling error 600 ns after the hold edge (%)
      - at most 0.05 %
-     - 0.001754
+     - 0.001752
      - 0.001916
-     - 0.0037
+     - 0.003709
      - 
      - core extracted, other blocks schematic
    * - Mean supply power (uW)
@@ -202,8 +226,8 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - core extracted, other blocks schematic
    * - Power-down current (nA)
      - at most 500 nA
-     - 53.66
-     - 61.66
+     - 53.83
+     - 61.5
      - 146.4
      - 
      - core extracted, other blocks schematic
@@ -216,22 +240,22 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - core extracted, other blocks schematic
    * - Output error from ready onward (%)
      - at most 0.05 %
-     - 0.012
-     - 0.01778
-     - 0.02372
+     - 0.01188
+     - 0.01764
+     - 0.02368
      - 
      - core extracted, other blocks schematic
    * - Phase margin (deg)
      - at least 60 deg
      - 70.12
      - 75.83
-     - 79.48
+     - 79.47
      - 
      - core extracted, other blocks schematic
    * - Switch open to mute (ns)
      - at least 3 and at most 10 ns
      - 3.716
-     - 5.367
+     - 5.368
      - 7.759
      - 
      - core extracted, other blocks schematic
@@ -244,17 +268,17 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - core extracted, other blocks schematic
    * - Input-referred noise (estimate) (uV)
      - at most 150 uV, stretch
-     - 409.4
+     - 409.3
      - 464.8
      - 506
      - 
      - core extracted, other blocks schematic
    * - Offset before trim (mV)
-     - at most 10 mV (3sigma), stretch
+     - at least -10 and at most 10 mV (3sigma), stretch
      - 
      - 
      - 
-     - -0.1804 mean, 9.231 3-sigma, 30 samples
+     - -0.1515 mean, 9.28 3-sigma, 30 samples
      - core extracted, other blocks schematic
    * - Sequencer testbench failures
      - at most 0
@@ -438,7 +462,7 @@ The settling curve is the error of the differential output after each hold edge 
 
 .. image:: settling.png
 
-SFDR3 against input frequency (full scale, both Nyquist zones up to fs) and against amplitude (near 117 kHz) comes from the behavioural model, fitted at each corner by the model bench (``make model``) and run on 1024-sample records. The dotted line marks fs/2, above which the input is undersampled. On the 32-point record at 29/32 of fs the model reads within 0.54 dB of the transistors at tt.
+SFDR3 against input frequency (full scale, both Nyquist zones up to fs) and against amplitude (near 117 kHz) comes from the behavioural model, fitted at each corner by the model bench (``make model``) and run on 1024-sample records. The dotted line marks fs/2, above which the input is undersampled. These curves were drawn in an earlier step and were not drawn again after the maximum time steps and the tail unit of this one. The model's agreement with the transistors on the sign-off record is the model row of the table.
 
 .. image:: model_sfdr3_frequency.png
 
