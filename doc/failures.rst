@@ -209,4 +209,4 @@ With the maximum time step of every record raised from the print step (5 ns) to 
 Tail unit written as an expression
 ----------------------------------
 
-When every finger on vbt took its width and length from one tail unit as netlist expressions, the stability bench at ss_cold moved from 70.1155 deg to 70.1217 deg, with every size unchanged. In the HSPICE-compatible mode that signoff runs ngspice in, a length written as an expression that lands on a bin edge of the kit (4 um or 8 um) picks the shorter bin, where the same length written as a number picks the longer one. The two bins agree at tt and differ by 8 uV to 19 uV of threshold at the ss and ff corners, so the schematic master xdiodetail and the drawn tails, which the extraction writes as numbers, sit in different bins by that much. The effect is about 2e-4 of the tail current and was kept, with a note in the tail unit's netlist. The mismatch draws of the schematic master and wake-up diode follow their bin as well, so with the same seeds the offset's 30 samples at tt moved by up to 0.35 mV each and its 3-sigma spread from -9.41 mV to 9.05 mV became -9.43 mV to 9.13 mV (with the KLU solver or without it, the same to the last printed digit). The candidate's 4 um unit sits on a bin edge as well.
+When every finger on vbt took its width and length from one tail unit as netlist expressions, the stability bench at ss_cold moved from 70.1155 deg to 70.1217 deg, with every size unchanged. In the HSPICE-compatible mode that signoff runs ngspice in, a length written as an expression that lands on a bin edge of the kit (4 um or 8 um) picks the shorter bin, where the same length written as a number picks the longer one. The two bins agree at tt and differ by 8 uV to 19 uV of threshold at the ss and ff corners, so the schematic master xdiodetail and the drawn tails, which the extraction writes as numbers, sit in different bins by that much. The effect is about 2e-4 of the tail current and was kept, with a note in the tail unit's netlist. The mismatch draws of the schematic master and wake-up diode follow their bin as well, so with the same seeds the offset's 30 samples at tt moved by up to 0.35 mV each and its 3-sigma spread from -9.41 mV to 9.05 mV became -9.43 mV to 9.13 mV (with the KLU solver or without it, the same to the last printed digit), and the worst of the ten SFDR3 samples at tt moved from 64.5 dBc (sample 3) to 67.5 dBc. These are other draws, not a better circuit. The candidate's 4 um unit sits on a bin edge as well.

@@ -16,84 +16,124 @@ risetrack is a differential track-and-hold hard macro for the 10-bit SAR ADC of 
 
 ## Results
 
-``signoff run signoff/risetrack.toml`` ends SIGNOFF OPEN: every locked row is met, the second Nyquist zone included, and the four planted faults are caught, but three of the project's own rows for the operating window stand in signoff/pending (SFDR3 at input CM 0.9 V and 1.1 V, and the input devices' headroom). ``signoff run signoff/core.toml`` ends SIGNOFF PASS. The stretch rows are printed and gate nothing. Every figure below is from the clean-clone run of .ci/run described under CI time, with the drawn core simulated from its extracted netlist (capacitance only, coupling kept) and the buffers, clock driver, bias and routed sequencer from their netlists with estimated wire loads, at reltol 1e-5, vntol 1e-9 and abstol 1e-15. signoff's own table labels these runs "schematic", because the other blocks are not drawn. The model column comes from ``make model``, the behavioural model fitted at each corner to block runs of the same extracted core. The whole macro was not run again with the core as a schematic, so there is no schematic column this time; the studies behind the changes ran parts of it on the schematic (doc/window_switch.rst, doc/window_headroom.rst, doc/offset.rst).
+``signoff run signoff/risetrack.toml`` ends SIGNOFF OPEN: every locked row is met, the second Nyquist zone included, and the four planted faults are caught, but three of the project's own rows for the operating window stand in signoff/pending (SFDR3 at input CM 0.9 V and 1.1 V, and the input devices' headroom). ``signoff run signoff/core.toml`` ends SIGNOFF PASS. The stretch rows are printed and gate nothing. The rows of the buffer, the clock driver and the bias block drawn alone are locked and stand in signoff/pending until those blocks are drawn. Every figure below is from the clean-clone run of .ci/run described under CI time, with the drawn core simulated from its extracted netlist (capacitance only, coupling kept) and the buffers, clock driver, bias and routed sequencer from their netlists with estimated wire loads, at reltol 1e-5, vntol 1e-9 and abstol 1e-15. signoff's own table labels these runs "schematic", because the other blocks are not drawn. The switch and headroom rows simulate schematic children of the drawn core. The model column comes from the sign-off's model bench at tt, the behavioural model fitted to block runs of the same extracted core. ``make model``, which fits it at every corner, was not run again in this step.
 
-| row: figure | limit | model, tt / worst | extracted, tt | extracted, worst | status |
+| row: figure | limit | model, tt | extracted, tt | extracted, worst | status |
 |---|---|---|---|---|---|
 | function: sample_error_pct | 2 % at tt, 5 % at every corner | | 0.72 % | 1.62 % (ff_hot) | met |
-| sfdr: sfdr3_dbc | at least 60 dBc | 77.0 / 71.5 dBc (ff_hot) | 75.7 dBc | 71.2 dBc (ff_hot) | met |
-| undersampled: sfdr3_dbc, 29/32 of fs | at least 60 dBc | 73.7 / 68.2 dBc (ss_hot) | 74.8 dBc | 70.0 dBc (ff_hot) | met |
-| sfdr and undersampled: floor_dbc (own rows) | at most -80 dBc | | -100.8 dBc, -99.3 dBc | -99.7 dBc, -96.2 dBc | met |
-| sfdr, 10 mismatch samples at tt (own row) | at least 60 dBc | | | 64.5 dBc | met |
+| sfdr: sfdr3_dbc | at least 60 dBc | 77.1 dBc | 75.8 dBc | 71.3 dBc (ff_hot) | met |
+| undersampled: sfdr3_dbc, 29/32 of fs | at least 60 dBc | 73.7 dBc | 74.8 dBc | 70.0 dBc (ff_hot) | met |
+| sfdr and undersampled: floor_dbc (own rows) | at most -80 dBc | | -101.2 dBc, -99.6 dBc | -100.1 dBc (ss_hot), -96.2 dBc (ss_cold) | met |
+| sfdr, 10 mismatch samples at tt (own row) | at least 60 dBc | | | 67.5 dBc | met |
 | sfdr at input CM 0.9 V, ss_cold (own row) | at least 60 dBc | | | 53.8 dBc | unmet, pending |
 | sfdr at input CM 1.1 V, ss_hot (own row) | at least 60 dBc | | | 57.3 dBc | unmet, pending |
-| switch: ron_max_ohm (own row, schematic sampler) | at most 1500 Ohm | | 295 Ohm | 740 Ohm (ss_cold) | met |
-| headroom: tail_margin_v (own row, schematic preamp) | at least 50 mV | | 144 mV | 98.6 mV (ss_cold) | met |
-| headroom: input_margin_v (own row, schematic preamp) | at least 50 mV | | 130 mV | 40.8 mV (ss_hot) | unmet, pending |
-| model: sfdr3_error_db | at most 3 dB at tt | 1.32 dB at tt | | | met |
-| feedthrough: feedthrough_db | at most -75 dB | -129.1 / -127.9 dB (ss_cold) | -128.7 dB | -127.8 dB (ss_cold) | met |
-| feedthrough, 10 mismatch samples at tt | at most -75 dB (stretch -85 dB) | | | -100.1 dB | met |
-| settling: error_pct | at most 0.05 % | 0.0081 % / 0.0116 % (ff_hot) | 0.0019 % | 0.0037 % (ff_hot) | met |
+| switch: ron_max_ohm (own row, schematic sampler) | at most 1500 Ohm | | 297 Ohm | 858 Ohm (ss_cold) | met |
+| headroom: tail_margin_v (own row, schematic preamp, least over 0.9 to 1.1 uA) | at least 50 mV | | 135 mV | 91.6 mV (ss_cold) | met |
+| headroom: input_margin_v (own row, schematic preamp, least over 0.9 to 1.1 uA) | at least 50 mV | | 128 mV | 38.8 mV (ss_hot) | unmet, pending |
+| model: sfdr3_error_db | at most 3 dB at tt | 1.30 dB (1.13 dB on the undersampled record) | | | met |
+| feedthrough: feedthrough_db | at most -75 dB | -129.1 dB | -128.7 dB | -127.8 dB (ss_cold) | met |
+| feedthrough, 10 mismatch samples at tt | at most -75 dB (stretch -85 dB) | | | -100.2 dB | met |
+| settling: error_pct | at most 0.05 % | 0.0081 % | 0.0019 % | 0.0037 % (ff_hot) | met |
 | power: power_uw | at most 220 uW at tt | | 158.4 uW | | met |
-| powerdown: current_na, clock running | at most 500 nA | | 61.7 nA | 146.4 nA (ff_hot) | met |
+| powerdown: current_na, clock running | at most 500 nA | | 61.5 nA | 146.4 nA (ff_hot) | met |
 | wakeup: wakeup_us | at most 16 us | | 13.55 us | 13.55 us | met |
 | wakeup: ready_early_error_pct (own row) | at most 0.05 % | | 0.018 % | 0.024 % (ss_cold) | met |
 | stability: phase_margin_deg | at least 60 deg | | 75.8 deg | 70.1 deg (ss_cold) | met |
 | mute: mute_lag_hold_ns, mute_lag_track_ns (own rows) | 3 ns to 10 ns | | 5.37 ns, 6.14 ns | 3.72 ns (ff_cold) to 8.82 ns (ss_hot) | met |
 | sequencer: failures | 0 | | 0 (RTL in Icarus) | | met |
 | flow: slack_slow_ns, slack_fast_ns, violations | at least 0 ns, at least 0 ns, 0 | | 0.663 ns, 0.166 ns, 0 (routed, 5 % derate) | | met |
-| offset: offset_mv, 30 samples at tt (own stretch row) | 3-sigma at most 10 mV | | | mean -0.18 mV, 3-sigma 9.23 mV | met, stretch |
-| noise: input_noise_uvrms (estimate) | at most 150 uV (stretch) | 495 / 555 uV (ff_hot) | 465 uV | 506 uV (ff_hot) | unmet, stretch |
+| offset: offset_mv, 30 samples at tt (own stretch row) | 3-sigma within -10 mV to 10 mV | | | -9.43 mV to 9.13 mV (mean -0.15 mV, 3-sigma 9.28 mV) | met, stretch |
+| noise: input_noise_uvrms (estimate) | at most 150 uV (stretch) | 495 uV | 465 uV | 506 uV (ff_hot) | unmet, stretch |
 
-Per corner, extracted (tt 1.8 V 27 C; ss 1.7 V with high R and C; ff 1.9 V with low R and C), with the model's figure after the slash where it has one:
+Per corner, extracted (tt 1.8 V 27 C; ss 1.7 V with high R and C; ff 1.9 V with low R and C):
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | function (%) | at most 5 | 0.72 | 0.33 | 0.80 | 0.63 | 1.62 |
-| held gain error (%) | | -1.35 / -1.36 | 0.58 / 0.62 | -1.49 / -1.50 | -1.14 / -1.16 | -3.12 / -3.19 |
-| sfdr3 (dBc) | at least 60 | 75.7 / 77.0 | 78.5 / 82.2 | 72.2 / 71.8 | 73.4 / 75.2 | 71.2 / 71.5 |
-| undersampled sfdr3 (dBc) | at least 60 | 74.8 / 73.7 | 78.1 / 75.8 | 70.1 / 68.2 | 73.1 / 73.6 | 70.0 / 69.4 |
-| model sfdr3 error, both zones (dB) | at most 3 at tt | 1.32, 1.16 | 3.65, 2.32 | 0.31, 1.92 | 1.82, 0.51 | 0.30, 0.64 |
-| sfdr floor (dBc) | at most -80 | -100.8 | -100.0 | -99.7 | -102.7 | -102.5 |
-| switch on-resistance (Ohm) | at most 1500 | 295 | 740 | 359 | 239 | 200 |
-| tail headroom, input headroom (mV) | at least 50 | 144, 130 | 98.6, 71.4 | 139, 40.8 | 143, 224 | 183, 188 |
-| feedthrough (dB) | at most -75 | -128.7 / -129.1 | -127.8 / -127.9 | -128.7 / -128.9 | -129.0 / -129.8 | -130.2 / -131.2 |
+| held gain error (%) | | -1.35 | 0.58 | -1.49 | -1.14 | -3.12 |
+| sfdr3 (dBc) | at least 60 | 75.8 | 78.4 | 72.2 | 73.4 | 71.3 |
+| undersampled sfdr3 (dBc) | at least 60 | 74.8 | 78.0 | 70.1 | 73.1 | 70.0 |
+| sfdr floor (dBc) | at most -80 | -101.2 | -100.3 | -100.1 | -102.3 | -103.2 |
+| switch on-resistance (Ohm) | at most 1500 | 297 | 858 | 373 | 232 | 196 |
+| tail headroom, input headroom (mV) | at least 50 | 135, 128 | 91.6, 69.8 | 129, 38.8 | 135, 222 | 173, 187 |
+| feedthrough (dB) | at most -75 | -128.7 | -127.8 | -128.7 | -129.0 | -130.2 |
 | settling (%) | at most 0.05 | 0.0019 | 0.0018 | 0.0024 | 0.0021 | 0.0037 |
-| powerdown (nA) | at most 500 | 61.7 | 53.7 | 58.2 | 66.5 | 146.4 |
+| powerdown (nA) | at most 500 | 61.5 | 53.8 | 58.0 | 66.4 | 146.4 |
 | wakeup (us) | at most 16 | 13.55 | 13.55 | 13.55 | 13.55 | 13.55 |
 | wakeup_ready_valid (%) | at most 0.05 | 0.018 | 0.024 | 0.023 | 0.012 | 0.019 |
 | stability (deg) | at least 60 | 75.8 | 70.1 | 73.7 | 79.5 | 72.4 |
-| noise (uV, stretch) | at most 150 | 465 / 495 | 409 / 430 | 475 / 531 | 415 / 438 | 506 / 555 |
+| noise (uV, stretch) | at most 150 | 465 | 409 | 475 | 415 | 506 |
 
-The drawn core alone, from ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC and LVS clean, 60 devices, area 31,242 um2), gives core_sfdr3 of 75.7 dBc at tt, 78.3 dBc at ss_cold, 72.4 dBc at ss_hot, 73.4 dBc at ff_cold and 71.2 dBc at ff_hot on the hold nodes, against a limit of 60 dBc. core_sfdr now takes its clocks from the clock driver and its bias from the bias block, and the macro carries 50 fF on each clock line and 20 fF on each hold node until they are drawn (DR20).
+The drawn core alone, from ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC and LVS clean, 60 devices, area 31,242 um2), gives core_sfdr3 of 75.7 dBc at tt, 78.2 dBc at ss_cold, 72.3 dBc at ss_hot, 73.4 dBc at ff_cold and 71.2 dBc at ff_hot on the hold nodes, against a limit of 60 dBc. core_sfdr takes its clocks from the clock driver and its bias from the bias block, and the macro carries 50 fF on each clock line and 20 fF on each hold node until they are drawn.
 
-The operating window is not closed. At the edges of the input common mode SFDR3 falls to 53.8 dBc (ss_cold, 0.9 V) and 57.3 dBc (ss_hot, 1.1 V), and lower in the second zone. Three attempts at the preamp's headroom are recorded in doc/window_headroom.rst. The third meets 60 dBc in both zones at both edges on the schematic (61.0 dBc at worst) and is the candidate for the next redraw of the core. The window's records (``make window``, ``make crossed``) are in doc/window.rst. At the crossed corners of least margin both zones read at least 63.2 dBc (sf_cold_low_rc), where the previous design read 60.00 dBc, because the sampling pfets now sit in n-wells of their own, switched to the preamp output in track and to vdd in hold (doc/window_switch.rst). The held gain now spreads from -3.12 % (ff_hot) to +0.58 % (ss_cold), about 2 % lower than before the split bleed, against the window's budget of +-1 %, which is listed in signoff/pending.
+The operating window is not closed. At the edges of the input common mode SFDR3 falls to 53.8 dBc (ss_cold, 0.9 V) and 57.3 dBc (ss_hot, 1.1 V), and at the crossed corners of least margin with CM 1.1 V to 51.9 dBc to 59.1 dBc in both zones (ff_hot_1v7 least), while at CM 0.9 V they read 65.3 dBc or more (``make window``, doc/window.rst). The headroom candidate of doc/window_headroom.rst, run again on the split-bleed netlists with every finger of the tail master on its unit, keeps the preamp output common mode in place and meets 60 dBc at the two locked edges and at sf_cold_low_rc in both zones on the schematic, by 0.6 dB at least, but reads 58.6 dBc and 59.3 dBc in the second zone at sf_hot_1v7 and ff_hot_1v7 with CM 1.1 V. So it does not close the top edge at the crossed corners and is not drawn. The switch now judges the hold window of its corner (the held common mode and gain solved from the schematic preamp, with half the 3-sigma offset and 20 mV on each side) and reads 858 Ohm at worst over the locked corners and 1001 Ohm over the crossed ones (sf_cold_1v7), and the headroom rows take the least margin over references of 0.9 uA to 1.1 uA. The held gain spreads from -3.12 % (ff_hot) to +0.58 % (ss_cold), against the window's budget of +-1 %, which is listed in signoff/pending.
 
-The offset's stretch row is met: 3-sigma 9.23 mV about a mean of -0.18 mV over 30 samples at tt with the core extracted, against 37.2 mV before. The hold buffers were sized for matching and each bleed was split into a fixed part mirrored from a tail finger and a part trimmed by the cm loop, both drawn in common centroid (doc/offset.rst, doc/failures.rst). The new references add about 8 uW, so power is 158.4 uW at tt.
+The offset's stretch row is met: 3-sigma from -9.43 mV to 9.13 mV over 30 samples at tt with the core extracted. The worst of the ten mismatch samples of SFDR3 at tt reads 67.5 dBc, against 64.5 dBc in the previous sign-off. Neither change comes from the circuit. Since every finger of the tail master takes its size from the tail unit as an expression, the schematic master and wake-up diode sit in another model bin of the kit, whose mismatch draws differ with the same seeds (doc/failures.rst). On the netlists before the tail unit the worst sample read 64.45 dBc at the print step and 64.53 dBc at the maximum step, and the offset -9.41 mV to 9.05 mV at both. The new references of the split bleed add about 8 uW, so power is 158.4 uW at tt.
 
-The model reads within 1.32 dB of the transistors at tt on the sfdr record and within 1.16 dB on the undersampled record, against an aim of 1 dB, and up to 3.65 dB (ss_cold) elsewhere, where it is optimistic. Its settling figure comes from a single-pole buffer and reads higher than the transistors' at tt and ff_hot.
+The model reads within 1.30 dB of the transistors at tt on the sfdr record and within 1.13 dB on the undersampled record, against an aim of 1 dB. Its settling figure comes from a single-pole buffer and reads higher than the transistors' at tt.
 
 The noise figure is an estimate from .noise in track (hold nodes) and in hold (outputs), integrated from 1 kHz, with kT/C, because ngspice has no periodic noise analysis. On the extracted core the feedthrough lies 50 dB under its limit.
 
-The power-down figure is taken with the clock running. Run alone at tt, the routed sequencer draws 60.9 nA of the 61.7 nA while its flip-flops are held in reset, and only 0.4 nA between clock edges (measured before this change), so nearly all of it is switching in its clock buffers and flip-flop clock inputs.
+The power-down figure is taken with the clock running. Run alone at tt in an earlier step, the routed sequencer drew 60.9 nA of the macro's 61.7 nA then while its flip-flops were held in reset, and only 0.4 nA between clock edges, so nearly all of it is switching in its clock buffers and flip-flop clock inputs.
 
 ### CI time
 
-The clean clone (``git clone``, ../shared beside it, an empty HOME, ``CI=true bash .ci/run``) on 8 cores took 61.9 minutes (3712 s, exit 0) for the whole of .ci/run, on the tree of commit 28ac26a, whose later commits change only documents, the pending list, the model's curves and the datasheet. Of that, signoff/risetrack.toml took 2799 s for its rows and 394 s for its faults, and signoff/core.toml 348 s for its row after DRC, LVS and extraction. This is over the aim of 30 minutes. The rows ran about 385 CPU-minutes, read from the run folders under build/signoff/risetrack/spec (each run's first and last file, one thread each, the model bench three):
+The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 23.5 minutes (1412 s, exit 0) for the whole of .ci/run on commit aafc334, and 152 CPU-minutes (user and system time of .ci/run and everything it started). That is under the 25 minutes asked of this step, but over its aims of 20 minutes and 130 CPU-minutes. ``make test`` runs pytest (21 s), the core's sign-off (DRC, LVS, extraction and core_sfdr, done after 163 s) and the sequencer's flow (143 s) side by side, then the macro's sign-off as soon as the flow has written the sequencer's netlist. The macro's rows took 1072 s and its faults 183 s, of which the short-degeneration fault's function run at tt is nearly all. The tree of commit c2d5f16, which differs only in running pytest before the sign-offs, took 25.1 minutes (1504 s, 164 CPU-minutes), and the window's first landing 33.3 minutes (227 CPU-minutes).
 
-| bench | runs | CPU minutes |
+The macro's rows ran 138 minutes of single-thread runs, read from the run folders under build/signoff/risetrack/spec (each run's first and last file). Eight runs shared the 8 cores for nearly all of the 1072 s, and each run then takes about twice its time on an idle machine (the function deck at tt: 134 s with one other run beside it, 276 s among seven others).
+
+| bench | runs | minutes |
 |---|---|---|
-| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 135.0 |
-| wakeup | 5 | 52.7 |
-| undersampled (new) | 5 | 41.9 |
-| function | 5 | 39.1 |
-| offset (30 samples) | 30 | 25.0 |
-| feedthrough (5 corners, 10 samples) | 15 | 23.8 |
-| settling, powerdown, power | 11 | 35.5 |
-| model (two records and block runs, at tt) | 1 | about 25 |
-| flow, mute, noise, stability, headroom (new), switch (new), sequencer | 27 | 7.1 |
+| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 47.5 |
+| wakeup | 5 | 22.7 |
+| undersampled | 5 | 19.5 |
+| function | 5 | 14.4 |
+| offset (30 samples) | 30 | 10.1 |
+| model (two records and block runs, at tt) | 1 | 5.8 |
+| powerdown, settling, power | 11 | 10.0 |
+| feedthrough (5 corners, 10 samples) | 15 | 2.3 |
+| flow, noise, mute, stability, switch, headroom, sequencer | 27 | 5.7 |
+| core_sfdr (signoff/core.toml) | 5 | 9.3 |
 
-A 136 us record took about 8 CPU-minutes in this run, against about 3.5 in the previous sign-off. Since then the extracted core has grown to 60 devices and 2,331 fF of wiring (from 1,342 fF) and the clock and hold nets carry new loads. Which of these costs the time was not measured. The undersampled record and the two window rows add seven such records. The record time is the main cost to win back.
+Most of the time of a record now goes to the clock edges: at tt the sfdr record takes about 400 of its 512 time points a period within 50 ns of the track edge and 20 ns of the hold edge, so a longer maximum step than 100 ns gains little. The function, wakeup, power and powerdown benches carry the routed sequencer's standard cells and cost about four times as much per time point as the sfdr record.
+
+#### Maximum time step
+
+Every transient bench gives tran a maximum step (``tran TSTEP TSTOP 0 TMAX``), and the transient benches select the KLU solver. The table compares each bench at its print step with its maximum step, at tt and at the corner where it binds, with the sparse solver and the core extracted, on the netlists before the tail unit, at the print step on commit 6f39842 and at the maximum step on commits 602d872 to 533ca71, from ``signoff sim signoff/risetrack.toml BENCH --corner C --samples 0 -j 1`` (``--at cm=1.0`` for sfdr and undersampled, ``--samples 30`` for offset, signoff/core.toml for core_sfdr). The CPU time is the user and system time of that command, including about 7 s of extraction and netlisting, with about eight such runs sharing the 8 cores. Every figure moved by less than a tenth of its margin to the limit.
+
+| bench | corner | figure (limit) | print step | maximum step | moved | tenth of margin | CPU s, print step | CPU s, maximum step |
+|---|---|---|---|---|---|---|---|---|
+| sfdr, 100 ns | tt | sfdr3_dbc (at least 60) | 75.712 | 75.756 | 0.044 | 1.57 | 462 | 277 |
+| | tt | floor_dbc (at most -80) | -100.79 | -101.16 | 0.37 | 2.08 | | |
+| | ff_hot | sfdr3_dbc | 71.220 | 71.210 | 0.010 | 1.12 | 398 | 238 |
+| undersampled, 50 ns | tt | sfdr3_dbc (at least 60) | 74.838 | 74.829 | 0.009 | 1.48 | 399 | 237 |
+| | tt | floor_dbc (at most -80) | -99.33 | -99.57 | 0.23 | 1.93 | | |
+| | ff_hot | sfdr3_dbc | 70.044 | 70.018 | 0.026 | 1.00 | 410 | 225 |
+| core_sfdr, 100 ns | tt | sfdr3_dbc (at least 60) | 75.686 | 75.683 | 0.003 | 1.57 | 287 | 143 |
+| | ff_hot | sfdr3_dbc | 71.219 | 71.184 | 0.035 | 1.12 | 250 | 140 |
+| function, 100 ns | tt | sample_error_pct (at most 2) | 0.72351 | 0.72331 | 0.0002 | 0.128 | 390 | 238 |
+| | ff_hot | sample_error_pct (at most 5) | 1.6234 | 1.6236 | 0.0002 | 0.338 | 352 | 233 |
+| feedthrough, 100 ns | tt | feedthrough_db (at most -75) | -128.69 | -128.69 | 0.00 | 5.37 | 88 | 17 |
+| | ss_cold | feedthrough_db | -127.80 | -127.79 | 0.01 | 5.28 | 79 | 18 |
+| settling, 20 ns | tt | error_pct (at most 0.05) | 0.0019161 | 0.0019161 | 0 | 0.0048 | 134 | 70 |
+| | ff_hot | error_pct | 0.0037004 | 0.0037092 | 0.0000088 | 0.0046 | 147 | 63 |
+| power, 50 ns | tt | power_uw (at most 220) | 158.45 | 158.45 | 0.00 | 6.2 | 474 | 167 |
+| powerdown, 100 ns | tt | current_na (at most 500) | 61.66 | 61.50 | 0.16 | 43.8 | 117 | 71 |
+| | ff_hot | current_na | 146.43 | 146.39 | 0.04 | 35.4 | 116 | 70 |
+| wakeup, 50 ns | tt | wakeup_us (at most 16), ready_early_error_pct (at most 0.05) | 13.55, 0.017777 | 13.55, 0.017637 | 0, 0.00014 | 0.245, 0.0032 | 448 | 289 |
+| | ss_cold | wakeup_us, ready_early_error_pct | 13.55, 0.023718 | 13.55, 0.023775 | 0, 0.000057 | 0.245, 0.0026 | 447 | 288 |
+| mute, 50 ns | tt | mute_lag_hold_ns (3 to 10) | 5.367 | 5.368 | 0.001 | 0.237 | 24 | 28 |
+| | ff_cold | mute_lag_hold_ns | 3.716 | 3.716 | 0 | 0.072 | 26 | 29 |
+| offset, 100 ns | tt, 30 samples | offset_mv, 3-sigma (-10 to 10) | -9.41, 9.05 | -9.41, 9.05 | under 0.001 | 0.059 | 1405 | 692 |
+| model, 100 ns | tt | sfdr3_error_db (at most 3) | 1.318 | 1.305 | 0.013 | 0.168 | 1299 | 756 |
+| sfdr, 100 ns, 10 mismatch samples | tt | sfdr3_dbc, worst sample (at least 60) | 64.45 | 64.53 | 0.08 | 0.45 | | |
+| feedthrough, 100 ns, 10 mismatch samples | tt | feedthrough_db, worst sample (at most -75) | -100.1 | -100.06 | 0.04 | 2.51 | | |
+
+The mismatch rows at the print step are the previous sign-off's (the README of commit ab03b57, on the same netlists), and at the maximum step from ``signoff sim signoff/risetrack.toml sfdr feedthrough --corner tt --samples 10 --at cm=1.0`` on commit 533ca71.
+
+The undersampled record first ran at 100 ns, where its floor at tt rose from -99.33 dBc to -96.78 dBc, more than a tenth of its margin, so it runs at 50 ns for 4 % more time (doc/failures.rst). Settling keeps a maximum step of 20 ns, ten times its print step, because its figure is read 600 ns after the hold edge. At 20 ns it moved by 0.0000088 % at ff_hot. The wakeup bench keeps 50 ns for the sequencer's edges, and mute, whose 9 us are mostly edges, gains nothing from its step. The model bench's pedestal run steps at 100 ns, and its transistor records are the sfdr and undersampled decks themselves.
+
+The same decks run again with the KLU solver, from copies of their run folders with signoff's start-up file, gave the same figures to every printed digit (sfdr, function, wakeup, settling and feedthrough at tt, and the 30 offset samples) in 183 s, 189 s, 230 s, 46 s and 8 s of ngspice time at tt at a similar load, against 277 s, 238 s, 289 s, 70 s and 17 s for the runs above with the sparse solver. .noise breaks with KLU, so the noise bench and the model's block runs keep the sparse solver.
 
 ## Design
 
