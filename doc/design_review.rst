@@ -90,7 +90,7 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR16
      - The transmission gate worked at its knee at the bottom of the hold window: the switch bench gave 2.21 kOhm at ss_cold and 3.49 kOhm at sf, 1.7 V, -40 C, and undersampled at 29/32 of fs SFDR3 read 65.5 dBc at ss_cold and 59.3 dBc at sf_cold_low_rc (schematic). A failure note claimed under 1.1 kOhm.
      - serious
-     - The sampling pfet and its dummy sit in an n-well of their own per side, tied to the preamp output in track and to vdd in hold by two small pfets, so the pfet loses its body effect where it conducts. Worst on-resistance 960 Ohm over every locked and crossed corner. The failure note now quotes the switch bench. Locked row sfdr3_undersampled and its own floor row undersampled_floor. Planted fault switch_well_on_vdd.
+     - The sampling pfet and its dummy sit in an n-well of their own per side, tied to the preamp output in track and to vdd in hold by two small pfets, so the pfet loses its body effect where it conducts. Worst on-resistance 960 Ohm over every locked and crossed corner on the first sweep, and 1001 Ohm (sf_cold_1v7) over the hold window of DR31. The failure note now quotes the switch bench. Locked row sfdr3_undersampled and its own floor row undersampled_floor. Planted fault switch_well_on_vdd.
      - switch bench, row switch_ron and its fault; undersampled bench at every corner; ``make crossed``
    * - DR17
      - For the converter the macro gave about 8.7 bits: 490 uV of noise, an offset 3-sigma of 37.2 mV before trim and a held gain spread of 1.8 % over temperature, with no figure in LSB or ENOB.

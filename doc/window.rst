@@ -10,12 +10,12 @@ Budgets
 budget                                              limit         testbench and row
 ==================================================  ============  ==============================================
 transmission gate on-resistance, hold window        <= 1.5 kOhm   switch, row switch_ron (doc/window_switch.rst)
-tail VDS - VDSAT, bottom of the input at CM 0.9 V   >= 50 mV      headroom, study (doc/window_headroom.rst)
-input VDS - VDSAT, top of the input at CM 1.1 V     >= 50 mV      headroom, study (doc/window_headroom.rst)
+tail VDS - VDSAT, bottom of the input at CM 0.9 V   >= 50 mV      headroom, row tail_headroom                  
+input VDS - VDSAT, top of the input at CM 1.1 V     >= 50 mV      headroom, row input_headroom                 
 SFDR3 over the whole window                         >= 63 dBc     aim; the limit is 60 dBc
 ==================================================  ============  ==============================================
 
-The switch's budget is met at every locked and crossed corner (960 Ohm at worst) since the sampling pfets got switched wells. The headroom budgets are not met by the landed preamp: the input devices keep 37 mV at ss_hot and 16 mV at ff_hot_1v7. The sizes that meet them are a study and are not drawn, because they cost SFDR3 at the nominal input (doc/window_headroom.rst).
+The switch's budget is met at every locked and crossed corner over the hold window of each corner (1001 Ohm at worst, sf_cold_1v7) since the sampling pfets got switched wells (doc/window_switch.rst). The headroom rows take the least margin over references of 0.9 uA to 1.1 uA. The landed preamp meets the tail budget (91.6 mV at worst, ss_cold) and misses the input budget: the input devices keep 38.8 mV at ss_hot and 18.6 mV at ff_hot_1v7. The sizes that meet both are the candidate of doc/window_headroom.rst, which is not drawn.
 
 Input common mode
 -----------------

@@ -197,12 +197,12 @@ The benches also need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Open
 
 | path | content |
 |---|---|
-| spice/ | one block a file: transconductor, preamp, sampler, core, buffer, clock_driver, bias, and risetrack (the analog level and the top level) |
+| spice/ | one block a file: transconductor, preamp, sampler, core, buffer, clock_driver, bias, and risetrack (the analog level and the top level), and tail_unit, the one finger of the tail master |
 | rtl/ | sequencer.sv, its testbench and the testbench's runner |
 | flow/ | the sequencer's flow configuration, constraints, timing script and the converter to spice |
 | benches/ | ngspice decks, one a figure, and the shared harness |
 | layout/ | core.py, the gdstk script of the core, and plot.py for its picture |
-| risetrack/ | measurement code run as each bench's post script, the model and its bench, the datasheet generator, and the sizing sweeps |
+| risetrack/ | measurement code run as each bench's post script, the model and its bench, the datasheet generator, the reader of the netlists' sizes, and the sizing sweeps |
 | signoff/ | configurations of the macro and of the core, copies of the locked limits, pending list |
 | corners/ | configurations of the crossed corners, outside CI |
 | tests/ | pytest tests, their cases (tests/cases, each folder with the script that writes it) and the planted faults in tests/faults |
