@@ -189,7 +189,7 @@ At the slow, cold, low-supply corners the hold window (1.14 V to 1.54 V at 1.7 V
 Preamp headroom at the edges of the input common mode
 -----------------------------------------------------
 
-Run at an input common mode of 0.9 V and 1.1 V, the macro gave 54.1 dBc at ss_cold and 0.9 V and 57.1 dBc at ss_hot and 1.1 V (extracted core, ``make window``), and less in the second zone. At 0.9 V the tails sit near the edge of saturation at the bottom of the input range, and their drain dependence gives an expansive third harmonic, although their VDS - VDSAT is still 98.6 mV. At 1.1 V the input devices keep 40.8 mV at the top of the range at ss_hot. A first attempt widened the input pairs to 80 um and the cascodes and quad to 72 um, which met both headroom budgets but left the second zone under 60 dBc at both edges and cost 3.6 dB at the nominal input. Cascodes in isolated p-wells lost their own margin at 1.9 V. A second attempt with wider tail fingers cut the in-phase term but tripled the lag term with the tails' gate area. A third attempt with a tail unit of 16 um by 4 um (the old gate area at four times the W/L) and 50 um input pairs reached at least 61.0 dBc in both zones at both edges on the schematic, against an aim of 63 dBc. It is kept as the candidate for the next redraw of the core (doc/window_headroom.rst), and the edges stand in signoff/pending.
+Run at an input common mode of 0.9 V and 1.1 V, the macro gave 54.1 dBc at ss_cold and 0.9 V and 57.1 dBc at ss_hot and 1.1 V (extracted core, ``make window``), and less in the second zone. At 0.9 V the tails sit near the edge of saturation at the bottom of the input range, and their drain dependence gives an expansive third harmonic, although their VDS - VDSAT is still 98.6 mV. At 1.1 V the input devices keep 40.8 mV at the top of the range at ss_hot. A first attempt widened the input pairs to 80 um and the cascodes and quad to 72 um, which met both headroom budgets but left the second zone under 60 dBc at both edges and cost 3.6 dB at the nominal input. Cascodes in isolated p-wells lost their own margin at 1.9 V. A second attempt with wider tail fingers cut the in-phase term but tripled the lag term with the tails' gate area. A third attempt with a tail unit of 16 um by 4 um (the old gate area at four times the W/L) and 50 um input pairs reached at least 61.0 dBc in both zones at both edges on the schematic, against an aim of 63 dBc. It was kept as the candidate for the next redraw of the core (doc/window_headroom.rst). Run again on the split-bleed netlists with every finger of the tail master on its unit, it still meets 60 dBc at the two locked edges (60.7 dBc at worst), but at CM 1.1 V it reads 58.6 dBc at sf_hot_1v7 and 59.3 dBc at ff_hot_1v7 in the second zone (schematic core), where the landed design reads 53.0 dBc and 51.9 dBc with the core extracted. Its sizes alone do not close the top edge at the hot crossed corners at 1.7 V, so it is not drawn, and the edges stand in signoff/pending.
 
 Model agreement with the clock and hold wire loads
 --------------------------------------------------
@@ -210,3 +210,8 @@ Tail unit written as an expression
 ----------------------------------
 
 When every finger on vbt took its width and length from one tail unit as netlist expressions, the stability bench at ss_cold moved from 70.1155 deg to 70.1217 deg, with every size unchanged. In the HSPICE-compatible mode that signoff runs ngspice in, a length written as an expression that lands on a bin edge of the kit (4 um or 8 um) picks the shorter bin, where the same length written as a number picks the longer one. The two bins agree at tt and differ by 8 uV to 19 uV of threshold at the ss and ff corners, so the schematic master xdiodetail and the drawn tails, which the extraction writes as numbers, sit in different bins by that much. The effect is about 2e-4 of the tail current and was kept, with a note in the tail unit's netlist. The mismatch draws of the schematic master and wake-up diode follow their bin as well, so with the same seeds the offset's 30 samples at tt moved by up to 0.35 mV each and its 3-sigma spread from -9.41 mV to 9.05 mV became -9.43 mV to 9.13 mV (with the KLU solver or without it, the same to the last printed digit), and the worst of the ten SFDR3 samples at tt moved from 64.5 dBc (sample 3) to 67.5 dBc. These are other draws, not a better circuit. The candidate's 4 um unit sits on a bin edge as well.
+
+Sequencer flow under a parallel make
+------------------------------------
+
+With ``make test`` running the two sign-offs side by side under ``make -j``, the sign-off's flow bench failed at tt: the stock flow's makefile stopped with "No rule to make target ... 2_1_floorplan.sdc". The flow script's make inherited the calling make's job server through MAKEFLAGS and ran the stock flow's steps in parallel, which its makefile does not allow. flow/run.py now calls the stock flow without MAKEFLAGS, MFLAGS and MAKELEVEL, and the flow runs as before under ``make -j`` (clean clone, routed with the same slacks).
