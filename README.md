@@ -78,7 +78,7 @@ The power-down figure is taken with the clock running. Run alone at tt in an ear
 
 ### CI time
 
-The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 23.5 minutes (1412 s, exit 0) for the whole of .ci/run on commit aafc334, and 152 CPU-minutes (user and system time of .ci/run and everything it started). That is under the 25 minutes asked of this step, but over its aims of 20 minutes and 130 CPU-minutes. ``make test`` runs pytest (21 s), the core's sign-off (DRC, LVS, extraction and core_sfdr, done after 163 s) and the sequencer's flow (143 s) side by side, then the macro's sign-off as soon as the flow has written the sequencer's netlist. The macro's rows took 1072 s and its faults 183 s, of which the short-degeneration fault's function run at tt is nearly all. The tree of commit c2d5f16, which differs only in running pytest before the sign-offs, took 25.1 minutes (1504 s, 164 CPU-minutes), and the window's first landing 33.3 minutes (227 CPU-minutes).
+The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 23.5 minutes (1412 s, exit 0) for the whole of .ci/run on commit aafc334, and 152 CPU-minutes (user and system time of .ci/run and everything it started). That is under the 25 minutes asked of this step, but over its aims of 20 minutes and 130 CPU-minutes. ``make test`` runs pytest (21 s), the core's sign-off (DRC, LVS, extraction and core_sfdr, done after 163 s) and the sequencer's flow (143 s) side by side, then the macro's sign-off as soon as the flow has written the sequencer's netlist. The macro's rows took 1072 s and its faults 183 s, of which the short-degeneration fault's function run at tt is nearly all. The tree of commit c2d5f16, which differs only in running pytest before the sign-offs, took 25.1 minutes (1504 s, 164 CPU-minutes), and the window's first landing 33.3 minutes (227 CPU-minutes). A last clean clone of commit 7bc70ff, whose later changes touch only documents, gave the same figures in 22.1 minutes (1324 s, 146 CPU-minutes).
 
 The macro's rows ran 138 minutes of single-thread runs, read from the run folders under build/signoff/risetrack/spec (each run's first and last file). Eight runs shared the 8 cores for nearly all of the 1072 s, and each run then takes about twice its time on an idle machine (the function deck at tt: 134 s with one other run beside it, 276 s among seven others).
 
