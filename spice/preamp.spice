@@ -7,15 +7,15 @@
 
 * a: cascoded, never switched; the cascode gates sit at vdd and stay saturated down to the bottom of the output swing
 xa drain_ap drain_an inp inn vbt vss transconductor
-xcasp outn vdd drain_ap vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, so that its vgs leaves the input drain 0.14 v of margin at the top of the range at ss_hot
-xcasn outp vdd drain_an vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xcasp
+xcasp outn vdd drain_ap vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ four fingers of 18 um, wide, so that its vgs leaves the input drain 50 mv of margin at the top of the range at cm 1.1 v
+xcasn outp vdd drain_an vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ as xcasp
 
 * b: current-switch quad, straight in track, crossed in hold
 xb drain_bp drain_bn inp inn vbt vss transconductor
-xstraightp outn mute_b drain_bp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same size as the cascodes, phase replica
-xstraightn outp mute_b drain_bn vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xstraightp
-xcrossp outp mute drain_bp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xstraightp
-xcrossn outn mute drain_bn vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xstraightp
+xstraightp outn mute_b drain_bp vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ same size as the cascodes, phase replica
+xstraightn outp mute_b drain_bn vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ as xstraightp
+xcrossp outp mute drain_bp vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ as xstraightp
+xcrossn outn mute drain_bn vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ as xstraightp
 
 * loads, about 45 kohm
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=1 l=137 $ about 45 kohm, it rl near 1 v

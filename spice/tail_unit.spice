@@ -2,7 +2,7 @@
 
 * one finger of the tail master; every device whose gate sits on vbt is a whole number of these
 * fingers, its diffusion in stripes of 0.29 um by the finger width
-.param tail_unit_w=8 tail_unit_l=8
+.param tail_unit_w=16 tail_unit_l=4
 .param tail_unit_stripe={0.29*tail_unit_w} tail_unit_perimeter={2*(tail_unit_w+0.29)}
 
 * devices of several fingers take their gate width as pd and ps, which the kit's bsim4 (permod 1)
