@@ -23,10 +23,10 @@ def unit_fingers(count):
 # sizes of spice/transconductor, preamp and sampler: width and length in um, fingers
 # (resistors: width, length, straight segments; capacitors: width, length)
 SIZES = {
-    "input": (40, 1, 4),            # xa, xb: xinp, xinn, half the fingers in each of two isolated p-wells
+    "input": (50, 1, 4),            # xa, xb: xinp, xinn, half the fingers in each of two isolated p-wells
     "tail": unit_fingers(11),       # xa, xb: xtailp, xtailn
-    "degeneration": (1, 517, 12),   # xa, xb: xre
-    "quad": (12, 0.5, 1),           # xcasp/n, xstraightp/n, xcrossp/n
+    "degeneration": (1, 537, 12),   # xa, xb: xre
+    "quad": (72, 0.5, 4),           # xcasp/n, xstraightp/n, xcrossp/n
     "load": (1, 137, 4),            # xrlp, xrln
     "bleed": (20, 6, 4),            # xbleedap/an/bp/bn, trimmed part
     "bleed_fixed": (12, 15, 4),     # xbleedfixedap/an/bp/bn
@@ -523,14 +523,22 @@ def tail(net, y, gate_side, channel_name, rail_y):
                        rail=("vss", rail_y)))
 
 
+# a tap between the facing gate bars as well, because a 16 um finger reaches past the 15 um of rule LU.2
+# from its own rail; the bars are strapped over it on met2
+def facing_tap(low):
+    tap_y = low["outer"] + 0.5
+    tap_strip(RING + 0.34, WIDTH - RING - 0.34, tap_y, "p", "vss", reach=FULL)
+    return tap_y + 0.34 + 0.5 + 0.55
+
+
 tail("source_ap", row_y, "top", "c0", rail)
-y = tails[0]["outer"] + 0.5 + 0.55
+y = facing_tap(tails[0])
 middle_rail = y + height + 0.4
 tail("source_bn", y, "bottom", "ct0", middle_rail)
 tap_strip(RING + 0.34, WIDTH - RING - 0.34, middle_rail, "p", "vss", reach=FULL)
 y = channel("ct1", channel("ct0", middle_rail + 0.34 + 0.4, ["source_bn"]), ["source_bp"]) + 0.3
 tail("source_bp", y, "top", "ct1", middle_rail)
-y = tails[2]["outer"] + 0.5 + 0.55
+y = facing_tap(tails[2])
 rail = y + height + 0.4
 tail("source_an", y, "bottom", "c1a", rail)
 tap_strip(RING + 0.34, WIDTH - RING - 0.34, rail, "p", "vss", reach=FULL)
@@ -538,7 +546,9 @@ for low, high in ((tails[0], tails[1]), (tails[2], tails[3])):
     for index in range(0, len(gates), 4):
         if gates[index] == "vbt":
             fx = low["fingers"][index]
-            box("met1", fx - 0.115, low["bar"], fx + 0.115, high["bar"], "vbt")
+            via1(fx, low["bar"], "vbt")
+            via1(fx, high["bar"], "vbt")
+            box("met2", fx - 0.13, low["bar"], fx + 0.13, high["bar"], "vbt")
 gate_stub(tails[1], len(gates) // 2 - 1, "vbt", "c1a")
 gate_stub(tails[3], len(gates) // 2 + 1, "vbt", "c1a")
 
@@ -651,17 +661,28 @@ c2 = channel("c2", band_top, ["inp", "inn", "drain_ap", "drain_an", "drain_bp", 
 rail = c2 + 0.3
 tap_strip(RING + 0.34, WIDTH - RING - 0.34, rail, "p", "vss", reach=FULL)
 row_y = rail + 0.34 + 0.4
-height, length, _ = fingers("quad")
-quad_width = strip_width(length, 3)
+
+# each device in its own diffusion, sources on the outer and middle columns, drains on the other two
+height, length, nf = fingers("quad")
+quad_gap = 0.3
+quad_width = 3 * strip_width(length, nf) + 2 * quad_gap
 halves = (
-    (AXIS - 0.75 - quad_width, ["drain_ap", "preamp_n", "drain_bp", "preamp_p"], ["vdd", "mute_b", "mute"]),
-    (AXIS + 0.75, ["preamp_n", "drain_bn", "preamp_p", "drain_an"], ["mute", "mute_b", "vdd"]),
+    (AXIS - 0.4 - quad_width, (("drain_ap", "preamp_n", "vdd"), ("drain_bp", "preamp_n", "mute_b"),
+                               ("drain_bp", "preamp_p", "mute"))),
+    (AXIS + 0.4, (("drain_bn", "preamp_n", "mute"), ("drain_bn", "preamp_p", "mute_b"),
+                  ("drain_an", "preamp_p", "vdd"))),
 )
 quads = []
-for x, columns, gates in halves:
-    quads.append(strip(x, row_y, "n", height, length, columns, gates, "top", pins={net: "c2" for net in columns}))
-    for index, net in enumerate(gates):
-        gate_stub(quads[-1], index, net, "c3")
+for left, devices in halves:
+    x = left
+    for source, drain, gate in devices:
+        columns = [source if k % 2 == 0 else drain for k in range(nf + 1)]
+        quads.append(strip(x, row_y, "n", height, length, columns, [gate] * nf, "top",
+                           pins={source: "c2", drain: "c2"}))
+        gate_stub(quads[-1], 1 if x < AXIS else nf - 2, gate, "c3")
+        x = quads[-1]["right"] + quad_gap
+    box("nsdm", left - 0.125, row_y - 0.125, quads[-1]["right"] + 0.125, quads[-1]["top"] + 0.125)
+side_offset = quads[-1]["right"] - AXIS + 1.2
 
 # the cm loop's pfets in one n-well right of the quad, the bleed clamp in its own left of it
 # their gate bars face the vss rail, so that the n-wells start clear of its tap
@@ -671,17 +692,17 @@ p_y = well_bottom + 0.3 + 0.55
 height, length, nf = fingers("cm_mirror")
 assert nf == 2, "each device is two fingers about its drain"
 well_rail = p_y + height + 0.4
-trio = strip(AXIS + 5.0, p_y, "p", height, length,
+trio = strip(AXIS + side_offset, p_y, "p", height, length,
              ["vdd", "vbleed", "vdd", "cm_mirror", "vdd", "vbleed", "vdd"], ["vbleed"] * 2 + ["cm_mirror"] * 4,
              "bottom", pins={"cm_mirror": "c3", "vbleed": "c3"}, rail=("vdd", well_rail))
 gate_stub(trio, 0, "vbleed", "c2")
 gate_stub(trio, 2, "cm_mirror", "c3")
 height, length, _ = fingers("bleed_off")
-bleed_off = strip(AXIS - 5.0 - strip_width(length, 1), p_y, "p", height, length, ["vbleed", "vdd"], ["bias_en"],
+bleed_off = strip(AXIS - side_offset - strip_width(length, 1), p_y, "p", height, length, ["vbleed", "vdd"], ["bias_en"],
                   "bottom", pins={"vbleed": "c3"}, rail=("vdd", well_rail))
 gate_stub(bleed_off, 0, "bias_en", "c2")
 for x0, x1, tap_x in ((bleed_off["columns"][0] - 1.0, bleed_off["right"] + 0.5, bleed_off["columns"][0] - 0.7),
-                      (trio["columns"][0] - 0.5, trio["right"] + 1.0, trio["right"] + 0.7)):
+                      (trio["columns"][0] - 0.5, trio["right"] + 1.0, trio["columns"][0])):
     tap_strip(x0, x1, well_rail, "n", "vdd")
     box("nwell", x0 - 0.3, well_bottom, x1 + 0.3, well_rail + 0.34 + 0.3)
     stub("vdd", tap_x, well_rail + 0.17, well_rail + 0.17, "c3")
@@ -695,6 +716,7 @@ for x in (RING + 1.5, WIDTH - RING - 1.5 - cap_width):
     half = strip(x, cap_y, "n", height, length, ["vss", "vss"], ["sense"], "bottom", rail=("vss", top_rail))
     tap_strip(x, x + cap_width, top_rail, "p", "vss", reach=(RING, x + cap_width) if x < AXIS else (x, FULL[1]))
     gate_stub(half, 0, "sense", "c2")
+assert WIDTH - RING - 1.5 - cap_width - (trio["right"] + 1.3) >= 0.34, "the cm loop's n-well reaches the sense capacitor"
 
 c3 = channel("c3", max(quads[0]["outer"], well_rail + 0.34 + 0.3) + 0.5,
              ["vdd", "mute", "mute_b", "vbleed", "cm_mirror"])
