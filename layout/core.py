@@ -662,7 +662,8 @@ rail = c2 + 0.3
 tap_strip(RING + 0.34, WIDTH - RING - 0.34, rail, "p", "vss", reach=FULL)
 row_y = rail + 0.34 + 0.4
 
-# each device in its own diffusion, sources on the outer and middle columns, drains on the other two
+# each device four fingers in its own diffusion, its drain on the two inner columns
+# one nsdm covers each half, because the gaps between the diffusions are narrower than the nsdm spacing
 height, length, nf = fingers("quad")
 quad_gap = 0.3
 quad_width = 3 * strip_width(length, nf) + 2 * quad_gap
@@ -716,7 +717,7 @@ for x in (RING + 1.5, WIDTH - RING - 1.5 - cap_width):
     half = strip(x, cap_y, "n", height, length, ["vss", "vss"], ["sense"], "bottom", rail=("vss", top_rail))
     tap_strip(x, x + cap_width, top_rail, "p", "vss", reach=(RING, x + cap_width) if x < AXIS else (x, FULL[1]))
     gate_stub(half, 0, "sense", "c2")
-assert WIDTH - RING - 1.5 - cap_width - (trio["right"] + 1.3) >= 0.34, "the cm loop's n-well reaches the sense capacitor"
+assert WIDTH - RING - 1.5 - cap_width - (trio["right"] + 1.3) >= 0.34, "the cm loop's n-well meets the sense capacitor"
 
 c3 = channel("c3", max(quads[0]["outer"], well_rail + 0.34 + 0.3) + 0.5,
              ["vdd", "mute", "mute_b", "vbleed", "cm_mirror"])
