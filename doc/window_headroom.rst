@@ -186,15 +186,15 @@ Open items
 Layout
 ------
 
-The core must be drawn again by layout/core.py with the following changes against the landed core. The tails, xcmtail, xbleedref and xcmsink follow the tail unit of spice/tail_unit.spice in the script. Nothing else in the core changes.
+The core is drawn at these sizes by layout/core.py, whose tails, xcmtail, xbleedref and xcmsink follow the tail unit of spice/tail_unit.spice. The changes against the landed core are these, and nothing else in the core changed.
 
-- Tails xtailp, xtailn of A and B: nfet_01v8 176 um by 4 um each, eleven fingers of 16 um by 4 um in place of eleven of 8 um by 8 um. The gate area of each row is unchanged (704 um2). Each row keeps its order (A p, B n, B p, A n from the bottom up) and its shorted dummy at the source end, now 16 um by 4 um. With fingers twice as wide and half as long, each row is about half as long and twice as tall. The drain and source areas are 27.84 um2 each, six stripes of 16 um.
+- Tails xtailp, xtailn of A and B: nfet_01v8 176 um by 4 um each, eleven fingers of 16 um by 4 um in place of eleven of 8 um by 8 um. The gate area of each row is unchanged (704 um2). Each row keeps its order (A p, B n, B p, A n from the bottom up) and its shorted dummy at the source end, now 16 um by 4 um. Each row is about half as long and twice as tall as before, and a p-tap strip between facing gate bars keeps every finger within the 15 um of rule LU.2. The drain and source areas are 27.84 um2 each, six stripes of 16 um.
 - cm tail xcmtail: two fingers of 16 um by 4 um, to the right of the tails as before.
 - Fixed bleed reference xbleedref and trim mirror sink xcmsink: one finger of 16 um by 4 um each, at the two ends of the B p tail row as before.
-- Input pairs of A and B: nfet_01v8_lvt 50 um by 1 um each, still two units per device in the common centroid of two rows, each unit 25 um as two fingers of 12.5 um. Each unit keeps its own p-well island in the deep n-well, ringed by a p-tap that li ties to the unit's source, and the two islands of one device are joined on met3. The deep n-well, its n-well ring and n-tap ring, and the n-well strips between the islands shrink with the rows.
+- Input pairs of A and B: nfet_01v8_lvt 50 um by 1 um each, still two units per device in the common centroid of two rows, each unit 25 um as two fingers of 12.5 um. Each unit keeps its own p-well island in the deep n-well, ringed by a p-tap that li ties to the unit's source, and the two islands of one device are joined on met3. The deep n-well, its n-well ring and n-tap ring, and the n-well strips between the islands grow with the rows.
 - Cascodes xcasp, xcasn and quad xstraightp, xstraightn, xcrossp, xcrossn: nfet_01v8 72 um by 0.5 um each, four fingers of 18 um, drains on the two inner stripes (10.44 um2) and sources on the three others, in the substrate with the p-tap rail of their strip on vss and no isolated well. The two strips stay mirrored about the axis.
 - Degeneration resistors of A and B: res_high_po 1 um wide, 537 um long, still twelve interleaved segments.
-- The preamp output wiring keeps its present length.
+- The routed part of the preamp outputs keeps its length. Each output carries about 60 fF of wiring against 33 fF, because the columns of the four-finger cascodes and quad couple to their neighbours (Core layout, Status).
 
 The tail master xdiodetail and the boost diode xboostdiode (16 um by 4 um a finger) are in the bias block, which is not drawn.
 
