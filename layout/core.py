@@ -27,7 +27,7 @@ SIZES = {
     "tail": unit_fingers(11),       # xa, xb: xtailp, xtailn
     "degeneration": (1, 537, 12),   # xa, xb: xre
     "quad": (72, 0.5, 4),           # xcasp/n, xstraightp/n, xcrossp/n
-    "load": (1, 137, 4),            # xrlp, xrln
+    "load": (1.5, 205.5, 4),        # xrlp, xrln
     "bleed": (20, 6, 4),            # xbleedap/an/bp/bn, trimmed part
     "bleed_fixed": (12, 15, 4),     # xbleedfixedap/an/bp/bn
     "bleed_fixed_diode": (2.14, 15, 1),  # xbleedfixeddiode

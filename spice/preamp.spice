@@ -18,8 +18,8 @@ xcrossp outp mute drain_bp vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 
 xcrossn outn mute drain_bn vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ as xstraightp
 
 * loads, about 45 kohm
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=2 l=274 $ about 45 kohm, it rl near 1 v; 2 um wide for matching
-xrln vdd outn vss sky130_fd_pr__res_high_po w=2 l=274 $ as xrlp
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.5 l=205.5 $ about 45 kohm, it rl near 1 v; 1.5 um wide for matching
+xrln vdd outn vss sky130_fd_pr__res_high_po w=1.5 l=205.5 $ as xrlp
 
 * bleeds, a fixed part of about 0.44 of each input device current, mirrored from one finger of the
 * tail master, and a part trimmed by the cm loop, about a third of the bleed over the window
