@@ -41,16 +41,22 @@ xcascp stage1 vbpc fold_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=
 xmirrord mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=5.6 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ long, gm well below the pair's
 xmirroro stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=5.6 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as xmirrord
 
-* second stage, pulls up to vdd - 0.1 v into 1 pf
-xdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 5 ua, reaches vdd - 0.1 v
+* second stage, pulls up to vdd - 0.1 v into 1 pf; the sink carries twice the folding current,
+* so that the miller current of a slewing first stage cannot hold the output up
+xdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 10 ua, reaches vdd - 0.1 v
 xsink1 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the bias diode
 xsink2 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsink1
 xsink3 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsink1
 xsink4 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsink1
 xsink5 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsink1
+xsink6 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsink1
+xsink7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsink1
+xsink8 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsink1
+xsink9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsink1
+xsink10 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsink1
 
 * miller compensation with nulling resistor
-xnull stage1 miller vss sky130_fd_pr__res_high_po w=1 l=70 $ about 23 kohm, zero in the left half-plane that gives back the margin the larger pair and sources took at ff_hot
+xnull stage1 miller vss sky130_fd_pr__res_high_po w=1 l=45 $ about 23 kohm, zero in the left half-plane that gives back the margin the larger pair and sources took at ff_hot
 xmiller miller out sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.45 pf, first-stage noise falls as it grows, unity gain near 4.5 mhz at tt
 
 * power-down clamp of the second stage gate
