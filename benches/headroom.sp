@@ -102,10 +102,10 @@ while index < 3
     let inputs[slot + 1] = @m.xpreamp.xa.xinn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpreamp.xa.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let inputs[slot + 2] = @m.xpreamp.xb.xinp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpreamp.xb.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let inputs[slot + 3] = @m.xpreamp.xb.xinn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpreamp.xb.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let cascodes[slot] = @m.xpreamp.xcasp.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xcasp.msky130_fd_pr__nfet_01v8[vdsat]
-    let cascodes[slot + 1] = @m.xpreamp.xcasn.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
-    let cascodes[slot + 2] = @m.xpreamp.xstraightp.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xstraightp.msky130_fd_pr__nfet_01v8[vdsat]
-    let cascodes[slot + 3] = @m.xpreamp.xstraightn.msky130_fd_pr__nfet_01v8[vds] - @m.xpreamp.xstraightn.msky130_fd_pr__nfet_01v8[vdsat]
+    let cascodes[slot] = @m.xpreamp.xcasp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpreamp.xcasp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let cascodes[slot + 1] = @m.xpreamp.xcasn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpreamp.xcasn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let cascodes[slot + 2] = @m.xpreamp.xstraightp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpreamp.xstraightp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let cascodes[slot + 3] = @m.xpreamp.xstraightn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpreamp.xstraightn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if index eq 0 & side eq 0
       let output_cm[1] = ({$opplot}.outp + {$opplot}.outn) / 2
       let trim_share[1] = 100 * @m.xpreamp.xbleedap.msky130_fd_pr__pfet_01v8[id] / (@m.xpreamp.xbleedap.msky130_fd_pr__pfet_01v8[id] + @m.xpreamp.xbleedfixedap.msky130_fd_pr__pfet_01v8[id])

@@ -26,7 +26,7 @@ SIZES = {
     "input": (50, 1, 4),            # xa, xb: xinp, xinn, half the fingers in each of two isolated p-wells
     "tail": unit_fingers(11),       # xa, xb: xtailp, xtailn
     "degeneration": (1, 537, 12),   # xa, xb: xre
-    "quad": (72, 0.5, 4),           # xcasp/n, xstraightp/n, xcrossp/n
+    "quad": (6, 0.5, 2),            # xcasp/n, xstraightp/n, xcrossp/n, lvt
     "load": (1.5, 205.5, 4),        # xrlp, xrln
     "bleed": (20, 6, 4),            # xbleedap/an/bp/bn, trimmed part
     "bleed_fixed": (12, 15, 4),     # xbleedfixedap/an/bp/bn
@@ -662,7 +662,7 @@ rail = c2 + 0.3
 tap_strip(RING + 0.34, WIDTH - RING - 0.34, rail, "p", "vss", reach=FULL)
 row_y = rail + 0.34 + 0.4
 
-# each device four fingers in its own diffusion, its drain on the two inner columns
+# each device two fingers about its drain in its own diffusion
 # one nsdm covers each half, because the gaps between the diffusions are narrower than the nsdm spacing
 height, length, nf = fingers("quad")
 quad_gap = 0.3
@@ -678,7 +678,7 @@ for left, devices in halves:
     x = left
     for source, drain, gate in devices:
         columns = [source if k % 2 == 0 else drain for k in range(nf + 1)]
-        quads.append(strip(x, row_y, "n", height, length, columns, [gate] * nf, "top",
+        quads.append(strip(x, row_y, "lvt", height, length, columns, [gate] * nf, "top",
                            pins={source: "c2", drain: "c2"}))
         gate_stub(quads[-1], 1 if x < AXIS else nf - 2, gate, "c3")
         x = quads[-1]["right"] + quad_gap

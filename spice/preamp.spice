@@ -5,17 +5,17 @@
 
 .subckt preamp outp outn inp inn mute mute_b vbt vref sense trim bias_en vdd vss
 
-* a: cascoded, never switched; the cascode gates sit at vdd and stay saturated down to the bottom of the output swing
+* a: cascoded, never switched; the cascode gates sit at vdd
 xa drain_ap drain_an inp inn vbt vss transconductor
-xcasp outn vdd drain_ap vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ four fingers of 18 um, wide, so that its vgs leaves the input drain 50 mv of margin at the top of the range at cm 1.1 v
-xcasn outp vdd drain_an vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ as xcasp
+xcasp outn vdd drain_ap vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6 ps=6 $ lvt at a twelfth of the gate area, so that its low vgs gives the input drain its vds at the top of the range at cm 1.1 v and little gate capacitance loads the outputs
+xcasn outp vdd drain_an vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6 ps=6 $ as xcasp
 
 * b: current-switch quad, straight in track, crossed in hold
 xb drain_bp drain_bn inp inn vbt vss transconductor
-xstraightp outn mute_b drain_bp vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ same size as the cascodes, phase replica
-xstraightn outp mute_b drain_bn vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ as xstraightp
-xcrossp outp mute drain_bp vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ as xstraightp
-xcrossn outn mute drain_bn vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=72 ps=72 $ as xstraightp
+xstraightp outn mute_b drain_bp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6 ps=6 $ same size as the cascodes, phase replica
+xstraightn outp mute_b drain_bn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6 ps=6 $ as xstraightp
+xcrossp outp mute drain_bp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6 ps=6 $ as xstraightp
+xcrossn outn mute drain_bn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6 ps=6 $ as xstraightp
 
 * loads, about 45 kohm
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.5 l=205.5 $ about 45 kohm, it rl near 1 v; 1.5 um wide for matching
