@@ -315,3 +315,156 @@ Judgement
 ~~~~~~~~~
 
 On the split-bleed netlists, with every finger of the tail master on the 16 um by 4 um unit, the candidate keeps the output CM in place, holds every margin it held before the split bleed, keeps the cm loop above 72 deg and wakes up in 13.55 us. It meets 60 dBc in both zones at both edges of the window and at sf_cold_low_rc with CM 1.1 V, where the landed design fails, but by only 0.6 dB to 1.1 dB in the second zone. No RE trim was made. Not run for the candidate on these netlists: any figure with the core extracted, the function testbench (held gain and CM), the crossed corners other than sf_cold_low_rc, references of 0.9 uA and 1.1 uA in the sfdr records, mismatch in the sfdr records, and the power, settling, feedthrough, noise and mute testbenches.
+
+Fourth attempt: the stack
+-------------------------
+
+The candidate above misses 60 dBc in the second zone at sf_hot_1v7 and ff_hot_1v7 with CM 1.1 V. This section first finds which elements give its third harmonic there, then changes the devices above the input pairs. Every run used the study copy of the split-bleed candidate (build/study, netlists and testbenches copied together, with configurations that point at the copies and give the core no layout), and every command carried ``--schematic``, so the core is a schematic in every figure of this section. A diagnostic or a variant is a copy of build/study with one change, in build/var/NAME, run through its own copies of the configurations (build/var/NAME/crossed.toml for the crossed corners, build/var/NAME/risetrack.toml for the locked ones).
+
+Diagnosis
+~~~~~~~~~
+
+The records come from ``signoff sim build/var/NAME/crossed.toml sfdr undersampled --corner sf_hot_1v7 --at cm=1.1 --schematic --samples 0 -j 2``, in dBc with the third-harmonic phasor in uV. The core alone comes from ``signoff sim build/study/crossed_core.toml core_sfdr core_undersampled`` with the same options, where core_undersampled is a second-zone copy of core_sfdr (tone at 29/32 of fs, maximum step 50 ns) added to the study's core configuration. Ideal parts are ngspice sources and current-controlled current sources. Where an input device's drain is held, it sits on an ideal source and its current, displacement current included, is drawn from the cascode's source by a controlled source, so the rest of the preamp sees the same current.
+
+The static column is the in-phase part that the preamp alone gives in DC. The preamp and bias of the headroom testbench were swept in track, with the cm loop closed, over a differential input of -0.44 V to +0.44 V about CM 1.1 V at sf_hot_1v7 (ngspice run directly with signoff's start-up file), and the transfer curve was sampled as the 32-point record samples a tone of 0.4 V. It has no lag term.
+
+===================================================================  ====================  ====================  ==========
+diagnostic at sf_hot_1v7, CM 1.1 V                                   first zone            second zone           static
+===================================================================  ====================  ====================  ==========
+candidate, macro                                                     60.6 (-320, -166j)    58.6 (-333, -307j)    -242
+candidate, core alone at the hold nodes                              60.5 (-322, -168j)    58.6 (-335, -306j)
+sampling gates as ideal switches of 300 Ohm, no dummies              62.3 (-252, -166j)    59.7 (-266, -307j)
+input drains held at vdd                                             65.9 (-162, -113j)    63.0 (-178, -207j)    -78
+input drains held at vdd, ideal switches                             68.8 (-90, -111j)     64.6 (-107, -205j)
+input drains held at 1.07 V, their level at rest                     62.9 (-240, -141j)    60.5 (-255, -258j)    -159
+cascodes and quad as current copies, drains held at 1.07 V           68.8 (-138, -31j)     68.4 (-137, -58j)     -109
+cascode and quad gates raised by 0.1 V                               54.0 (-619, -461j)    50.6 (-788, -811j)    -344
+cascode and quad gates raised by 0.2 V                                                                           -919
+input drains held at vdd, cascode and quad gates lowered by 0.1 V    68.8 (-119, -75j)     66.4 (-121, -140j)
+input drains held at vdd, cascode and quad gates raised by 0.05 V    61.4 (-259, -203j)    58.1 (-314, -364j)
+cascode and quad junction areas set to zero                                                58.8 (-330, -293j)
+input pairs 100 by 2 um                                              56.6 (-371, -439j)    52.6 (-384, -816j)    -290
+bleeds as ideal currents                                             61.9 (-273, -153j)    59.7 (-286, -282j)    -192
+tails as ideal currents                                              61.1 (-285, -139j)    59.3 (-291, -258j)    -230
+===================================================================  ====================  ====================  ==========
+
+In the row of current copies, B's copies go to the straight or the crossed output in proportion to mute_b and mute, so the quad still mutes B. Without that switching the record is the same within 1 uV. The cm loop plays no part, since holding the trimmed bleeds' gate at its level at rest leaves the static part unchanged (-242 uV).
+
+With one input at 1.3 V the input device's source sits at 0.886 V and its gate-source voltage is 0.41 V, in weak inversion. Its drain, the cascode's source, is at 1.070 V at rest and falls to 1.047 V at that moment, because the cascode's current rises from about 3.9 uA to about 6 uA and its VGS with it. The input device then has 0.161 V of VDS, about five thermal voltages. Holding the drains at fixed levels gives the static part against that VDS:
+
+======================  ======================  ===================
+input drains            VDS at the top, about   static part (uV)
+======================  ======================  ===================
+as designed             0.161 V                 -242
+held at 1.07 V          0.184 V                 -159
+held at 1.12 V          0.234 V                 -116
+held at 1.20 V          0.314 V                 -93
+held at 1.30 V          0.414 V                 -84
+held at vdd             0.814 V                 -78
+======================  ======================  ===================
+
+The findings, at sf_hot_1v7 with CM 1.1 V:
+
+- The hold buffers add nothing, since the core alone gives the macro's phasor within 2 uV. The sampling gates add about -70 uV in phase and nothing in quadrature.
+- The input devices give about half of the in-phase part, and with their drains held at vdd the quadrature part in the second zone falls by 100 uV as well. What they need is VDS, not VDS - VDSAT. The static part reaches its floor near -80 uV only at about 0.25 V of VDS at the top, and half of the loss comes from the drain falling with the cascode's current. This is why the wider input pairs of the earlier attempts, which raised the margin by lowering VDSAT and VGS together, gained nothing at the top. Longer input devices are worse in both parts.
+- The cascodes and quad give most of the quadrature part. Fed with the same ideal currents, the real devices read 60.5 dBc (-258j) where current copies read 68.4 dBc (-58j). Their junctions are not the cause. The lag grows with their width (next table) and falls when their gates are lowered. That points at their gate capacitance, on a source node whose impedance 1/gm follows a current that swings by about 55 % either way, and at their own closeness to triode at the bottom of the output swing.
+- The bleeds and the tails are minor here (1.1 dB and 0.7 dB in the second zone as ideal currents).
+- Raising the output CM does not help. At rest each cascode carries half of (vdd - CM) / RL while its signal current is set by the output swing, so a higher CM swings the cascode's current, its VGS and the drain node further. With the cm reference raised by an ideal source, the static part goes from -242 uV to -269 uV with the output CM 31 mV higher and to -415 uV with it 77 mV higher, and from -78 uV to -221 uV with 77 mV more and the input drains held at vdd. This is why the divider of the third attempt left the figure where it was.
+
+At 1.7 V and hot the stack above the top input is short. The preamp output's bottom (0.79 vdd - 0.2 V, 1.15 V) less the top input (1.3 V) plus the input device's VGS (0.41 V) leaves 0.26 V for the input device's VDS and the cascode's VDS together, and both devices are in weak inversion. The candidate splits it 0.16 V and 0.11 V. Moving the split either way loses. Lowering the cascode and quad gates by 0.05 V gives -429 uV static and 55.9 dBc in the second zone, and raising them by 0.1 V gives 50.6 dBc. The output CM cannot rise much either, because the hold window's top is close at ss_cold. So the lever left within this stack is the cascodes' and quad's capacitance at an unchanged split.
+
+Attempts
+~~~~~~~~
+
+The attempt keeps the split and takes the capacitance out: the cascodes and the quad become nfet_01v8_lvt of 6 um by 0.5 um, two fingers of 3 um. At one twelfth of the width, the lvt device has about the VGS of the 72 um nfet_01v8 (the input drains rest at 1.093 V at sf_hot_1v7 against 1.070 V), with a twelfth of the gate area. The divider, the bleeds, the input pairs, RE and the clock driver are unchanged. The same change with 72 um lvt devices, the lever named under Operating window in the architecture, lowers VGS by about 0.13 V and puts the cascodes into triode at the bottom of the output swing, with or without the divider raised to 0.81 vdd (xreftop 928 um, xrefbottom 877 um).
+
+The table gives both zones from ``signoff sim build/var/NAME/crossed.toml sfdr undersampled --corner sf_hot_1v7,ff_hot_1v7 --at cm=1.1 --schematic --samples 0 -j 2``, and from build/var/NAME/risetrack.toml with ``--corner ss_hot --at cm=1.1`` and ``--corner ss_cold --at cm=0.9`` (dBc, third-harmonic phasor in uV). The candidate was run again in the same way.
+
+===========================  ======  ======================  ====================  ====================  ====================
+cascodes and quad            zone    sf_hot_1v7, CM 1.1 V    ff_hot_1v7, CM 1.1 V  ss_hot, CM 1.1 V      ss_cold, CM 0.9 V
+===========================  ======  ======================  ====================  ====================  ====================
+candidate, nfet_01v8 72 um   first   60.6 (-320, -166j)      60.9 (-317, -137j)    63.2 (-231, -143j)    61.2 (+354, +21j)
+                             second  58.6 (-333, -307j)      59.3 (-323, -256j)    60.8 (-232, -271j)    61.0 (+308, +188j)
+nfet_01v8_lvt 6 um, kept     first   61.8 (-298, -98j)       63.1 (-256, -78j)     65.1 (-206, -77j)     61.9 (+326, +58j)
+                             second  60.7 (-305, -181j)      62.2 (-259, -147j)    63.8 (-203, -150j)    61.0 (+248, +268j)
+lvt 6 um, divider 0.81 vdd   first   61.9 (-297, -95j)       62.5 (-276, -78j)     64.4 (-222, -81j)     62.0 (+323, +46j)
+                             second  61.0 (-296, -179j)      61.7 (-275, -148j)    63.3 (-216, -158j)    61.5 (+246, +238j)
+lvt 72 um, divider 0.81 vdd  first   50.1 (-1001, -659j)
+                             second  47.0 (-1255, -1164j)
+lvt 72 um                    second  46.2 (-1381, -1269j)
+===========================  ======  ======================  ====================  ====================  ====================
+
+The kept attempt meets 60 dBc in both zones at the four cases, where the candidate misses it at sf_hot_1v7 and ff_hot_1v7. At the top edge the quadrature part falls by 41 % to 46 % and the in-phase part by 7 % to 20 %. The bottom edge is unchanged in the second zone and 0.6 dB better in the first. It reaches the aim of 63 dBc only at ss_hot and in the first zone at ff_hot_1v7. With the divider at 0.81 vdd the least figure rises by 0.2 dB, but the hold window's top then lies 9.7 mV above its limit at ss_cold (checks below), so the divider stays.
+
+Other variants, in the second zone at sf_hot_1v7 and CM 1.1 V only, from ``signoff sim build/var/NAME/crossed.toml undersampled --corner sf_hot_1v7 --at cm=1.1 --schematic --samples 0 -j 1`` (the divider at 0.81 vdd where named):
+
+================================================================  ======================================
+variant                                                           second zone
+================================================================  ======================================
+divider 0.81 vdd alone                                            58.5 (-328, -321j)
+nfet_01v8 144 um, eight fingers                                   55.9 (-386, -482j)
+nfet_01v8 144 um, divider 0.81 vdd                                56.6 (-339, -459j)
+nfet_01v8 48 um, four fingers, divider 0.81 vdd                   58.5 (-353, -295j)
+nfet_01v8 36 um, two fingers, divider 0.81 vdd                    57.9 (-388, -300j)
+lvt 4 by 0.5 um, divider 0.81 vdd                                 60.3 (-322, -189j)
+lvt 8 by 0.5 um                                                   60.4 (-316, -194j)
+lvt 8 by 0.5 um, divider 0.81 vdd                                 60.9 (-294, -185j)
+lvt 10 by 0.5 um                                                  59.6 (-342, -216j)
+lvt 6 by 0.7 um                                                   59.7 (-339, -215j)
+lvt 6 by 0.35 um                                                  61.2 (-297, -160j)
+lvt 6 by 0.25 um                                                  61.5 (-290, -148j)
+lvt 6 by 0.18 um                                                  60.9 (-313, -147j)
+lvt 6 by 0.15 um                                                  58.3 (-442, -161j)
+lvt 4 by 0.35 um, and with the divider at 0.81 vdd                60.8 (-309, -168j), 60.7 (-311, -171j)
+lvt 4 by 0.25 um, 8 by 0.35 um, 8 by 0.25 um, 10 by 0.25 um       60.8, 60.8, 61.4, 61.0
+lvt 6 by 0.5 um, fixed bleeds and their diode four times wider    61.1 (-275, -199j)
+lvt 6 by 0.5 um, trimmed bleeds and their diode 40 by 12 um       60.4 (-309, -198j)
+lvt 6 by 0.5 um, input pairs 45 um                                61.0 (-298, -168j)
+lvt 6 by 0.5 um, input pairs 40 um                                61.3 (-292, -156j)
+================================================================  ======================================
+
+The shorter lvt devices gain up to 0.7 dB at sf_hot_1v7, but 6 by 0.25 um reads 62.2 dBc at ff_hot_1v7, 63.7 dBc at ss_hot and 60.6 dBc at ss_cold with CM 0.9 V in the second zone, so its least figure is no better than that of 6 by 0.5 um. Narrower input pairs cost the bottom edge more than they give the top (ss_cold, CM 0.9 V, second zone: 60.0 dBc at 45 um, 59.0 dBc at 40 um). The fixed bleeds' width trades the in-phase part for lag at their drains.
+
+Checks on the kept attempt and the candidate, each from ``signoff sim build/var/NAME/risetrack.toml BENCH --corner C --schematic --samples 0`` over the locked corners unless a corner is named. The headroom testbench's copy reads the cascodes' and straight switches' margins from their nfet_01v8_lvt models. The function testbench's copy, for both designs, reads the schematic's net names. The hold window's top is the held CM plus 0.2 V times one plus the held gain error.
+
+==========================================  ==========  ====================  ====================  ===================
+figure                                      bench       candidate             lvt 6 um              limit
+==========================================  ==========  ====================  ====================  ===================
+tail margin, least                          headroom    128.9 mV (ss_cold)    129.3 mV (ss_cold)    at least 50 mV
+input margin, least                         headroom    103.8 mV (ss_hot)     106.9 mV (ss_hot)     at least 50 mV
+cascode margin, least                       headroom    59.2 mV (ff_hot)      -3.2 mV (ff_hot)      printed
+held CM, ss_cold                            function    1.3483 V              1.3485 V
+held gain error, tt and ss_cold             function    -1.17 %, +1.41 %      -0.92 %, +1.80 %      window budget +-1 %
+hold window's top, ss_cold                  function    1.5511 V              1.5521 V              at most 1.570 V
+mute lag, least to most                     mute        3.85 ns to 8.99 ns    3.66 ns to 8.71 ns    3 ns to 10 ns
+phase margin, ss_cold                       stability   72.6 deg              73.2 deg              at least 60 deg
+phase margin, least                         stability   72.4 deg (ff_hot)     72.4 deg (ff_hot)     at least 60 deg
+==========================================  ==========  ====================  ====================  ===================
+
+The hold window's top at ss_cold keeps 17.9 mV to its limit. With the divider at 0.81 vdd the held CM is 1.3761 V and the held gain error +1.78 %, which puts the top at 1.5797 V, 9.7 mV over. The cascode margin at ff_hot is -3.2 mV (the least over 0.9 uA to 1.1 uA, at 1.1 uA, and 4.4 mV at 1 uA) against 59.2 mV for the candidate. It is printed and not judged, and SFDR3 at ff_hot with CM 1.1 V reads 70.2 dBc (-111, -43j) and 68.6 dBc (-118, -80j). The held gain error moves up by 0.26 % at tt and 0.38 % at ss_cold, so the spread between the two grows from 2.59 % to 2.72 %. RE was not trimmed again.
+
+The kept attempt at more crossed corners and at the low reference, second zone, CM 1.1 V (``signoff sim build/var/NAME/crossed.toml undersampled --corner C --at cm=1.1 --schematic --samples 0``, with ``--at reference=0.9u`` for the last row):
+
+=====================  ======================
+corner                 second zone
+=====================  ======================
+ff_hot_high_rc         66.0 (-157, -120j)
+sf_cold_low_rc         61.8 (-304, -90j)
+sf_cold_1v7            62.4 (-282, -103j)
+fs_hot_1v7             64.4 (-195, -129j)
+sf_hot_1v9             65.9 (-164, -110j)
+ss_hot_low_rc          62.5 (-256, -129j)
+sf_hot_1v7, 0.9 uA     60.9 (-297, -178j)
+=====================  ======================
+
+What is left at sf_hot_1v7 on the kept attempt, second zone, from one-change copies of it: with the input drains held at vdd 66.5 dBc (-157, -95j), with the bleeds as ideal currents 63.3 dBc (-224, -143j), and with ideal sampling switches 61.5 dBc (-278, -177j). The input devices' VDS is still the largest term, and the bleeds now follow the drain node, which swings 77 mV over the input range against 63 mV with the 72 um cascodes.
+
+Netlist changes of the kept attempt, against the netlists of this branch:
+
+- spice/preamp.spice: xcasp, xcasn, xstraightp, xstraightn, xcrossp and xcrossn become ``sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6 ps=6``, the drain on the middle stripe, with their comments brought up to date.
+- benches/headroom.sp: the cascode margins read xcasp, xcasn, xstraightp and xstraightn as ``msky130_fd_pr__nfet_01v8_lvt``, since a failed device name withholds every margin.
+- Nothing else. The drawn core then needs its cascode and quad strips at these sizes with the lvt implant.
+
+Not run for the fourth attempt: any figure with the core extracted, mismatch (every run used --samples 0), the offset, noise, power, settling, feedthrough, wake-up and switch testbenches, the function testbench at ss_hot, ff_cold and ff_hot, the core alone (core_sfdr), the bottom edge at the crossed corners, the headroom testbench at the crossed corners, references other than 0.9 uA at sf_hot_1v7, and an RE trim for the held gain.
+
+The fourth attempt closes the limit at the top edge on the schematic, by 0.7 dB at least (sf_hot_1v7, second zone), but not the aim of 63 dBc. The diagnosis shows why more cannot come from sizing the devices above the input pairs. The input devices and the cascodes share about 0.26 V at 1.7 V and hot and each wants about 0.1 V more, while the output CM is held by the hold window. Closing the aim needs more height in that stack or a preamp with no series device above the input pairs.
