@@ -445,6 +445,21 @@ The hold window's top at ss_cold keeps 17.9 mV to its limit. With the divider at
 
 The same copies run through the switch, settling and feedthrough testbenches at the five locked corners (``signoff sim build/var/NAME/risetrack.toml switch feedthrough settling --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2``) read within 0.3 Ohm, within 0.0001 % of error and at -186 dB or lower in both designs. The worst are 878.6 Ohm against 878.8 Ohm on-resistance (ss_cold) and 0.0022 % against 0.0022 % settling error (ff_hot), against limits of 1500 Ohm and 0.05 %. The feedthrough of a schematic core carries no layout coupling, so it only shows that the smaller quad adds no path. The static gain of the schematic preamp that the switch testbench solves moves by less than 0.1 % at every corner (1.0270 against 1.0277 at ss_cold), so the shift of the held gain comes from the track and hold of the function testbench, not from the preamp's static gain. The core alone at sf_hot_1v7 with CM 1.1 V (``signoff sim build/var/NAME/crossed_core.toml core_sfdr core_undersampled``) reads 61.8 dBc (-298, -99j) and 60.7 dBc (-305, -181j) at the hold nodes, the macro's figures within 0.1 dB.
 
+The held offset (a stretch row) was drawn with 30 samples at tt, ``signoff sim build/var/NAME/risetrack.toml offset --corner tt --schematic --samples 30 -j 2``, with seed 1 and with ``--seed 2``:
+
+==============================  ================================  ================================
+design                          seed 1                            seed 2
+==============================  ================================  ================================
+candidate                       -8.82 mV to 9.49 mV (3-sigma      -8.84 mV to 9.46 mV (3-sigma
+                                9.15 mV)                          9.15 mV)
+lvt 6 um, kept                  -8.37 mV to 11.67 mV (3-sigma     -11.36 mV to 10.90 mV (3-sigma
+                                10.02 mV)                         11.13 mV)
+lvt 72 um                       -8.35 mV to 11.63 mV (3-sigma
+                                9.99 mV)
+==============================  ================================  ================================
+
+The attempt misses the stretch limit of 10 mV with both seeds. Its samples are not set by the cascodes' size, though. The copy with 72 um lvt devices gives the same 30 offsets as the 6 um copy within 0.1 mV each, and a 10 mV shift of the gates of xcasp and xstraightp moves the preamp's static output by 0.2 mV in both designs. In the largest sample (11.9 mV) the preamp output already carries 9.9 mV in track. So the change follows the model that the six devices take, which moves every later mismatch draw of the same seed, much as the tail unit's bin did (Results of the project's README). The spread of 30-sample estimates is therefore wider than the candidate's two runs suggest, and the offset stays open for the attempt until it is judged over more samples.
+
 The kept attempt at more crossed corners and at the low reference, second zone, CM 1.1 V (``signoff sim build/var/NAME/crossed.toml undersampled --corner C --at cm=1.1 --schematic --samples 0``, with ``--at reference=0.9u`` for the last row):
 
 =====================  ======================
@@ -467,6 +482,6 @@ Netlist changes of the kept attempt, against the netlists of this branch:
 - benches/headroom.sp: the cascode margins read xcasp, xcasn, xstraightp and xstraightn as ``msky130_fd_pr__nfet_01v8_lvt``, since a failed device name withholds every margin.
 - Nothing else. The drawn core then needs its cascode and quad strips at these sizes with the lvt implant.
 
-Not run for the fourth attempt: any figure with the core extracted, mismatch (every run used --samples 0), the offset, noise, power and wake-up testbenches, the function testbench at ss_hot, ff_cold and ff_hot, the bottom edge at the crossed corners, the headroom testbench at the crossed corners, references other than 0.9 uA at sf_hot_1v7, and an RE trim for the held gain.
+Not run for the fourth attempt: any figure with the core extracted, mismatch (every run used --samples 0), the noise, power and wake-up testbenches, offset over more than two seeds, the function testbench at ss_hot, ff_cold and ff_hot, the bottom edge at the crossed corners, the headroom testbench at the crossed corners, references other than 0.9 uA at sf_hot_1v7, and an RE trim for the held gain.
 
-The fourth attempt closes the limit at the top edge on the schematic, by 0.7 dB at least (sf_hot_1v7, second zone), but not the aim of 63 dBc. The diagnosis shows why more cannot come from sizing the devices above the input pairs. The input devices and the cascodes share about 0.26 V at 1.7 V and hot and each wants about 0.1 V more, while the output CM is held by the hold window. Closing the aim needs more height in that stack or a preamp with no series device above the input pairs.
+The fourth attempt closes the limit at the top edge on the schematic, by 0.7 dB at least (sf_hot_1v7, second zone), but not the aim of 63 dBc, and its offset draws miss the stretch limit. The diagnosis shows why more cannot come from sizing the devices above the input pairs. The input devices and the cascodes share about 0.26 V at 1.7 V and hot and each wants about 0.1 V more, while the output CM is held by the hold window. Closing the aim needs more height in that stack or a preamp with no series device above the input pairs.
