@@ -445,6 +445,8 @@ The hold window's top at ss_cold keeps 17.9 mV to its limit. With the divider at
 
 The same copies run through the switch, settling and feedthrough testbenches at the five locked corners (``signoff sim build/var/NAME/risetrack.toml switch feedthrough settling --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2``) read within 0.3 Ohm, within 0.0001 % of error and at -186 dB or lower in both designs. The worst are 878.6 Ohm against 878.8 Ohm on-resistance (ss_cold) and 0.0022 % against 0.0022 % settling error (ff_hot), against limits of 1500 Ohm and 0.05 %. The feedthrough of a schematic core carries no layout coupling, so it only shows that the smaller quad adds no path. The static gain of the schematic preamp that the switch testbench solves moves by less than 0.1 % at every corner (1.0270 against 1.0277 at ss_cold), so the shift of the held gain comes from the track and hold of the function testbench, not from the preamp's static gain. The core alone at sf_hot_1v7 with CM 1.1 V (``signoff sim build/var/NAME/crossed_core.toml core_sfdr core_undersampled``) reads 61.8 dBc (-298, -99j) and 60.7 dBc (-305, -181j) at the hold nodes, the macro's figures within 0.1 dB.
 
+At tt, ``signoff sim build/var/NAME/risetrack.toml power noise --corner tt --schematic --samples 0 -j 2`` gives 158.8 uW against 159.1 uW for the candidate, and an input noise estimate of 489 uV against 478 uV (stretch limit 150 uV). The cascodes' own part falls from 36 uV to 20 uV, while the tails' part rises from 383 uV to 394 uV and the input pairs' from 39 uV to 48 uV.
+
 The held offset (a stretch row) was drawn with 30 samples at tt, ``signoff sim build/var/NAME/risetrack.toml offset --corner tt --schematic --samples 30 -j 2``, with seed 1 and with ``--seed 2``:
 
 ==============================  ================================  ================================
@@ -482,6 +484,6 @@ Netlist changes of the kept attempt, against the netlists of this branch:
 - benches/headroom.sp: the cascode margins read xcasp, xcasn, xstraightp and xstraightn as ``msky130_fd_pr__nfet_01v8_lvt``, since a failed device name withholds every margin.
 - Nothing else. The drawn core then needs its cascode and quad strips at these sizes with the lvt implant.
 
-Not run for the fourth attempt: any figure with the core extracted, mismatch (every run used --samples 0), the noise, power and wake-up testbenches, offset over more than two seeds, the function testbench at ss_hot, ff_cold and ff_hot, the bottom edge at the crossed corners, the headroom testbench at the crossed corners, references other than 0.9 uA at sf_hot_1v7, and an RE trim for the held gain.
+Not run for the fourth attempt: any figure with the core extracted, mismatch (every run used --samples 0), the wake-up testbench, noise and power at corners other than tt, offset over more than two seeds, the function testbench at ss_hot, ff_cold and ff_hot, the bottom edge at the crossed corners, the headroom testbench at the crossed corners, references other than 0.9 uA at sf_hot_1v7, and an RE trim for the held gain.
 
 The fourth attempt closes the limit at the top edge on the schematic, by 0.7 dB at least (sf_hot_1v7, second zone), but not the aim of 63 dBc, and its offset draws miss the stretch limit. The diagnosis shows why more cannot come from sizing the devices above the input pairs. The input devices and the cascodes share about 0.26 V at 1.7 V and hot and each wants about 0.1 V more, while the output CM is held by the hold window. Closing the aim needs more height in that stack or a preamp with no series device above the input pairs.
