@@ -441,7 +441,7 @@ phase margin, ss_cold                       stability   72.6 deg              73
 phase margin, least                         stability   72.4 deg (ff_hot)     72.4 deg (ff_hot)     at least 60 deg
 ==========================================  ==========  ====================  ====================  ===================
 
-The hold window's top at ss_cold keeps 17.9 mV to its limit. With the divider at 0.81 vdd the held CM is 1.3761 V and the held gain error +1.78 %, which puts the top at 1.5797 V, 9.7 mV over. The cascode margin at ff_hot is -3.2 mV (the least over 0.9 uA to 1.1 uA, at 1.1 uA, and 4.4 mV at 1 uA) against 59.2 mV for the candidate. It is printed and not judged, and SFDR3 at ff_hot with CM 1.1 V reads 70.2 dBc (-111, -43j) and 68.6 dBc (-118, -80j). The held gain error moves up by 0.26 % at tt and 0.38 % at ss_cold, so the spread between the two grows from 2.59 % to 2.72 %. RE was not trimmed again.
+The hold window's top at ss_cold keeps 17.9 mV to its limit. With the divider at 0.81 vdd the held CM is 1.3761 V and the held gain error +1.78 %, which puts the top at 1.5797 V, 9.7 mV over. The cascode margin at ff_hot is -3.2 mV at 1.1 uA and 4.4 mV at 1 uA, against 59.2 mV for the candidate. It is printed and not judged, and SFDR3 at ff_hot with CM 1.1 V reads 70.2 dBc (-111, -43j) and 68.6 dBc (-118, -80j). The held gain error moves up by 0.26 % at tt and 0.38 % at ss_cold, so the spread between the two grows from 2.59 % to 2.72 %. RE was not trimmed again.
 
 The same copies run through the switch, settling and feedthrough testbenches at the five locked corners (``signoff sim build/var/NAME/risetrack.toml switch feedthrough settling --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 2``) read within 0.3 Ohm, within 0.0001 % of error and at -186 dB or lower in both designs. The worst are 878.6 Ohm against 878.8 Ohm on-resistance (ss_cold) and 0.0022 % against 0.0022 % settling error (ff_hot), against limits of 1500 Ohm and 0.05 %. The feedthrough of a schematic core carries no layout coupling, so it only shows that the smaller quad adds no path. The static gain of the schematic preamp that the switch testbench solves moves by less than 0.1 % at every corner (1.0270 against 1.0277 at ss_cold), so the shift of the held gain comes from the track and hold of the function testbench, not from the preamp's static gain. The core alone at sf_hot_1v7 with CM 1.1 V (``signoff sim build/var/NAME/crossed_core.toml core_sfdr core_undersampled``) reads 61.8 dBc (-298, -99j) and 60.7 dBc (-305, -181j) at the hold nodes, the macro's figures within 0.1 dB.
 
@@ -480,10 +480,10 @@ What is left at sf_hot_1v7 on the kept attempt, second zone, from one-change cop
 
 Netlist changes of the kept attempt, against the netlists of this branch:
 
-- spice/preamp.spice: xcasp, xcasn, xstraightp, xstraightn, xcrossp and xcrossn become ``sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6 ps=6``, the drain on the middle stripe, with their comments brought up to date.
-- benches/headroom.sp: the cascode margins read xcasp, xcasn, xstraightp and xstraightn as ``msky130_fd_pr__nfet_01v8_lvt``, since a failed device name withholds every margin.
+- In spice/preamp.spice, xcasp, xcasn, xstraightp, xstraightn, xcrossp and xcrossn become ``sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6 ps=6``, the drain on the middle stripe, with their comments brought up to date.
+- In benches/headroom.sp, the cascode margins read xcasp, xcasn, xstraightp and xstraightn as ``msky130_fd_pr__nfet_01v8_lvt``, since a failed device name withholds every margin.
 - Nothing else. The drawn core then needs its cascode and quad strips at these sizes with the lvt implant.
 
-Not run for the fourth attempt: any figure with the core extracted, mismatch (every run used --samples 0), the wake-up testbench, noise and power at corners other than tt, offset over more than two seeds, the function testbench at ss_hot, ff_cold and ff_hot, the bottom edge at the crossed corners, the headroom testbench at the crossed corners, references other than 0.9 uA at sf_hot_1v7, and an RE trim for the held gain.
+Not run for the fourth attempt: any figure with the core extracted, mismatch in the sfdr records (every record used --samples 0), the wake-up testbench, noise and power at corners other than tt, offset over more than two seeds, the function testbench at ss_hot, ff_cold and ff_hot, the bottom edge at the crossed corners, the headroom testbench at the crossed corners, references other than 0.9 uA at sf_hot_1v7, and an RE trim for the held gain.
 
 The fourth attempt closes the limit at the top edge on the schematic, by 0.7 dB at least (sf_hot_1v7, second zone), but not the aim of 63 dBc, and its offset draws miss the stretch limit. The diagnosis shows why more cannot come from sizing the devices above the input pairs. The input devices and the cascodes share about 0.26 V at 1.7 V and hot and each wants about 0.1 V more, while the output CM is held by the hold window. Closing the aim needs more height in that stack or a preamp with no series device above the input pairs.
