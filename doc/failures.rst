@@ -189,7 +189,7 @@ At the slow, cold, low-supply corners the hold window (1.14 V to 1.54 V at 1.7 V
 Preamp headroom at the edges of the input common mode
 -----------------------------------------------------
 
-Run at an input common mode of 0.9 V and 1.1 V, the macro gave 54.1 dBc at ss_cold and 0.9 V and 57.1 dBc at ss_hot and 1.1 V (extracted core, ``make window``), and less in the second zone. At 0.9 V the tails sit near the edge of saturation at the bottom of the input range, and their drain dependence gives an expansive third harmonic, although their VDS - VDSAT is still 98.6 mV. At 1.1 V the input devices keep 40.8 mV at the top of the range at ss_hot. A first attempt widened the input pairs to 80 um and the cascodes and quad to 72 um, which met both headroom budgets but left the second zone under 60 dBc at both edges and cost 3.6 dB at the nominal input. Cascodes in isolated p-wells lost their own margin at 1.9 V. A second attempt with wider tail fingers cut the in-phase term but tripled the lag term with the tails' gate area. A third attempt with a tail unit of 16 um by 4 um (the old gate area at four times the W/L) and 50 um input pairs reached at least 61.0 dBc in both zones at both edges on the schematic, against an aim of 63 dBc. It was kept as the candidate for the next redraw of the core (doc/window_headroom.rst). Run again on the split-bleed netlists with every finger of the tail master on its unit, it still meets 60 dBc at the two locked edges (60.7 dBc at worst), but at CM 1.1 V it reads 58.6 dBc at sf_hot_1v7 and 59.3 dBc at ff_hot_1v7 in the second zone (schematic core), where the landed design reads 53.0 dBc and 51.9 dBc with the core extracted. Its sizes alone do not close the top edge at the hot crossed corners at 1.7 V, so it is not drawn, and the edges stand in signoff/pending.
+Run at an input common mode of 0.9 V and 1.1 V, the macro gave 54.1 dBc at ss_cold and 0.9 V and 57.1 dBc at ss_hot and 1.1 V (extracted core, ``make window``), and less in the second zone. At 0.9 V the tails sit near the edge of saturation at the bottom of the input range, and their drain dependence gives an expansive third harmonic, although their VDS - VDSAT is still 98.6 mV. At 1.1 V the input devices keep 40.8 mV at the top of the range at ss_hot. A first attempt widened the input pairs to 80 um and the cascodes and quad to 72 um, which met both headroom budgets but left the second zone under 60 dBc at both edges and cost 3.6 dB at the nominal input. Cascodes in isolated p-wells lost their own margin at 1.9 V. A second attempt with wider tail fingers cut the in-phase term but tripled the lag term with the tails' gate area. A third attempt with a tail unit of 16 um by 4 um (the old gate area at four times the W/L) and 50 um input pairs reached at least 61.0 dBc in both zones at both edges on the schematic, against an aim of 63 dBc. It was kept as the candidate for the next redraw of the core (doc/window_headroom.rst). Run again on the split-bleed netlists with every finger of the tail master on its unit, it still meets 60 dBc at the two locked edges (60.7 dBc at worst), but at CM 1.1 V it reads 58.6 dBc at sf_hot_1v7 and 59.3 dBc at ff_hot_1v7 in the second zone (schematic core), where the landed design reads 53.0 dBc and 51.9 dBc with the core extracted. Its sizes alone do not close the top edge at the hot crossed corners at 1.7 V. A fourth attempt made the cascodes and quad 6 um lvt devices (next notes and doc/window_headroom.rst), and the core is drawn with both.
 
 Model agreement with the clock and hold wire loads
 --------------------------------------------------
@@ -215,3 +215,23 @@ Sequencer flow under a parallel make
 ------------------------------------
 
 With ``make test`` running the two sign-offs side by side under ``make -j``, the sign-off's flow bench failed at tt: the stock flow's makefile stopped with "No rule to make target ... 2_1_floorplan.sdc". The flow script's make inherited the calling make's job server through MAKEFLAGS and ran the stock flow's steps in parallel, which its makefile does not allow. flow/run.py now calls the stock flow without MAKEFLAGS, MFLAGS and MAKELEVEL, and the flow runs as before under ``make -j`` (clean clone, routed with the same slacks).
+
+Longer tail unit for the offset
+-------------------------------
+
+With the headroom candidate's tail unit of 16 um by 4 um the tails became the largest group of the offset breakdown (7.29 mV of 10.68 mV at tt, schematic core), because their current mismatch grows with their gm/ID. A unit of 16 um by 6 um cut their share to 5.63 mV and kept 122.8 mV of tail margin at ss_cold, but at ss_cold with CM 0.9 V the whole macro read 60.1 dBc (+288, +269j uV) in the first zone and 55.2 dBc (+301, +624j uV) in the second, against 61.2 dBc and 61.1 dBc at 4 um. Near the edge of saturation the tails' gate-drain capacitance grows toward half the gate's, so the larger gate loads the source nodes with a capacitance that follows the swing. The unit stays at 16 um by 4 um, and the offset was taken back in the hold buffers and the preamp loads (doc/offset.rst).
+
+Wide cascodes and quad in the drawn core
+----------------------------------------
+
+The core drawn with the candidate's cascodes and quad (72 um nfet_01v8 in four fingers of 18 um) carried about 60 fF of wiring on each preamp output, against 33 fF in the landed drawing, because the long drain columns couple to the source columns and gate bars beside them. The core alone lost 3.7 dB to 8.2 dB of SFDR3 against the landed drawing, and in the whole macro SFDR3 at ss_cold with CM 0.9 V read 59.2 dBc (+441, -38j uV), under the limit, where the schematic gives 61.2 dBc. The fourth attempt replaced those devices by nfet_01v8_lvt of 6 um by 0.5 um in two fingers, which keep about the same VGS with a twelfth of the gate area, and the drawn outputs carry about 32 fF each.
+
+Hold buffer overshoot in track
+------------------------------
+
+With the redrawn core, one of the ten mismatch samples of the sfdr bench at tt (sample 4) read 39.7 dBc with a floor of -38.8 dBc. At each full-scale step of the hold node in track, the buffer's output stood still for about 0.35 us and then fell 0.55 V below its input, and it was still recovering at the hold edge. While the first stage slews, its full folding current (5 uA) flows through the Miller capacitor into the output, and the output's sink carried only 5 uA, so the output could not fall until the second stage's gate reached the rail, and it then overshot. The input pair's gate capacitance carried that excursion onto the hold node, which the preamp drives through about 45 kOhm. The landed buffer, run with the same draws, read 40.9 dBc, so the fault was in the buffer's design and was only exposed by the new draws. Every sink now has ten units (10 uA), twice the folding current, and the same sample reads 70.7 dBc (70.0 to 71.7 dBc over the ten samples of the sign-off run). The macro draws about 20 uW more (178 uW at tt).
+
+Mute edges with the larger quad
+-------------------------------
+
+The candidate's quad gates (72 um each, two on each of mute and mute_b) slowed the mute inverters, and the mute bench's track-edge lag rose to 9.31 ns at ss_hot against the 10 ns limit (schematic). The mute inverters and their taper were widened (16 um and 8 um, and 4 um and 2 um), which gave 8.99 ns. A wider mute rail switch gained only 0.13 ns more and was not kept, because it would leak in power-down. The quad of the fourth attempt is a twelfth of that gate area.

@@ -8,7 +8,7 @@ The core (preamp and sampler) is the only drawn block of risetrack. layout/core.
 Floorplan
 ---------
 
-The cell is 149.3 um wide and 250.7 um high (37,412 um2), with its axis at x = 75 um. The rows are placed from the bottom up as follows.
+The cell is 149.3 um wide and 243.6 um high (36,363 um2), with its axis at x = 75 um. The rows are placed from the bottom up as follows.
 
 =====  ======================================================================================================
 row    content
@@ -28,7 +28,7 @@ Each row of transistors is a set of diffusion strips with vertical poly fingers.
 
 The bleeds are placed at the foot of the cell, below the tails, so that the preamp outputs keep the length they had. The drain spines of the input devices (x = 96 um to 98.1 um) and the spines of vbleed, bleed_fixed, bias_en and vdd reach down to them instead. The rows of the foot are drawn in pairs whose gate bars face one channel. The lower row of a pair is wired to the lower half of that channel and the upper row to the upper half, so the stubs of the two rows never cross.
 
-The preamp outputs are wired as short as the floorplan allows, with quiet nets between their tracks, because hold-mode SFDR3 falls with their capacitance. On the extracted netlist of an earlier floorplan, with about 50 fF of wiring on each output, the core_sfdr testbench gave 69.6 dBc at tt, and 76.2 dBc with that wiring capacitance removed (all but the part to the hold nodes). The load and sense resistors therefore end at the top of their arrays, next to the quad, and the load resistors sit beside the deep n-well. The routed part of each output is about as long as in the drawing with 12 um cascodes and quad. The outputs carry about 60 fF of wiring each, against 33 fF in that drawing, because the drain columns of the four-finger cascodes and quad couple to the source columns beside them (Status).
+The preamp outputs are wired as short as the floorplan allows, with quiet nets between their tracks, because hold-mode SFDR3 falls with their capacitance. On the extracted netlist of an earlier floorplan, with about 50 fF of wiring on each output, the core_sfdr testbench gave 69.6 dBc at tt, and 76.2 dBc with that wiring capacitance removed (all but the part to the hold nodes). The load and sense resistors therefore end at the top of their arrays, next to the quad, and the load resistors sit beside the deep n-well. The routed part of each output is about as long as in the drawing with 12 um cascodes and quad, and each output carries about 32 fF of wiring. With 72 um cascodes and quad in four fingers the outputs carried about 60 fF, because the long drain columns coupled to the source columns beside them (doc/failures.rst).
 
 Matching
 --------
@@ -41,7 +41,7 @@ The tails (176 um by 4 um, eleven fingers) are drawn one to a row, A p, B n, B p
 
 The reference of the fixed bleed (xbleedref) and the sink of the trim mirror (xcmsink) are one finger of the tail unit each, 16 um by 4 um. They are drawn in their own diffusions at the two ends of the B p tail row, at its height and with its gate bar, xbleedref on the left and xcmsink mirrored on the right. Each has a shorted dummy on its outer side and its drain toward the tails, as the tails have at their source ends.
 
-The degeneration resistors of A and B (1 um by 537 um) are drawn as 12 segments of 44.75 um each, interleaved segment by segment. The load resistors and the two sense resistors are interleaved the same way in their own arrays. The segments of the first resistor of an array are joined on met1 and those of the second on met2, and an even segment count brings both ends of each resistor to one side. Each segment carries the kit model's head resistance, so the extracted resistors are slightly larger than the schematic's single devices.
+The degeneration resistors of A and B (1 um by 537 um) are drawn as 12 segments of 44.75 um each, interleaved segment by segment. The load resistors (1.5 um by 205.5 um, four segments each) and the two sense resistors are interleaved the same way in their own arrays. The segments of the first resistor of an array are joined on met1 and those of the second on met2, and an even segment count brings both ends of each resistor to one side. Each segment carries the kit model's head resistance, so the extracted resistors are slightly larger than the schematic's single devices.
 
 Each bleed is split into two units, and each unit is two fingers about its own drain column with vdd on both outer columns, so that neighbouring units share a source column. The units of one row sit in one diffusion, and a shorted dummy of the row's own length ends it on both sides.
 
@@ -60,7 +60,7 @@ The fixed bleed's diode (xbleedfixeddiode, 2.14 um by 15 um) and its power-down 
 
 The trim mirror (xbleeddiode, xcmmirror) and the cm comparator's load (xcmload) are two fingers of 2.8 um by 6 um each, drawn alike in one diffusion right of the quad, with xcmload and xcmmirror side by side. The n-tap rail of their well is strapped up to channel c3 at the end next to the quad, because the right hold capacitor reaches down over the far end. The power-down switch of vbleed (xbleedoff) sits in the mirrored place left of the quad. The vbleed gate stub of xbleeddiode comes down next to the quad, so that its track in channel c2 runs between the two preamp outputs.
 
-The cascodes and the quad (nfet_01v8, 72 um by 0.5 um each) are two mirrored rows of three devices on either side of the axis, xcasp, xstraightp and xcrossp from the left toward the axis and xcrossn, xstraightn and xcasn from the axis to the right. Each device is four fingers of 18 um in its own diffusion, with its drain (a preamp output) on the two inner columns and its source on the other three, as the schematic's drain and source areas assume. They sit in the substrate, tapped by the vss rail of channel c2, and one nsdm covers each row of three, because the 0.3 um gaps between the diffusions are narrower than the nsdm spacing rule. The transmission gates are mirrored as well, each half in one diffusion with its half-size dummies on the hold node, toward the axis. The well switches are mirrored with them. The pfet that ties a switch well to the preamp output (xwelltrackp, xwelltrackn) is placed on the outer side of its sampling pfet, and the pfet that pulls the well to vdd in hold (xwellholdp, xwellholdn) sits 6 um from the axis in the middle well. The two hold capacitors (27 um by 27 um) are mirrored in the top corners, and the sense capacitor is drawn as two fingers of 25 um by 20 um, one in each corner below them.
+The cascodes and the quad (nfet_01v8_lvt, 6 um by 0.5 um each) are two mirrored rows of three devices on either side of the axis, xcasp, xstraightp and xcrossp from the left toward the axis and xcrossn, xstraightn and xcasn from the axis to the right. Each device is two fingers of 3 um in its own diffusion, with its drain (a preamp output) on the middle column and its source on the two outer ones, as the schematic's drain and source areas assume, and each carries its own lvtn implant. They sit in the substrate, tapped by the vss rail of channel c2, and one nsdm covers each row of three, because the 0.3 um gaps between the diffusions are narrower than the nsdm spacing rule. The transmission gates are mirrored as well, each half in one diffusion with its half-size dummies on the hold node, toward the axis. The well switches are mirrored with them. The pfet that ties a switch well to the preamp output (xwelltrackp, xwelltrackn) is placed on the outer side of its sampling pfet, and the pfet that pulls the well to vdd in hold (xwellholdp, xwellholdn) sits 6 um from the axis in the middle well. The two hold capacitors (27 um by 27 um) are mirrored in the top corners, and the sense capacitor is drawn as two fingers of 25 um by 20 um, one in each corner below them.
 
 Wells and guard rings
 ---------------------
@@ -88,25 +88,25 @@ The cm loop is closed outside the core, sense to trim, as in the macro.
 Status
 ------
 
-``signoff run signoff/core.toml -j 3 -v`` ends SIGNOFF PASS. It reports no violation in the KLayout deck or in Magic's full rules, an LVS match of 60 devices and 16 ports, and 2524 fF of wiring capacitance (core.wiring_fF). The area figure, core.area_um2, is 37412 um2. The wiring puts about 7.7 fF between each hold node and its preamp output, across the open switch, and about 1.1 fF between each hold node and its switch well. Each switch well carries about 11 fF of wiring and well capacitance, 0.7 fF of it to the preamp output.
+``signoff run signoff/core.toml`` ends SIGNOFF PASS. It reports no violation in the KLayout deck or in Magic's full rules, an LVS match of 60 devices and 16 ports, and 2448 fF of wiring capacitance (core.wiring_fF). The area figure, core.area_um2, is 36363 um2. The wiring puts about 7.6 fF between each hold node and its preamp output, across the open switch, and about 1.1 fF between each hold node and its switch well. Each switch well carries about 11 fF of wiring and well capacitance, 0.7 fF of it to the preamp output.
 
-The preamp outputs carry 61.7 fF (preamp_p) and 59.4 fF (preamp_n) of wiring, with 2.6 fF between the two. Each output has about 8 fF to each of the three source nets of the devices that drain into it (drain_an, drain_bn and drain_bp for preamp_p) and 2.7 fF to each of mute and mute_b, against 1.5 fF and 0.4 fF in the drawing with 12 um cascodes and quad of one finger, and about 2.4 fF more to vdd, the cascodes' gate. That coupling lies between the 18 um drain columns and the source columns and gate bars beside them. The rest of the outputs' wiring is about as before.
+The preamp outputs carry 31.9 fF (preamp_p) and 30.2 fF (preamp_n) of wiring, with 2.6 fF between the two and about 1.3 fF to each of the three source nets of the devices that drain into each. The drawing with 72 um cascodes and quad in four fingers of 18 um put 61.7 fF and 59.4 fF on them, about 8 fF of it to each of those source nets, and the core alone then read 65.9 dBc at ss_hot.
 
-The drain nets of the input devices carry 85 fF to 113 fF of wiring each, against 64 fF to 79 fF before, because their spines cross the taller tail rows. vbleed and bleed_fixed carry about 142 fF and 148 fF. The nets of the two inner drain spines (drain_an and drain_bp) carry about 11 fF and 18 fF more than those of the outer ones, which have a neighbouring spine on one side only.
+The drain nets of the input devices carry 73 fF to 91 fF of wiring each, against 64 fF to 79 fF in the landed drawing, because their spines cross the taller tail rows. The nets of the two inner drain spines (drain_an and drain_bp) carry more than those of the outer ones, which have a neighbouring spine on one side only.
 
-The testbench benches/core_sfdr.sp drives the core alone with the tone of the sfdr testbench through 1 kOhm per side. The clock driver and the bias block are their netlists, with an estimated wire load of 50 fF on each net from the clock driver. Each hold node carries 20 fF of wire and a kit MIM of 4 um by 4 um for the buffer input. The table gives its figures on the extracted core from the same sign-off run, at reltol 1e-5.
+The testbench benches/core_sfdr.sp drives the core alone with the tone of the sfdr testbench through 1 kOhm per side. The clock driver and the bias block are their netlists, with an estimated wire load of 50 fF on each net from the clock driver. Each hold node carries 20 fF of wire and a kit MIM of 4 um by 4 um for the buffer input. The table gives its figures on the extracted core from the same sign-off run, at reltol 1e-5, with the third-harmonic phasor in uV.
 
-=========  ===========  ==========  ===================
-corner     sfdr3_dbc    floor_dbc   schematic sfdr3_dbc
-=========  ===========  ==========  ===================
-tt         69.8         -103.2      71.5
-ss_cold    70.1         -103.8      not run
-ss_hot     65.9         -104.1      68.7
-ff_cold    71.1         -101.6      not run
-ff_hot     67.8         -101.3      69.5
-=========  ===========  ==========  ===================
+=========  ===================  ==========
+corner     sfdr3_dbc            floor_dbc
+=========  ===================  ==========
+tt         73.4 (-38, -75j)     -101.5
+ss_cold    73.4 (-31, -80j)     -99.0
+ss_hot     69.3 (-64, -117j)    -102.0
+ff_cold    74.4 (-54, -51j)     -101.4
+ff_hot     69.6 (-85, -92j)     -102.0
+=========  ===================  ==========
 
-The schematic column comes from ``signoff sim signoff/core.toml core_sfdr --corner tt,ss_hot,ff_hot --schematic --samples 0 -j 3``. The extracted core reads 1.6 dB to 2.8 dB below the schematic, and the difference lies mostly in the quadrature part of the HD3, which the lag of the wiring adds. At tt the HD3 is -83.8 uV - 64.2j uV on the schematic and -54.3 uV - 115.9j uV extracted, and at ss_hot -96.6 uV - 108.7j uV and -73.7 uV - 184.9j uV. The drawing at the landed sizes gave 75.7 dBc at tt and 71.2 dBc at ff_hot with the core extracted, with 33 fF on each preamp output. At the top edge of the window (ss_hot, input CM 1.1 V) the core alone gives 62.3 dBc extracted and 63.3 dBc on the schematic, from ``signoff sim signoff/core.toml core_sfdr --corner ss_hot --at cm=1.1 --samples 0`` with and without ``--schematic``. The macro's rows were not run on this drawing.
+The drawing at the landed sizes gave 75.7 dBc at tt and 71.2 dBc at ff_hot with the core extracted, and the drawing with 72 um cascodes and quad 69.8 dBc to 71.1 dBc at tt, ss_cold and ff_cold and 65.9 dBc at ss_hot.
 
 The macro's feedthrough, -112 dB to -115 dB on the extracted core before the switch wells were split, comes from the wiring capacitance across each open switch. Neither the split wells, the split bleed nor the present drawing changed that capacitance much.
 

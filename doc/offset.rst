@@ -85,7 +85,7 @@ The buffer's offset is its input pair's threshold difference plus the folding so
 Split bleed
 -----------
 
-Each input device's drain carries a fixed bleed and a trimmed bleed. The fixed part is mirrored from one 8 um by 8 um finger of the tail master (1 uA at the nominal reference) through a pfet diode of 2.14 um by 15 um into four copies of 12 um by 15 um, and carries 0.44 of the input device's current at tt (4.88 uA of 11.17 uA). Because it follows ibias as the tails do, the trim only has to cover the load resistors' share, which follows the supply and the resistor corner. The trimmed part is four pfets of 20 um by 6 um on vbleed, mirrored from a diode of 5.6 um by 6 um.
+Each input device's drain carries a fixed bleed and a trimmed bleed. The fixed part is mirrored from one finger of the tail master (1 uA at the nominal reference) through a pfet diode of 2.14 um by 15 um into four copies of 12 um by 15 um, and carries 0.44 of the input device's current at tt (4.88 uA of 11.17 uA). Because it follows ibias as the tails do, the trim only has to cover the load resistors' share, which follows the supply and the resistor corner. The trimmed part is four pfets of 20 um by 6 um on vbleed, mirrored from a diode of 5.6 um by 6 um.
 
 A trimmed part of a third of the bleed must swing over a wider share of its own current than the whole bleed did, and with the old comparator, whose reference side loaded vbleed alone, that swing unbalanced the cm pair. The first cut (trims of 6.5 um by 8 um) left the preamp output cm 35 mV low at tt and 66 mV low at ss_hot. The sense side of the pair is now mirrored into vbleed (xcmload, xcmmirror) against a 1 uA sink (xcmsink, one finger of the tail master), so that the trim diode carries the sink current plus the pair's difference current. That doubles the comparator's gain and puts its balance at the sink current. The trims and their diode were then shortened to 4 um, because the 8 um diode's gate voltage (0.24 V at ss_cold) left the reference device of the cm pair in triode, and then sized to 20 um by 6 um for matching.
 
@@ -159,7 +159,7 @@ xbleedap, an, bp, bn (trimmed part)        20 by 6, four instances            co
 xbleedfixeddiode, xbleedfixedoff           2.14 by 15; 1 by 0.18              next to the fixed copies, same n-well
 xbleeddiode, xcmload, xcmmirror            5.6 by 6 each                      one n-well, same orientation, xcmload and xcmmirror
                                                                               side by side
-xbleedref, xcmsink                         8 by 8 each, one finger            with the tails, so that they match the tail master
+xbleedref, xcmsink                         one tail unit each                 with the tails, so that they match the tail master
 =========================================  =================================  =====================================================
 
 The gate area of the bleeds grows from 176 um2 to 1200 um2, with about 140 um2 more in their mirrors and 128 um2 in the two new fingers. New nets are bleed_fixed and cm_mirror, and cm_dummy is gone. The buffer is a schematic block, so its change needs no layout.

@@ -3,7 +3,7 @@ Input-side headroom over the common-mode window
 
 The preamp's input side has to fit two stacks between the input range and the rails. At the bottom of the input range the tail of each transconductor sits under the input device, so its drain-source voltage is the lowest input less the input device's VGS. At the top the input device sits under a cascode (A) or a straight quad switch (B) whose gate is at vdd, so its drain is vdd less the cascode's VGS, and the same cascode drives the preamp output at the bottom of its swing. With the 0.8 Vpp differential input, each input swings 0.2 V about its common mode, so the window of 0.9 V to 1.1 V puts the inputs between 0.7 V and 1.3 V.
 
-The preamp in spice/ and in the drawn core still has the landed sizes of the table below. The third attempt's sizes are a candidate, simulated with the core as a schematic on a study copy of the netlists (with the switched sampling wells, before the split bleed) together with the two tail-unit fingers outside the preamp that must follow it (xcmtail and xboostdiode), and they are drawn with the next redraw of the core. The last section runs the candidate again on the split-bleed netlists, with every finger of the tail master following the unit. The rows tail_headroom and input_headroom judge the landed preamp until then.
+The preamp in spice/ and in the drawn core has the third attempt's tails, input pairs and RE and the fourth attempt's cascodes and quad. The third attempt's sizes were first a candidate, simulated with the core as a schematic on a study copy of the netlists (with the switched sampling wells, before the split bleed) together with the two tail-unit fingers outside the preamp that must follow it (xcmtail and xboostdiode). Later sections run the candidate again on the split-bleed netlists, with every finger of the tail master following the unit, and change the cascodes and quad. The figures of the drawn core are in the last section.
 
 Budgets
 -------
@@ -192,16 +192,16 @@ The core is drawn at these sizes by layout/core.py, whose tails, xcmtail, xbleed
 - cm tail xcmtail: two fingers of 16 um by 4 um, to the right of the tails as before.
 - Fixed bleed reference xbleedref and trim mirror sink xcmsink: one finger of 16 um by 4 um each, at the two ends of the B p tail row as before.
 - Input pairs of A and B: nfet_01v8_lvt 50 um by 1 um each, still two units per device in the common centroid of two rows, each unit 25 um as two fingers of 12.5 um. Each unit keeps its own p-well island in the deep n-well, ringed by a p-tap that li ties to the unit's source, and the two islands of one device are joined on met3. The deep n-well, its n-well ring and n-tap ring, and the n-well strips between the islands grow with the rows.
-- Cascodes xcasp, xcasn and quad xstraightp, xstraightn, xcrossp, xcrossn: nfet_01v8 72 um by 0.5 um each, four fingers of 18 um, drains on the two inner stripes (10.44 um2) and sources on the three others, in the substrate with the p-tap rail of their strip on vss and no isolated well. The two strips stay mirrored about the axis.
+- Cascodes xcasp, xcasn and quad xstraightp, xstraightn, xcrossp, xcrossn: first drawn as nfet_01v8 72 um by 0.5 um each in four fingers of 18 um, and now nfet_01v8_lvt 6 um by 0.5 um each (fourth attempt), two fingers of 3 um about the drain, in the substrate with the p-tap rail of their strip on vss and no isolated well. The two strips stay mirrored about the axis.
 - Degeneration resistors of A and B: res_high_po 1 um wide, 537 um long, still twelve interleaved segments.
-- The routed part of the preamp outputs keeps its length. Each output carries about 60 fF of wiring against 33 fF, because the columns of the four-finger cascodes and quad couple to their neighbours (Core layout, Status).
+- Load resistors xrlp, xrln: res_high_po 1.5 um wide and 205.5 um long in place of 1 um by 137 um, for matching (doc/offset.rst), still four interleaved segments each.
+- The routed part of the preamp outputs keeps its length. With the 72 um cascodes and quad each output carried about 60 fF of wiring against 33 fF, because their long columns coupled to their neighbours, and with the 6 um lvt devices it carries about 32 fF (Core layout, Status).
 
 The tail master xdiodetail and the boost diode xboostdiode (16 um by 4 um a finger) are in the bias block, which is not drawn.
 
 Not run
 -------
 
-- Any figure with the core extracted, because the core is not drawn at these sizes.
 - The candidate without xcmtail and xboostdiode changed: every figure of the third attempt has both changed as above.
 - Mismatch (every run used --samples 0), and the power, settling, feedthrough, stability, noise, offset, wake-up and mute testbenches. Offset, stability and wake-up were run on the split-bleed netlists (last section).
 - The function testbench at ss_hot, ff_cold and ff_hot.

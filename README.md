@@ -137,7 +137,7 @@ The same decks run again with the KLU solver, from copies of their run folders w
 
 ## Design
 
-The preamp is a unity-gain pair of transconductors, each an nfet_01v8_lvt pair (40 um by 1 um) with a res_high_po degeneration resistor between split tails. The tails are eleven 8 um by 8 um fingers each, mirrored from one finger of the same size, so their output resistance stays far above the degeneration down to the bottom of the input range. Every device whose gate sits on the tail master's vbt (the tails, the master, the wake-up diode, the cm loop's tail, the fixed bleed's reference and the trim mirror's sink) is a whole number of fingers of one tail unit, defined once in spice/tail_unit.spice, which the layout script reads as well. Transconductor A feeds the loads through cascodes whose gates sit at vdd and is never switched. Transconductor B feeds them through a quad of current switches, straight in track (the two add) and crossed in hold (B cancels A). The clock driver opens the transmission gates 3.7 ns to 8.7 ns before it mutes the preamp, at both edges. Each bleed has a fixed part, mirrored from one tail finger, and a part that a slow cm loop trims so that the preamp output sits at 0.79 vdd. Both parts are drawn in common centroid. The loop closes at the core's pins (sense to trim), so that the stability bench can break it on the drawn core. The input pairs sit in isolated p-wells tied to their sources. Each sampling pfet and its dummy sit in an n-well of their own, which two small pfets tie to the preamp output in track and to vdd in hold, so the pfet has no body effect where it conducts and keeps its on-resistance at about 1 kOhm at worst over the hold window at every locked and crossed corner (doc/window_switch.rst). The hold buffers' input pairs (40 um by 2 um) and folding sources (8 um by 4 um) are sized for matching. Each block is one hand-written SPICE file in spice/. The sizes come from the tables in risetrack/sizing.
+The preamp is a unity-gain pair of transconductors, each an nfet_01v8_lvt pair (50 um by 1 um) with a res_high_po degeneration resistor between split tails. The tails are eleven 16 um by 4 um fingers each, mirrored from one finger of the same size, so that they keep their margin at the bottom of the input range with the gate area of the first design's 8 um by 8 um fingers. Every device whose gate sits on the tail master's vbt (the tails, the master, the wake-up diode, the cm loop's tail, the fixed bleed's reference and the trim mirror's sink) is a whole number of fingers of one tail unit, defined once in spice/tail_unit.spice, which the layout script reads as well. Transconductor A feeds the loads through cascodes whose gates sit at vdd and is never switched. Transconductor B feeds them through a quad of current switches, straight in track (the two add) and crossed in hold (B cancels A). The cascodes and the quad are nfet_01v8_lvt of 6 um by 0.5 um, whose low VGS leaves the input devices their drain voltage at the top of the input range and whose small gates load the preamp outputs little (doc/window_headroom.rst). The clock driver opens the transmission gates 3.7 ns to 8.7 ns before it mutes the preamp, at both edges. Each bleed has a fixed part, mirrored from one tail finger, and a part that a slow cm loop trims so that the preamp output sits at 0.79 vdd. Both parts are drawn in common centroid. The loop closes at the core's pins (sense to trim), so that the stability bench can break it on the drawn core. The input pairs sit in isolated p-wells tied to their sources. Each sampling pfet and its dummy sit in an n-well of their own, which two small pfets tie to the preamp output in track and to vdd in hold, so the pfet has no body effect where it conducts and keeps its on-resistance at about 1 kOhm at worst over the hold window at every locked and crossed corner (doc/window_switch.rst). The hold buffers' input pairs (56 um by 2.8 um), folding sources (11.2 um by 5.6 um) and mirror loads (1.4 um by 5.6 um) are sized for matching, and each buffer's output sink carries twice its folding current, so that a full-scale step in track does not make the output overshoot (doc/failures.rst). Each block is one hand-written SPICE file in spice/. The sizes come from the tables in risetrack/sizing.
 
 The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gdstk. It is 149.3 um by 209.3 um (31,242 um2) and is DRC and LVS clean as signoff runs them. Every extracted figure above is simulated with the core's extracted netlist (capacitance only, coupling kept).
 
