@@ -12,12 +12,12 @@ Features
 .. begin generated features
 .. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
 
-- Hold-mode SFDR3 of 71.2 dBc or more at 15/32 of fs and 69.9 dBc or more at 29/32 of fs, at every sign-off corner with the input common mode at 1.0 V and the drawn core extracted
-- Hold-mode SFDR3 of 67.4 dBc or more over 10 mismatch samples at tt
-- Hold-mode feedthrough of -127.7 dB or less, and -100.1 dB or less under mismatch
-- 158 uW at 250 kS/s (tt), and 147 nA or less in power-down with the clock running
+- Hold-mode SFDR3 of 69.6 dBc or more at 15/32 of fs and 65.4 dBc or more at 29/32 of fs, at every sign-off corner with the input common mode at 1.0 V and the drawn core extracted
+- Hold-mode SFDR3 of 69.8 dBc or more over 10 mismatch samples at tt
+- Hold-mode feedthrough of -130.2 dB or less, and -112.3 dB or less under mismatch
+- 178 uW at 250 kS/s (tt), and 148 nA or less in power-down with the clock running
 - Wake-up from enable to valid outputs in 13.55 us at most, with ready raised only once they are valid
-- Input common mode of 0.9 V to 1.1 V not yet held: SFDR3 reads 53.8 dBc at 0.9 V (ss_cold) and 57.3 dBc at 1.1 V (ss_hot), against 60 dBc
+- Input common mode from 0.9 V to 1.1 V, with SFDR3 of 60.3 dBc or more at its edges
 - 1.7 V to 1.9 V supply, -40 C to 85 C, one 1 uA reference current
 
 .. end generated features
@@ -100,135 +100,135 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - Netlist
    * - Held-sample error, tt (%)
      - at most 2 %
-     - 0.7233
-     - 0.7233
-     - 0.7233
+     - 1.06
+     - 1.06
+     - 1.06
      - 
      - core extracted, other blocks schematic
    * - Held-sample error (%)
      - at most 5 %
-     - 0.326
-     - 0.7233
-     - 1.623
+     - 0.5765
+     - 1.06
+     - 2.439
      - 
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3 (dBc)
      - at least 60 dBc
-     - 71.26
-     - 75.76
-     - 78.39
+     - 69.67
+     - 73.62
+     - 74.6
      - 
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3, mismatch (dBc)
      - at least 60 dBc
-     - 67.48
+     - 69.87
      - 
-     - 87.61
-     - 74.87 mean, 20.81 3-sigma, 10 samples
+     - 74.52
+     - 72.37 mean, 5.028 3-sigma, 10 samples
      - core extracted, other blocks schematic
    * - Floor of the SFDR3 record (dBc)
      - at most -80 dBc
-     - -103.2
-     - -101.2
-     - -100.1
+     - -102.2
+     - -101.5
+     - -99.88
      - 
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3, input CM 0.9 V (dBc)
      - at least 60 dBc
-     - 53.83
+     - 60.3
      - 
-     - 53.83
+     - 60.3
      - 
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3, input CM 1.1 V (dBc)
      - at least 60 dBc
-     - 57.29
+     - 64.21
      - 
-     - 57.29
+     - 64.21
      - 
      - core extracted, other blocks schematic
    * - Hold-mode SFDR3, 29/32 of fs (dBc)
      - at least 60 dBc
-     - 70
-     - 74.83
-     - 78.04
+     - 65.43
+     - 69.46
+     - 71.68
      - 
      - core extracted, other blocks schematic
    * - Floor of the undersampled record (dBc)
      - at most -80 dBc
-     - -100.9
-     - -99.56
-     - -96.24
+     - -114.1
+     - -109.9
+     - -104.1
      - 
      - core extracted, other blocks schematic
    * - Switch on-resistance over the hold window (Ohm)
      - at most 1500 Ohm
-     - 196.2
-     - 297
-     - 858.1
+     - 195.8
+     - 297.3
+     - 879.8
      - 
      - schematic sampler, a child of the core
    * - Tail VDS - VDSAT, input CM 0.9 V (V)
      - at least 0.05 V
-     - 0.09158
-     - 0.1352
-     - 0.1735
+     - 0.1293
+     - 0.1817
+     - 0.2277
      - 
      - schematic preamp and bias
    * - Input-device VDS - VDSAT, input CM 1.1 V (V)
      - at least 0.05 V
-     - 0.03882
-     - 0.1279
-     - 0.2221
+     - 0.1069
+     - 0.2123
+     - 0.3231
      - 
      - schematic preamp and bias
    * - SFDR3 of the core alone (dBc)
      - at least 60 dBc
-     - 71.21
-     - 75.7
-     - 78.23
+     - 66.06
+     - 70.06
+     - 71.37
      - 
      - core extracted
    * - Model SFDR3 against transistors (dB)
      - at most 3 dB
-     - 1.3
-     - 1.3
-     - 1.3
+     - 0.7981
+     - 0.7981
+     - 0.7981
      - 
      - model against core extracted
    * - Hold-mode feedthrough (dB)
      - at most -75 dB
-     - -130.2
-     - -128.7
-     - -127.8
+     - -132.4
+     - -131.1
+     - -130.3
      - 
      - core extracted, other blocks schematic
    * - Hold-mode feedthrough, mismatch (dB)
      - at most -75 dB
-     - -129.6
+     - -133
      - 
-     - -100.2
-     - -110.6 mean, 27.69 3-sigma, 10 samples
+     - -112.4
+     - -120.3 mean, 22.06 3-sigma, 10 samples
      - core extracted, other blocks schematic
    * - Settling error 600 ns after the hold edge (%)
      - at most 0.05 %
-     - 0.001752
-     - 0.001916
-     - 0.003709
+     - 0.001722
+     - 0.001868
+     - 0.003505
      - 
      - core extracted, other blocks schematic
    * - Mean supply power (uW)
      - at most 220 uW
-     - 158.4
-     - 158.4
-     - 158.4
+     - 178.1
+     - 178.1
+     - 178.1
      - 
      - core extracted, other blocks schematic
    * - Power-down current (nA)
      - at most 500 nA
      - 53.83
-     - 61.5
-     - 146.4
+     - 61.53
+     - 147.3
      - 
      - core extracted, other blocks schematic
    * - Wake-up time (us)
@@ -240,37 +240,37 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - core extracted, other blocks schematic
    * - Output error from ready onward (%)
      - at most 0.05 %
-     - 0.01188
-     - 0.01764
-     - 0.02368
+     - 0.01202
+     - 0.01644
+     - 0.02342
      - 
      - core extracted, other blocks schematic
    * - Phase margin (deg)
      - at least 60 deg
-     - 70.12
-     - 75.83
-     - 79.47
+     - 71.3
+     - 76.99
+     - 81.37
      - 
      - core extracted, other blocks schematic
    * - Switch open to mute (ns)
      - at least 3 and at most 10 ns
-     - 3.716
-     - 5.368
-     - 7.759
+     - 3.662
+     - 5.311
+     - 7.69
      - 
      - core extracted, other blocks schematic
    * - Switch closed to unmute (ns)
      - at least 3 and at most 10 ns
-     - 4.247
-     - 6.141
-     - 8.819
+     - 4.173
+     - 6.055
+     - 8.711
      - 
      - core extracted, other blocks schematic
    * - Input-referred noise (estimate) (uV)
      - at most 150 uV, stretch
-     - 409.3
-     - 464.8
-     - 506
+     - 432.3
+     - 485.6
+     - 509.7
      - 
      - core extracted, other blocks schematic
    * - Offset before trim (mV)
@@ -278,7 +278,7 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - 
      - 
      - 
-     - -0.1515 mean, 9.28 3-sigma, 30 samples
+     - 0.1383 mean, 9.195 3-sigma, 30 samples
      - core extracted, other blocks schematic
    * - Sequencer testbench failures
      - at most 0
@@ -375,7 +375,7 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
      - 13.55
    * - ss_hot
      - 52 ns
-     - 1.1
+     - 1.2
      - 4.05
      - 9.05
      - 9.65
@@ -431,22 +431,22 @@ The core is drawn and its area is that of its layout. The sequencer's block is t
      - Area (um2)
      - Source
    * - core (preamp, switches, hold capacitors)
-     - 31,242
+     - 38,401
      - drawn
    * - sequencer
      - 1,600
      - routed by the flow, 40 um by 40 um with 294 um2 of cells
    * - buffer x 2
-     - 9,695
-     - estimate, device area times 2.1 as in the drawn core
+     - 14,282
+     - estimate, device area times 2.5 as in the drawn core
    * - clock_driver
-     - 297
-     - estimate, device area times 2.1 as in the drawn core
+     - 436
+     - estimate, device area times 2.5 as in the drawn core
    * - bias
-     - 7,378
-     - estimate, device area times 2.1 as in the drawn core
+     - 8,718
+     - estimate, device area times 2.5 as in the drawn core
    * - total
-     - 50,212
+     - 63,438
      - drawn, routed and estimated parts together
 
 .. end generated area

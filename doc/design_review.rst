@@ -85,8 +85,8 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR15
      - The input common-mode range was narrow and stated nowhere. With the core extracted, SFDR3 read 55.2 dBc at input CM 0.9 V at ss_cold (tail VDS 0.171 V at the bottom of the input range) and 56.9 dBc at CM 1.1 V at ss_hot (input-device VDS about 0.11 V at the top).
      - serious
-     - Design window of input CM 0.9 V to 1.1 V and ibias 0.9 uA to 1.1 uA. Own rows sfdr3_cm_low (ss_cold, CM 0.9 V) and sfdr3_cm_high (ss_hot, CM 1.1 V) at 60 dBc. The headroom testbench and its rows tail_headroom and input_headroom (50 mV each) are built as a study, and the sizes that meet them are not taken yet, because they cost 3.6 dB at nominal CM and miss 60 dBc in the second zone at the window's edges (doc/window_headroom.rst). Not built yet: the preamp change and its layout, listed in signoff/pending.
-     - rows sfdr3_cm_low and sfdr3_cm_high (pending); ``make window``
+     - Design window of input CM 0.9 V to 1.1 V and ibias 0.9 uA to 1.1 uA. Own rows sfdr3_cm_low (ss_cold, CM 0.9 V) and sfdr3_cm_high (ss_hot, CM 1.1 V) at 60 dBc. The headroom testbench and its rows tail_headroom and input_headroom (50 mV each). The core is drawn with tails of a 16 um by 4 um unit, 50 um input pairs, RE of 537 um and cascodes and quad of 6 um nfet_01v8_lvt (doc/window_headroom.rst, four attempts), and with it the edges read 60.3 dBc and 64.2 dBc and the input devices keep 107 mV at ss_hot.
+     - rows sfdr3_cm_low, sfdr3_cm_high, tail_headroom and input_headroom; ``make window``
    * - DR16
      - The transmission gate worked at its knee at the bottom of the hold window: the switch bench gave 2.21 kOhm at ss_cold and 3.49 kOhm at sf, 1.7 V, -40 C, and undersampled at 29/32 of fs SFDR3 read 65.5 dBc at ss_cold and 59.3 dBc at sf_cold_low_rc (schematic). A failure note claimed under 1.1 kOhm.
      - serious
@@ -130,12 +130,12 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR24
      - At 1.7 V and -40 C the hold window must carry the swing at the held gain, the top budget and half the 3-sigma offset, and closes only with a smaller offset and gain error; mismatch was drawn at tt only.
      - serious
-     - The switch's knee no longer bounds the window's bottom (1001 Ohm at worst over the hold window of DR31, sf_cold_1v7). The offset is 9.23 mV 3-sigma about a mean of -0.18 mV at tt with the split bleed drawn. ``make window-mismatch`` draws 10 samples in both zones at ss_cold and sf_cold_low_rc. The held gain spreads from -3.12 % to +0.58 % over the corners, outside the window's +-1 %, which stands in the pending list.
+     - The switch's knee no longer bounds the window's bottom (1001 Ohm at worst over the hold window of DR31, sf_cold_1v7). The offset is 9.20 mV 3-sigma about a mean of 0.14 mV at tt with the split bleed and the window's preamp drawn. ``make window-mismatch`` draws 10 samples in both zones at ss_cold and sf_cold_low_rc. The held gain spreads from -4.76 % to +1.08 % over the corners, outside the window's +-1 %, which stands in the pending list.
      - ``make window-mismatch``, recorded in doc/window.rst
    * - DR25
      - The cm loop's trimmed part of a split bleed must span 0 to about 40 % of the bleed over the window, and the named groups explained only part of the offset.
      - serious
-     - The offset was broken down by every device group on the schematic core (27.8 mV of 31.7 mV, correlation 0.998 with signoff's 30 draws). The split bleed (fixed part mirrored from the tail master, trimmed part 26 % to 39 % of the bleed over the locked and crossed corners at both ends of the window) is drawn in common centroid and gives 9.23 mV 3-sigma at tt with the core extracted.
+     - The offset was broken down by every device group on the schematic core (27.8 mV of 31.7 mV, correlation 0.998 with signoff's 30 draws). The split bleed (fixed part mirrored from the tail master, trimmed part 26 % to 39 % of the bleed over the locked and crossed corners at both ends of the window) is drawn in common centroid and gives 9.20 mV 3-sigma at tt with the core extracted and the window's preamp, whose tails the larger hold-buffer devices and load resistors offset (doc/offset.rst).
      - ``make offset-breakdown``; offset and stability benches
    * - DR26
      - The assembled macro would be checked nowhere, and coupling between its wires is seen in no extraction.

@@ -164,6 +164,41 @@ xbleedref, xcmsink                         one tail unit each                 wi
 
 The gate area of the bleeds grows from 176 um2 to 1200 um2, with about 140 um2 more in their mirrors and 128 um2 in the two new fingers. New nets are bleed_fixed and cm_mirror, and cm_dummy is gone. The buffer is a schematic block, so its change needs no layout.
 
+The window's preamp
+-------------------
+
+The preamp of the operating window (doc/window_headroom.rst) draws its tails from a 16 um by 4 um unit in place of 8 um by 8 um. At the same gate area the tails run at a higher gm/ID, so their current mismatch grows, and their share of the offset rose from 5.81 mV to 7.29 mV. A longer unit (16 um by 6 um) brought it back to 5.63 mV but cost the bottom edge of the window 6 dB in the second zone (doc/failures.rst), so the unit stays and the offset is taken back elsewhere, at matching area only:
+
+=====================================  ==============================  ==============================
+devices                                before                          now
+=====================================  ==============================  ==============================
+buffer input pairs                     40 um by 2 um                   56 um by 2.8 um (same W/L)
+buffer folding sources and diode       8 um by 4 um                    11.2 um by 5.6 um (same W/L)
+buffer mirror loads                    1 um by 4 um                    1.4 um by 5.6 um (same W/L)
+load resistors RL                      1 um by 137 um                  1.5 um by 205.5 um
+=====================================  ==============================  ==============================
+
+The larger buffer devices cost phase margin at ff_hot (69.3 deg with the input pairs alone, against 72.4 deg), which the output sink of the hold-buffer fix (doc/failures.rst) gave back: with the nulling resistor unchanged at 55 um the buffer keeps at least 81.4 deg at every corner on the extracted core. The breakdown from ``make offset-breakdown`` on the schematic core at tt, with the cascodes and quad of the fourth attempt:
+
+================================  ===========  ======================================
+group                             3-sigma mV   largest element (mV per sigma)
+================================  ===========  ======================================
+preamp tails                      7.28         xb.xtailp, 1.214
+bleeds, trimmed part              4.08         xbleedbp, 0.681
+buffer input pairs                2.63         xbufferp.xinp, 0.438
+bleeds, fixed part                2.55         xbleedfixedbp, 0.426
+preamp input pairs                2.28         xb.xinp, 0.379
+RL                                1.76         xrlp, 0.405
+buffer folding sources            1.72         xbufferp.xsourcep1, 0.129
+buffer mirror loads               1.59         xbuffern.xmirroro, 0.265
+buffer cascodes                   0.38
+TG, dummies, hold capacitors      0.29
+cascodes and quad                 0.20
+total                             9.86
+================================  ===========  ======================================
+
+The sum equals the landed design's 9.86 mV, with the tails now the largest group by far. The sign-off's 30 samples with the core extracted give a mean of 0.14 mV and a 3-sigma of 9.20 mV, so the row's bounds lie at -9.06 mV and 9.33 mV. Every change of device count or model moves the later mismatch draws of the same seeds. On the first drawing of the candidate (72 um cascodes and quad) the same row read 10.01 mV at its upper bound with the hold buffer's sink at five units and 10.66 mV with it at ten, and the fourth attempt's study saw 10.02 mV and 11.13 mV over two seeds on the schematic (doc/window_headroom.rst). So the row is met with about 0.7 mV of margin against the draws, and a further step on the offset must come from the tails or the trimmed bleeds.
+
 Not run
 -------
 

@@ -487,3 +487,20 @@ Netlist changes of the kept attempt, against the netlists of this branch:
 Not run for the fourth attempt: any figure with the core extracted, mismatch in the sfdr records (every record used --samples 0), the wake-up testbench, noise and power at corners other than tt, offset over more than two seeds, the function testbench at ss_hot, ff_cold and ff_hot, the bottom edge at the crossed corners, the headroom testbench at the crossed corners, references other than 0.9 uA at sf_hot_1v7, and an RE trim for the held gain.
 
 The fourth attempt closes the limit at the top edge on the schematic, by 0.7 dB at least (sf_hot_1v7, second zone), but not the aim of 63 dBc, and its offset draws miss the stretch limit. The diagnosis shows why more cannot come from sizing the devices above the input pairs. The input devices and the cascodes share about 0.26 V at 1.7 V and hot and each wants about 0.1 V more, while the output CM is held by the hold window. Closing the aim needs more height in that stack or a preamp with no series device above the input pairs.
+
+The drawn core
+--------------
+
+The core is drawn with the third attempt's tails, input pairs and RE and the fourth attempt's cascodes and quad, with load resistors of 1.5 um by 205.5 um (doc/offset.rst), and the macro's buffers and clock driver as described in doc/failures.rst. The figures below are from ``signoff run signoff/risetrack.toml`` with the core extracted, in dBc with the third-harmonic phasor in uV. The column "72 um" is the same run on the first drawing of the candidate, whose cascodes and quad were nfet_01v8 of 72 um in four fingers, and the column "landed" the design before the candidate (README of the previous step).
+
+===========================  ======================  ======================  ======================
+row                          landed                  72 um                   drawn
+===========================  ======================  ======================  ======================
+sfdr3_cm_low, ss_cold        53.8                    59.2 (+441, -38j)       60.3 (+393, +3j)
+sfdr3_cm_high, ss_hot        57.3                    62.6 (-194, -215j)      64.2 (-187, -151j)
+sfdr3, ss_hot, CM 1.0 V      72.2                    66.3 (-66, -177j)       69.7 (-62, -113j)
+undersampled, ss_hot         70.1                    61.6 (-75, -313j)       65.4 (-70, -196j)
+input_headroom (mV)          38.8                    104                     107
+===========================  ======================  ======================  ======================
+
+The bottom edge meets its limit by 0.3 dB. Run again with the tolerances ten times tighter (``signoff sim build/converge/risetrack.toml sfdr --corner ss_cold --at cm=0.9 --samples 0``, the configuration that ``make converge`` writes), it reads 60.27 dBc, so the figure has converged. Its in-phase part (+393 uV) is the tails' drain dependence of the earlier sections, and on the schematic it reads 61.9 dBc, so the extraction costs about 1.6 dB there. The cascode margin that the headroom testbench prints is -1.4 mV at ff_hot, where the 6 um lvt cascodes leave saturation at the bottom of the output swing at CM 1.1 V, and SFDR3 there reads 70.2 dBc on the schematic (fourth attempt). The window's records at every corner are in doc/window.rst.

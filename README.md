@@ -16,61 +16,61 @@ risetrack is a differential track-and-hold hard macro for the 10-bit SAR ADC of 
 
 ## Results
 
-``signoff run signoff/risetrack.toml`` ends SIGNOFF OPEN: every locked row is met, the second Nyquist zone included, and the four planted faults are caught, but three of the project's own rows for the operating window stand in signoff/pending (SFDR3 at input CM 0.9 V and 1.1 V, and the input devices' headroom). ``signoff run signoff/core.toml`` ends SIGNOFF PASS. The stretch rows are printed and gate nothing. The rows of the buffer, the clock driver and the bias block drawn alone are locked and stand in signoff/pending until those blocks are drawn. Every figure below is from the clean-clone run of .ci/run described under CI time, with the drawn core simulated from its extracted netlist (capacitance only, coupling kept) and the buffers, clock driver, bias and routed sequencer from their netlists with estimated wire loads, at reltol 1e-5, vntol 1e-9 and abstol 1e-15. signoff's own table labels these runs "schematic", because the other blocks are not drawn. The switch and headroom rows simulate schematic children of the drawn core. The model column comes from the sign-off's model bench at tt, the behavioural model fitted to block runs of the same extracted core. ``make model``, which fits it at every corner, was not run again in this step.
+``signoff run signoff/risetrack.toml`` ends SIGNOFF PASS: every locked row is met, the second Nyquist zone included, every own row of the operating window is met with the core drawn at the window's sizes, and the four planted faults are caught. ``signoff run signoff/core.toml`` ends SIGNOFF PASS. The stretch rows are printed and gate nothing. The rows of the buffer, the clock driver and the bias block drawn alone are locked and stand in signoff/pending until those blocks are drawn, with the window's records and targets that are still short (signoff/pending). Every figure below is from the clean-clone run of .ci/run described under CI time, with the drawn core simulated from its extracted netlist (capacitance only, coupling kept) and the buffers, clock driver, bias and routed sequencer from their netlists with estimated wire loads, at reltol 1e-5, vntol 1e-9 and abstol 1e-15. signoff's own table labels these runs "schematic", because the other blocks are not drawn. The switch and headroom rows simulate schematic children of the drawn core. The model column comes from the sign-off's model bench at tt, the behavioural model fitted to block runs of the same extracted core. ``make model``, which fits it at every corner, was not run again in this step.
 
 | row: figure | limit | model, tt | extracted, tt | extracted, worst | status |
 |---|---|---|---|---|---|
-| function: sample_error_pct | 2 % at tt, 5 % at every corner | | 0.72 % | 1.62 % (ff_hot) | met |
-| sfdr: sfdr3_dbc | at least 60 dBc | 77.1 dBc | 75.8 dBc | 71.3 dBc (ff_hot) | met |
-| undersampled: sfdr3_dbc, 29/32 of fs | at least 60 dBc | 73.7 dBc | 74.8 dBc | 70.0 dBc (ff_hot) | met |
-| sfdr and undersampled: floor_dbc (own rows) | at most -80 dBc | | -101.2 dBc, -99.6 dBc | -100.1 dBc (ss_hot), -96.2 dBc (ss_cold) | met |
-| sfdr, 10 mismatch samples at tt (own row) | at least 60 dBc | | | 67.5 dBc | met |
-| sfdr at input CM 0.9 V, ss_cold (own row) | at least 60 dBc | | | 53.8 dBc | unmet, pending |
-| sfdr at input CM 1.1 V, ss_hot (own row) | at least 60 dBc | | | 57.3 dBc | unmet, pending |
-| switch: ron_max_ohm (own row, schematic sampler) | at most 1500 Ohm | | 297 Ohm | 858 Ohm (ss_cold) | met |
-| headroom: tail_margin_v (own row, schematic preamp, least over 0.9 to 1.1 uA) | at least 50 mV | | 135 mV | 91.6 mV (ss_cold) | met |
-| headroom: input_margin_v (own row, schematic preamp, least over 0.9 to 1.1 uA) | at least 50 mV | | 128 mV | 38.8 mV (ss_hot) | unmet, pending |
-| model: sfdr3_error_db | at most 3 dB at tt | 1.30 dB (1.13 dB on the undersampled record) | | | met |
-| feedthrough: feedthrough_db | at most -75 dB | -129.1 dB | -128.7 dB | -127.8 dB (ss_cold) | met |
-| feedthrough, 10 mismatch samples at tt | at most -75 dB (stretch -85 dB) | | | -100.2 dB | met |
-| settling: error_pct | at most 0.05 % | 0.0081 % | 0.0019 % | 0.0037 % (ff_hot) | met |
-| power: power_uw | at most 220 uW at tt | | 158.4 uW | | met |
-| powerdown: current_na, clock running | at most 500 nA | | 61.5 nA | 146.4 nA (ff_hot) | met |
+| function: sample_error_pct | 2 % at tt, 5 % at every corner | | 1.06 % | 2.44 % (ff_hot) | met |
+| sfdr: sfdr3_dbc | at least 60 dBc | 72.8 dBc | 73.6 dBc | 69.7 dBc (ss_hot) | met |
+| undersampled: sfdr3_dbc, 29/32 of fs | at least 60 dBc | 67.8 dBc | 69.5 dBc | 65.4 dBc (ss_hot) | met |
+| sfdr and undersampled: floor_dbc (own rows) | at most -80 dBc | | -101.5 dBc, -109.9 dBc | -99.9 dBc (ss_cold), -104.1 dBc (ff_cold) | met |
+| sfdr, 10 mismatch samples at tt (own row) | at least 60 dBc | | | 69.9 dBc | met |
+| sfdr at input CM 0.9 V, ss_cold (own row) | at least 60 dBc | | | 60.3 dBc (60.27 dBc at tolerances ten times tighter) | met |
+| sfdr at input CM 1.1 V, ss_hot (own row) | at least 60 dBc | | | 64.2 dBc | met |
+| switch: ron_max_ohm (own row, schematic sampler) | at most 1500 Ohm | | 297 Ohm | 880 Ohm (ss_cold) | met |
+| headroom: tail_margin_v (own row, schematic preamp, least over 0.9 to 1.1 uA) | at least 50 mV | | 182 mV | 129 mV (ss_cold) | met |
+| headroom: input_margin_v (own row, schematic preamp, least over 0.9 to 1.1 uA) | at least 50 mV | | 212 mV | 107 mV (ss_hot) | met |
+| model: sfdr3_error_db | at most 3 dB at tt | 0.80 dB (1.68 dB on the undersampled record) | | | met |
+| feedthrough: feedthrough_db | at most -75 dB | -131.1 dB | -131.1 dB | -130.3 dB (ss_cold) | met |
+| feedthrough, 10 mismatch samples at tt | at most -75 dB (stretch -85 dB) | | | -112.4 dB | met |
+| settling: error_pct | at most 0.05 % | 0.0000003 % | 0.0019 % | 0.0035 % (ff_hot) | met |
+| power: power_uw | at most 220 uW at tt | | 178.1 uW | | met |
+| powerdown: current_na, clock running | at most 500 nA | | 61.5 nA | 147.3 nA (ff_hot) | met |
 | wakeup: wakeup_us | at most 16 us | | 13.55 us | 13.55 us | met |
-| wakeup: ready_early_error_pct (own row) | at most 0.05 % | | 0.018 % | 0.024 % (ss_cold) | met |
-| stability: phase_margin_deg | at least 60 deg | | 75.8 deg | 70.1 deg (ss_cold) | met |
-| mute: mute_lag_hold_ns, mute_lag_track_ns (own rows) | 3 ns to 10 ns | | 5.37 ns, 6.14 ns | 3.72 ns (ff_cold) to 8.82 ns (ss_hot) | met |
+| wakeup: ready_early_error_pct (own row) | at most 0.05 % | | 0.016 % | 0.023 % (ss_cold) | met |
+| stability: phase_margin_deg | at least 60 deg | | 77.0 deg | 71.3 deg (ss_cold) | met |
+| mute: mute_lag_hold_ns, mute_lag_track_ns (own rows) | 3 ns to 10 ns | | 5.31 ns, 6.06 ns | 3.66 ns (ff_cold) to 8.71 ns (ss_hot) | met |
 | sequencer: failures | 0 | | 0 (RTL in Icarus) | | met |
 | flow: slack_slow_ns, slack_fast_ns, violations | at least 0 ns, at least 0 ns, 0 | | 0.663 ns, 0.166 ns, 0 (routed, 5 % derate) | | met |
-| offset: offset_mv, 30 samples at tt (own stretch row) | 3-sigma within -10 mV to 10 mV | | | -9.43 mV to 9.13 mV (mean -0.15 mV, 3-sigma 9.28 mV) | met, stretch |
-| noise: input_noise_uvrms (estimate) | at most 150 uV (stretch) | 495 uV | 465 uV | 506 uV (ff_hot) | unmet, stretch |
+| offset: offset_mv, 30 samples at tt (own stretch row) | 3-sigma within -10 mV to 10 mV | | | -9.06 mV to 9.33 mV (mean 0.14 mV, 3-sigma 9.20 mV) | met, stretch |
+| noise: input_noise_uvrms (estimate) | at most 150 uV (stretch) | 520 uV | 486 uV | 510 uV (ff_hot) | unmet, stretch |
 
 Per corner, extracted (tt 1.8 V 27 C; ss 1.7 V with high R and C; ff 1.9 V with low R and C):
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function (%) | at most 5 | 0.72 | 0.33 | 0.80 | 0.63 | 1.62 |
-| held gain error (%) | | -1.35 | 0.58 | -1.49 | -1.14 | -3.12 |
-| sfdr3 (dBc) | at least 60 | 75.8 | 78.4 | 72.2 | 73.4 | 71.3 |
-| undersampled sfdr3 (dBc) | at least 60 | 74.8 | 78.0 | 70.1 | 73.1 | 70.0 |
-| sfdr floor (dBc) | at most -80 | -101.2 | -100.3 | -100.1 | -102.3 | -103.2 |
-| switch on-resistance (Ohm) | at most 1500 | 297 | 858 | 373 | 232 | 196 |
-| tail headroom, input headroom (mV) | at least 50 | 135, 128 | 91.6, 69.8 | 129, 38.8 | 135, 222 | 173, 187 |
-| feedthrough (dB) | at most -75 | -128.7 | -127.8 | -128.7 | -129.0 | -130.2 |
-| settling (%) | at most 0.05 | 0.0019 | 0.0018 | 0.0024 | 0.0021 | 0.0037 |
-| powerdown (nA) | at most 500 | 61.5 | 53.8 | 58.0 | 66.4 | 146.4 |
+| function (%) | at most 5 | 1.06 | 0.58 | 0.92 | 1.15 | 2.44 |
+| held gain error (%) | | -2.03 | 1.08 | -1.74 | -2.19 | -4.76 |
+| sfdr3 (dBc) | at least 60 | 73.6 | 73.7 | 69.7 | 74.6 | 69.8 |
+| undersampled sfdr3 (dBc) | at least 60 | 69.5 | 70.4 | 65.4 | 71.7 | 66.1 |
+| sfdr floor (dBc) | at most -80 | -101.5 | -99.9 | -101.9 | -100.8 | -102.2 |
+| switch on-resistance (Ohm) | at most 1500 | 297 | 880 | 375 | 232 | 196 |
+| tail headroom, input headroom (mV) | at least 50 | 182, 212 | 129, 149 | 183, 107 | 173, 323 | 228, 276 |
+| feedthrough (dB) | at most -75 | -131.1 | -130.3 | -131.5 | -131.0 | -132.4 |
+| settling (%) | at most 0.05 | 0.0019 | 0.0017 | 0.0023 | 0.0020 | 0.0035 |
+| powerdown (nA) | at most 500 | 61.5 | 53.8 | 58.4 | 66.4 | 147.3 |
 | wakeup (us) | at most 16 | 13.55 | 13.55 | 13.55 | 13.55 | 13.55 |
-| wakeup_ready_valid (%) | at most 0.05 | 0.018 | 0.024 | 0.023 | 0.012 | 0.019 |
-| stability (deg) | at least 60 | 75.8 | 70.1 | 73.7 | 79.5 | 72.4 |
-| noise (uV, stretch) | at most 150 | 465 | 409 | 475 | 415 | 506 |
+| wakeup_ready_valid (%) | at most 0.05 | 0.016 | 0.023 | 0.021 | 0.012 | 0.016 |
+| stability (deg) | at least 60 | 77.0 | 71.3 | 74.6 | 81.3 | 81.4 |
+| noise (uV, stretch) | at most 150 | 486 | 432 | 467 | 439 | 510 |
 
-The drawn core alone, from ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC and LVS clean, 60 devices, area 31,242 um2), gives core_sfdr3 of 75.7 dBc at tt, 78.2 dBc at ss_cold, 72.3 dBc at ss_hot, 73.4 dBc at ff_cold and 71.2 dBc at ff_hot on the hold nodes, against a limit of 60 dBc. core_sfdr takes its clocks from the clock driver and its bias from the bias block, and the macro carries 50 fF on each clock line and 20 fF on each hold node until they are drawn.
+The drawn core alone, from ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC and LVS clean, 60 devices, area 36,363 um2), gives core_sfdr3 of 73.4 dBc at tt, 73.4 dBc at ss_cold, 69.3 dBc at ss_hot, 74.4 dBc at ff_cold and 69.6 dBc at ff_hot on the hold nodes, against a limit of 60 dBc. core_sfdr takes its clocks from the clock driver and its bias from the bias block, and the macro carries 50 fF on each clock line and 20 fF on each hold node until they are drawn.
 
-The operating window is not closed. At the edges of the input common mode SFDR3 falls to 53.8 dBc (ss_cold, 0.9 V) and 57.3 dBc (ss_hot, 1.1 V), and at the crossed corners of least margin with CM 1.1 V to 51.9 dBc to 59.1 dBc in both zones (ff_hot_1v7 least), while at CM 0.9 V they read 65.3 dBc or more (``make window``, doc/window.rst). The headroom candidate of doc/window_headroom.rst, run again on the split-bleed netlists with every finger of the tail master on its unit, keeps the preamp output common mode in place and meets 60 dBc at the two locked edges and at sf_cold_low_rc in both zones on the schematic, by 0.6 dB at least, but reads 58.6 dBc and 59.3 dBc in the second zone at sf_hot_1v7 and ff_hot_1v7 with CM 1.1 V. So it does not close the top edge at the crossed corners and is not drawn. The switch now judges the hold window of its corner (the held common mode and gain solved from the schematic preamp, with half the 3-sigma offset and 20 mV on each side) and reads 858 Ohm at worst over the locked corners and 1001 Ohm over the crossed ones (sf_cold_1v7), and the headroom rows take the least margin over references of 0.9 uA to 1.1 uA. The held gain spreads from -3.12 % (ff_hot) to +0.58 % (ss_cold), against the window's budget of +-1 %, which is listed in signoff/pending.
+The core is now drawn with the headroom candidate's tails (eleven fingers of a 16 um by 4 um unit), 50 um input pairs and RE of 537 um, and with the fourth attempt's cascodes and quad, nfet_01v8_lvt of 6 um by 0.5 um (doc/window_headroom.rst). At the edges of the input common mode SFDR3 reads 60.3 dBc (ss_cold, 0.9 V, 60.27 dBc at tolerances ten times tighter) and 64.2 dBc (ss_hot, 1.1 V), where the landed design read 53.8 dBc and 57.3 dBc, and the input devices keep 107 mV of margin at the top of the window (38.8 mV before). The bottom edge meets its limit by 0.3 dB only, and the aim of 63 dBc is not reached there. The window's records outside CI (``make window``, ``make window-mismatch``) are in doc/window.rst. The held gain spreads from -4.76 % (ff_hot) to +1.08 % (ss_cold), against the window's budget of +-1 %, which is listed in signoff/pending.
 
-The offset's stretch row is met: 3-sigma from -9.43 mV to 9.13 mV over 30 samples at tt with the core extracted. The worst of the ten mismatch samples of SFDR3 at tt reads 67.5 dBc, against 64.5 dBc in the previous sign-off. Neither change comes from the circuit. Since every finger of the tail master takes its size from the tail unit as an expression, the schematic master and wake-up diode sit in another model bin of the kit, whose mismatch draws differ with the same seeds (doc/failures.rst). On the netlists before the tail unit the worst sample read 64.45 dBc at the print step and 64.53 dBc at the maximum step, and the offset -9.41 mV to 9.05 mV at both. The new references of the split bleed add about 8 uW, so power is 158.4 uW at tt.
+The offset's stretch row is met: 3-sigma from -9.06 mV to 9.33 mV over 30 samples at tt with the core extracted. The candidate's tails carry more of the offset than the old ones, which the hold buffers' larger input pairs, folding sources and mirror loads and the 1.5 um wide load resistors take back (doc/offset.rst). The worst of the ten mismatch samples of SFDR3 at tt reads 69.9 dBc. With the redrawn core one sample first read 39.7 dBc, because the hold buffer's output overshot at each full-scale step in track, and every buffer's sink now carries twice its folding current (doc/failures.rst). That costs about 20 uW, so power is 178.1 uW at tt.
 
-The model reads within 1.30 dB of the transistors at tt on the sfdr record and within 1.13 dB on the undersampled record, against an aim of 1 dB. Its settling figure comes from a single-pole buffer and reads higher than the transistors' at tt.
+The model reads within 0.80 dB of the transistors at tt on the sfdr record and within 1.68 dB on the undersampled record, against an aim of 1 dB. Its settling figure comes from a single-pole buffer and reads lower than the transistors' at tt.
 
 The noise figure is an estimate from .noise in track (hold nodes) and in hold (outputs), integrated from 1 kHz, with kT/C, because ngspice has no periodic noise analysis. On the extracted core the feedthrough lies 50 dB under its limit.
 
@@ -139,7 +139,7 @@ The same decks run again with the KLU solver, from copies of their run folders w
 
 The preamp is a unity-gain pair of transconductors, each an nfet_01v8_lvt pair (50 um by 1 um) with a res_high_po degeneration resistor between split tails. The tails are eleven 16 um by 4 um fingers each, mirrored from one finger of the same size, so that they keep their margin at the bottom of the input range with the gate area of the first design's 8 um by 8 um fingers. Every device whose gate sits on the tail master's vbt (the tails, the master, the wake-up diode, the cm loop's tail, the fixed bleed's reference and the trim mirror's sink) is a whole number of fingers of one tail unit, defined once in spice/tail_unit.spice, which the layout script reads as well. Transconductor A feeds the loads through cascodes whose gates sit at vdd and is never switched. Transconductor B feeds them through a quad of current switches, straight in track (the two add) and crossed in hold (B cancels A). The cascodes and the quad are nfet_01v8_lvt of 6 um by 0.5 um, whose low VGS leaves the input devices their drain voltage at the top of the input range and whose small gates load the preamp outputs little (doc/window_headroom.rst). The clock driver opens the transmission gates 3.7 ns to 8.7 ns before it mutes the preamp, at both edges. Each bleed has a fixed part, mirrored from one tail finger, and a part that a slow cm loop trims so that the preamp output sits at 0.79 vdd. Both parts are drawn in common centroid. The loop closes at the core's pins (sense to trim), so that the stability bench can break it on the drawn core. The input pairs sit in isolated p-wells tied to their sources. Each sampling pfet and its dummy sit in an n-well of their own, which two small pfets tie to the preamp output in track and to vdd in hold, so the pfet has no body effect where it conducts and keeps its on-resistance at about 1 kOhm at worst over the hold window at every locked and crossed corner (doc/window_switch.rst). The hold buffers' input pairs (56 um by 2.8 um), folding sources (11.2 um by 5.6 um) and mirror loads (1.4 um by 5.6 um) are sized for matching, and each buffer's output sink carries twice its folding current, so that a full-scale step in track does not make the output overshoot (doc/failures.rst). Each block is one hand-written SPICE file in spice/. The sizes come from the tables in risetrack/sizing.
 
-The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gdstk. It is 149.3 um by 209.3 um (31,242 um2) and is DRC and LVS clean as signoff runs them. Every extracted figure above is simulated with the core's extracted netlist (capacitance only, coupling kept).
+The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gdstk. It is 149.3 um by 243.6 um (36,363 um2) and is DRC and LVS clean as signoff runs them. Every extracted figure above is simulated with the core's extracted netlist (capacitance only, coupling kept).
 
 ![Drawn core, from layout/plot.py](doc/core_layout.png)
 
