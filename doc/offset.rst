@@ -178,7 +178,7 @@ buffer mirror loads                    1 um by 4 um                    1.4 um by
 load resistors RL                      1 um by 137 um                  1.5 um by 205.5 um
 =====================================  ==============================  ==============================
 
-The larger buffer devices cost phase margin at ff_hot (69.3 deg with the input pairs alone, against 72.4 deg), which the output sink of the hold-buffer fix (doc/failures.rst) gave back: with the nulling resistor unchanged at 55 um the buffer keeps at least 81.4 deg at every corner on the extracted core. The breakdown from ``make offset-breakdown`` on the schematic core at tt, with the cascodes and quad of the fourth attempt:
+The larger buffer devices cost phase margin at ff_hot (69.3 deg with the input pairs alone, against 72.4 deg), which the output sink of the hold-buffer fix (doc/failures.rst) gave back. With the doubled sink the nulling resistor was swept on the stability bench (55 um, 45 um and 70 um). At 70 um the buffer's margin fell to 58.7 deg at ss_cold, and at 55 um it was 89.6 deg at worst. The netlist carries 45 um, where the buffer keeps 81.4 deg at worst (ff_hot) on the extracted core. That value is what every record of this step ran with, although 55 um was meant to be kept, and 55 um was not run through the records. The breakdown from ``make offset-breakdown`` on the schematic core at tt, with the cascodes and quad of the fourth attempt:
 
 ================================  ===========  ======================================
 group                             3-sigma mV   largest element (mV per sigma)

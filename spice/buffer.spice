@@ -56,7 +56,7 @@ xsink9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 xsink10 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsink1
 
 * miller compensation with nulling resistor
-xnull stage1 miller vss sky130_fd_pr__res_high_po w=1 l=45 $ about 23 kohm, zero in the left half-plane that gives back the margin the larger pair and sources took at ff_hot
+xnull stage1 miller vss sky130_fd_pr__res_high_po w=1 l=45 $ about 15 kohm, zero in the left half-plane; at 70 um the margin fell to 59 deg at ss_cold with the doubled sink
 xmiller miller out sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.45 pf, first-stage noise falls as it grows, unity gain near 4.5 mhz at tt
 
 * power-down clamp of the second stage gate
