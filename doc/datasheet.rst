@@ -184,9 +184,9 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - schematic preamp and bias
    * - SFDR3 of the core alone (dBc)
      - at least 60 dBc
-     - 66.06
-     - 70.06
-     - 71.37
+     - 69.34
+     - 73.39
+     - 74.43
      - 
      - core extracted
    * - Model SFDR3 against transistors (dB)
@@ -431,22 +431,22 @@ The core is drawn and its area is that of its layout. The sequencer's block is t
      - Area (um2)
      - Source
    * - core (preamp, switches, hold capacitors)
-     - 38,401
+     - 36,363
      - drawn
    * - sequencer
      - 1,600
      - routed by the flow, 40 um by 40 um with 294 um2 of cells
    * - buffer x 2
-     - 14,282
-     - estimate, device area times 2.5 as in the drawn core
+     - 13,524
+     - estimate, device area times 2.3 as in the drawn core
    * - clock_driver
-     - 436
-     - estimate, device area times 2.5 as in the drawn core
+     - 413
+     - estimate, device area times 2.3 as in the drawn core
    * - bias
-     - 8,718
-     - estimate, device area times 2.5 as in the drawn core
+     - 8,255
+     - estimate, device area times 2.3 as in the drawn core
    * - total
-     - 63,438
+     - 60,155
      - drawn, routed and estimated parts together
 
 .. end generated area

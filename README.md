@@ -78,22 +78,22 @@ The power-down figure is taken with the clock running. Run alone at tt in an ear
 
 ### CI time
 
-The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 23.5 minutes (1412 s, exit 0) for the whole of .ci/run on commit aafc334, and 152 CPU-minutes (user and system time of .ci/run and everything it started). That is under the 25 minutes asked of this step, but over its aims of 20 minutes and 130 CPU-minutes. ``make test`` runs pytest (21 s), the core's sign-off (DRC, LVS, extraction and core_sfdr, done after 163 s) and the sequencer's flow (143 s) side by side, then the macro's sign-off as soon as the flow has written the sequencer's netlist. The macro's rows took 1072 s and its faults 183 s, of which the short-degeneration fault's function run at tt is nearly all. The tree of commit c2d5f16, which differs only in running pytest before the sign-offs, took 25.1 minutes (1504 s, 164 CPU-minutes), and the window's first landing 33.3 minutes (227 CPU-minutes). A last clean clone of commit 7bc70ff, whose later changes touch only documents, gave the same figures in 22.1 minutes (1324 s, 146 CPU-minutes).
+The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 28.7 minutes (1721 s, exit 0) for the whole of .ci/run on commit f40b737, and 195 CPU-minutes (user and system time of .ci/run and everything it started). Later commits change only comments and documents. That meets the 30 minutes on 8 cores, but misses the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores, and it stands in signoff/pending. The last clean clone of the previous step (commit 7bc70ff) took 22.1 minutes and 146 CPU-minutes. ``make test`` runs pytest (24 s), the core's sign-off (178 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1364 s and its faults 201 s.
 
-The macro's rows ran 138 minutes of single-thread runs, read from the run folders under build/signoff/risetrack/spec (each run's first and last file). Eight runs shared the 8 cores for nearly all of the 1072 s, and each run then takes about twice its time on an idle machine (the function deck at tt: 134 s with one other run beside it, 276 s among seven others).
+The rows ran 193 minutes of single-thread runs, read from the run folders under build/signoff/risetrack/spec and build/signoff/core/spec (each run's first and last file). Eight runs shared the 8 cores for nearly all of the time, and each run then takes about twice its time on an idle machine. Every bench took about a third longer than in the previous step, with the same records and maximum steps. The cause was not traced in this step (the drawn core at the window's sizes, the buffer's faster output stage and the resized mute inverters all changed at once).
 
 | bench | runs | minutes |
 |---|---|---|
-| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 47.5 |
-| wakeup | 5 | 22.7 |
-| undersampled | 5 | 19.5 |
-| function | 5 | 14.4 |
-| offset (30 samples) | 30 | 10.1 |
-| model (two records and block runs, at tt) | 1 | 5.8 |
-| powerdown, settling, power | 11 | 10.0 |
-| feedthrough (5 corners, 10 samples) | 15 | 2.3 |
-| flow, noise, mute, stability, switch, headroom, sequencer | 27 | 5.7 |
-| core_sfdr (signoff/core.toml) | 5 | 9.3 |
+| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 67.0 |
+| wakeup | 5 | 33.2 |
+| undersampled | 5 | 22.3 |
+| function | 5 | 17.2 |
+| offset (30 samples) | 30 | 13.8 |
+| core_sfdr (signoff/core.toml) | 5 | 13.1 |
+| model (two records and block runs, at tt) | 1 | 6.9 |
+| powerdown, settling, power | 11 | 10.3 |
+| feedthrough (5 corners, 10 samples) | 15 | 2.5 |
+| flow, noise, mute, stability, switch, headroom, sequencer | 27 | 6.2 |
 
 Most of the time of a record now goes to the clock edges: at tt the sfdr record takes about 400 of its 512 time points a period within 50 ns of the track edge and 20 ns of the hold edge, so a longer maximum step than 100 ns gains little. The function, wakeup, power and powerdown benches carry the routed sequencer's standard cells and cost about four times as much per time point as the sfdr record.
 
