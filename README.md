@@ -78,7 +78,7 @@ The power-down figure is taken with the clock running. Run alone at tt in an ear
 
 ### CI time
 
-The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 28.7 minutes (1721 s, exit 0) for the whole of .ci/run on commit f40b737, and 195 CPU-minutes (user and system time of .ci/run and everything it started). Later commits change only comments and documents. That meets the 30 minutes on 8 cores, but misses the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores, and it stands in signoff/pending. The last clean clone of the previous step (commit 7bc70ff) took 22.1 minutes and 146 CPU-minutes. ``make test`` runs pytest (24 s), the core's sign-off (178 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1364 s and its faults 201 s.
+The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 28.7 minutes (1721 s, exit 0) for the whole of .ci/run on commit f40b737, and 195 CPU-minutes (user and system time of .ci/run and everything it started). Later commits change only comments and documents, and a second clean clone of commit b88515d passed as well (exit 0, 29.9 minutes, 201 CPU-minutes). That meets the 30 minutes on 8 cores, but misses the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores, and it stands in signoff/pending. The last clean clone of the previous step (commit 7bc70ff) took 22.1 minutes and 146 CPU-minutes. ``make test`` runs pytest (24 s), the core's sign-off (178 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1364 s and its faults 201 s.
 
 The rows ran 193 minutes of single-thread runs, read from the run folders under build/signoff/risetrack/spec and build/signoff/core/spec (each run's first and last file). Eight runs shared the 8 cores for nearly all of the time, and each run then takes about twice its time on an idle machine. Every bench took about a third longer than in the previous step, with the same records and maximum steps. The cause was not traced in this step (the drawn core at the window's sizes, the buffer's faster output stage and the resized mute inverters all changed at once).
 
