@@ -1,11 +1,14 @@
 PYTHON ?= python3
 CONFIG := signoff/risetrack.toml
-BENCHES := function mute sfdr undersampled settling feedthrough power powerdown wakeup stability noise offset
+BENCHES := function mute sfdr undersampled settling late_step feedthrough power powerdown wakeup stability noise offset
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TIGHT := build/converge/risetrack.toml
 SEQUENCER := build/spice/sequencer.spice
+PACKAGES := build/packages.stamp
+SCHEMATIC_BENCHES := mute sfdr undersampled switch headroom settling late_step feedthrough power powerdown wakeup \
+	stability noise
 
-.PHONY: all rtl layout sequencer sequencer-tb test pytest signoff-macro signoff-core sizing converge model crossed crossed-blocks crossed-sfdr window window-mismatch offset-breakdown clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
+.PHONY: all rtl layout sequencer sequencer-tb test pytest signoff-macro signoff-core schematic datasheet sizing converge model crossed crossed-blocks crossed-sfdr window window-mismatch offset-breakdown clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
 
 # layout and sequencer, then the whole macro at tt, one bench after another (make -j runs them side by side)
 all: layout sequencer sequencer-tb $(addprefix sim-,$(BENCHES))
@@ -16,6 +19,14 @@ AT_undersampled := --at cm=1.0
 
 $(addprefix sim-,$(BENCHES)): sim-%: rtl layout sequencer
 	signoff sim $(CONFIG) $* --corner tt --samples 0 $(AT_$*) --out build/sim/$*
+
+# python packages of requirements.txt, once for each change of the file
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
+
+rtl layout sequencer sequencer-tb pytest sizing offset-breakdown schematic datasheet: | $(PACKAGES)
 
 rtl:
 	$(MAKE) -C rtl
@@ -51,6 +62,16 @@ signoff-core:
 
 sizing:
 	$(PYTHON) -m risetrack.sizing
+
+# the macro's benches with the core's schematic at every corner, no mismatch, for the datasheet's schematic
+# rows, outside CI; the function bench probes the drawn core's nets and is left out
+schematic: rtl layout sequencer
+	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --samples 0 -j 8 --out build/schematic/risetrack
+	signoff sim signoff/core.toml core_sfdr --schematic --samples 0 -j 5 --out build/schematic/core
+
+# tables and plots of doc/datasheet.rst from the sign-off runs of make test and the runs of make schematic
+datasheet:
+	$(PYTHON) -m risetrack.datasheet
 
 # sfdr at every corner with the tolerances ten times tighter, to show that the figures have converged
 converge: $(addprefix converge-,$(CORNERS))

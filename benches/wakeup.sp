@@ -14,9 +14,10 @@ vinp drive_p 0 {cm+half}
 vinn drive_n 0 {cm-half}
 vreset reset_drive 0 {vdd}
 
-* first wake 50 ns after the track edge at 8 us, the slowest phase for the synchroniser, then
-* power-down, then a second wake 50 ns before the track edge at 44 us, the fastest phase
-venable enable_drive 0 pwl(0 0 8.05u 0 8.052u {vdd} 30u {vdd} 30.002u 0 43.95u 0 43.952u {vdd})
+* first wake 50 ns after the track edge at 4 us, the slowest phase for the synchroniser, kept on
+* until 28 us after ready for the steady held value; then 10 us of power-down and a second wake
+* 50 ns before the track edge at 56 us, the fastest phase
+venable enable_drive 0 pwl(0 0 4.05u 0 4.052u {vdd} 46u {vdd} 46.002u 0 55.95u 0 55.952u {vdd})
 
 xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp outn ready ibias ref_out harness
 
@@ -24,7 +25,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp o
 set num_threads=1
 option klu
 save outp outn clk_drive enable_drive ready xbench.xdut.bias_en xbench.xdut.clamp
-tran 5n 60u 0 50n
+tran 5n 72u 0 50n
 let vdiff = v(outp) - v(outn)
 let clk = v(clk_drive)
 let enable = v(enable_drive)

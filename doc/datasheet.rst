@@ -76,7 +76,7 @@ The corners of every figure below are tt (1.8 V, 27 C), ss_cold and ss_hot (slow
 Electrical characteristics
 --------------------------
 
-Minimum, typical and maximum are taken over the five corners, and mismatch over fixed-seed samples at tt. The figures come from ``signoff run signoff/risetrack.toml`` and ``signoff run signoff/core.toml`` at reltol 1e-5, vntol 1e-9 and abstol 1e-15. The core (preamp, switches and hold capacitors) is simulated from its extracted layout, and the buffers, clock driver, bias and sequencer from their netlists with estimated wire loads. The switch and headroom rows simulate schematic children of the drawn core (the sampler, and the preamp with the bias block), as their netlist column says. The model row compares the behavioural model with the transistors on the same record. Noise is an estimate from .noise in track and in hold with kT/C, because ngspice has no periodic noise analysis.
+Each parameter has a limit row and then its figures, each row naming its run. The extracted rows come from ``signoff run signoff/risetrack.toml`` and ``signoff run signoff/core.toml``, in which the core (preamp, switches and hold capacitors) is simulated from its extracted layout and the buffers, clock driver, bias and sequencer from their netlists with estimated wire loads. The schematic rows come from ``make schematic``, the same benches with the core's schematic and no mismatch samples. Minimum and maximum are taken over the five corners, and the mismatch rows over fixed-seed samples at tt, with the mean and 3-sigma. All runs use reltol 1e-5, vntol 1e-9 and abstol 1e-15. The switch and headroom rows simulate schematic children of the drawn core (the sampler, and the preamp with the bias block), as their figure column says. The model row compares the behavioural model with the transistors on the same record. Noise is an estimate from .noise in track and in hold with kT/C, because ngspice has no periodic noise analysis.
 
 The design window is an input common mode of 0.9 V to 1.1 V and a reference of 0.9 uA to 1.1 uA. Its edges are judged by the rows at input CM 0.9 V (ss_cold) and 1.1 V (ss_hot) in the table, and by the headroom rows, and the window is not closed while one of them misses its limit. Every other figure below is taken at 1.0 V and 1 uA. The sweeps over the window, over the reference current and at the crossed corners are recorded in the project's doc/window.rst.
 
@@ -411,10 +411,15 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
 
 .. end generated wakeup
 
-Offset
-------
+Accuracy for a 10-bit converter
+-------------------------------
 
-The offset is the held differential output with both inputs shorted at 1.0 V, before any trim, over 30 mismatch samples at tt. Its mean and 3-sigma are in the characteristics table. Shifting each device alone by one sigma of the kit's mismatch, on the schematic core, puts 5.8 mV of the 3-sigma on the preamp tails, 4.1 mV on the trimmed part of the bleeds, 3.7 mV on the buffer input pairs, 2.7 mV on the load resistors, 2.6 mV each on the fixed part of the bleeds and the preamp input pairs, and 2.4 mV each on the buffers' folding sources and mirror loads (9.9 mV in all, the project's doc/offset.rst). In LSB of a 10-bit conversion of 0.8 Vpp (0.78 mV) the 3-sigma offset is about 12 LSB. The macro has no trim of its own.
+The offset is the held differential output with both inputs shorted at 1.0 V, before any trim, over 30 mismatch samples at tt. Shifting each device alone by one sigma of the kit's mismatch, on the schematic core, puts 5.8 mV of the 3-sigma on the preamp tails, 4.1 mV on the trimmed part of the bleeds, 3.7 mV on the buffer input pairs, 2.7 mV on the load resistors, 2.6 mV each on the fixed part of the bleeds and the preamp input pairs, and 2.4 mV each on the buffers' folding sources and mirror loads (9.9 mV in all, the project's doc/offset.rst). The macro has no trim of its own.
+
+The held gain error is the least-squares slope of the held staircase of the function bench against its input, less one. In LSB it is the error of the full-scale span of 1024 codes. The noise is the input-referred estimate of the noise bench, and the ENOB is that of a full-scale sine with this noise and the quantisation noise of 10 bits, before offset, gain and distortion. The analysis of the noise is in the project's doc/noise.rst. The table comes from the extracted sign-off run.
+
+.. begin generated accuracy
+.. end generated accuracy
 
 Area
 ----

@@ -36,6 +36,7 @@ ROWS = [
     ("risetrack", "feedthrough", "Hold-mode feedthrough"),
     ("risetrack", "feedthrough_mismatch", "Hold-mode feedthrough, mismatch"),
     ("risetrack", "settling", "Settling error 600 ns after the hold edge"),
+    ("risetrack", "late_step_settling", "Settling error after a step late in track"),
     ("risetrack", "power", "Mean supply power"),
     ("risetrack", "powerdown", "Power-down current"),
     ("risetrack", "wakeup", "Wake-up time"),
@@ -62,6 +63,18 @@ BENCH_ROWS = {"model_sfdr3": "model against core extracted", "sequencer_bench": 
               "sequencer_routing": "routed gates", "switch_ron": "schematic sampler, a child of the core",
               "tail_headroom": "schematic preamp and bias", "input_headroom": "schematic preamp and bias"}
 
+
+# the extracted sign-off run of each configuration, and the schematic run of make schematic
+EXTRACTED = {"risetrack": "core extracted", "core": "core extracted"}
+SCHEMATIC_RUN = "make schematic"
+NOT_ON_SCHEMATIC = {
+    "function_typical": "function deck probes the drawn core's nets",
+    "function": "function deck probes the drawn core's nets",
+}
+
+FULL_SCALE = 0.8
+LSB = FULL_SCALE / 1024
+QUANTISATION = LSB / math.sqrt(12)
 
 # frame around each device, in um, for its diffusion ends, contacts and spacing
 FRAME = 1.0
@@ -131,35 +144,29 @@ def split_entries(entries):
     return corners, samples, statistic
 
 
-def characteristic(name, row, entries):
-    """Minimum, typical, maximum over the corners and the mismatch spread of one row."""
-    corners, samples, statistic = split_entries(entries)
-    cells = {"min": "", "typ": "", "max": "", "spread": ""}
-    if corners:
-        cells["min"] = number(min(corners.values()))
-        cells["max"] = number(max(corners.values()))
-        if "tt" in corners:
-            cells["typ"] = number(corners["tt"])
-    if samples:
-        mean, sigma = float(np.mean(samples)), float(np.std(samples, ddof=1))
-        cells["spread"] = f"{number(mean)} mean, {number(3 * sigma)} 3-sigma, {len(samples)} samples"
-        cells["min"], cells["max"] = number(min(samples)), number(max(samples))
-    if len(statistic) == 2:
-        low, high = sorted(statistic)
-        mean, spread = (low + high) / 2, (high - low) / 2
-        cells["spread"] = f"{number(mean)} mean, {number(spread)} 3-sigma, {statistic_count(entries)} samples"
-    return cells
-
-
 def statistic_count(entries):
     match = re.search(r"of (\d+) samples", entries[0][0])
     return match[1] if match else "?"
 
 
-def characteristics(values, rows):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 26 18 9 9 9 17 12", "",
-             "   * - Parameter", "     - Limit", "     - Min", "     - Typ (tt)", "     - Max",
-             "     - Mismatch", "     - Netlist"]
+def limit_cells(row):
+    return (number(row["min"]) if "min" in row else "", number(row["max"]) if "max" in row else "")
+
+
+def grid_row(parameter, figure, low, typical, high, run):
+    return [f"   * - {parameter}", f"     - {figure}", f"     - {low}", f"     - {typical}", f"     - {high}",
+            f"     - {run}"]
+
+
+def corner_cells(corners):
+    return (number(min(corners.values())), number(corners["tt"]) if "tt" in corners else "",
+            number(max(corners.values())))
+
+
+def characteristics(values, rows, schematic, locked):
+    """Results grid: the limit, then the schematic and the extracted figures of each row, each naming its run."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 22 10 10 10 18", "",
+             *grid_row("Parameter", "Figure", "Min", "Typ (tt)", "Max", "Run")]
     for config, name, label in ROWS:
         row = rows[config].get(name)
         if row is None:
@@ -167,11 +174,100 @@ def characteristics(values, rows):
         entries = values[config].get(name)
         if not entries:
             raise DatasheetError(f"row {name} has no value in the {config} run")
-        cells = characteristic(name, row, entries)
         unit = row.get("unit", "")
-        lines += [f"   * - {label}" + (f" ({unit})" if unit else ""), f"     - {limit_text(row)}",
-                  f"     - {cells['min']}", f"     - {cells['typ']}", f"     - {cells['max']}",
-                  f"     - {cells['spread']}", f"     - {BENCH_ROWS.get(name, NETLISTS[config])}"]
+        parameter = label + (f" ({unit})" if unit else "")
+        low, high = limit_cells(row)
+        source = "specification" if name in locked[config] else "project row"
+        if row.get("stretch"):
+            source += ", stretch"
+        lines += grid_row(parameter, "limit", low, "", high, source)
+
+        run = f"signoff run signoff/{config}.toml"
+        corners, samples, statistic = split_entries(entries)
+        if name in BENCH_ROWS:
+            lines += grid_row("", BENCH_ROWS[name], *corner_cells(corners), run)
+            continue
+
+        schematic_entries = schematic.get(config, {}).get(name)
+        if corners:
+            if schematic_entries:
+                lines += grid_row("", "schematic", *corner_cells(split_entries(schematic_entries)[0]), SCHEMATIC_RUN)
+            else:
+                lines += grid_row("", "schematic", "not run", "", "", NOT_ON_SCHEMATIC.get(name, SCHEMATIC_RUN))
+            lines += grid_row("", EXTRACTED[config], *corner_cells(corners), run)
+        if samples:
+            mean, sigma = float(np.mean(samples)), float(np.std(samples, ddof=1))
+            lines += grid_row("", f"{EXTRACTED[config]}, {len(samples)} samples at tt", number(min(samples)),
+                              number(mean), number(max(samples)), run)
+            lines += grid_row("", "mean -+ 3-sigma", number(mean - 3 * sigma), number(mean),
+                              number(mean + 3 * sigma), run)
+        if len(statistic) == 2:
+            bottom, top = sorted(statistic)
+            lines += grid_row("", f"{EXTRACTED[config]}, mean -+ 3-sigma of {statistic_count(entries)} samples at tt",
+                              number(bottom), number((bottom + top) / 2), number(top), run)
+    return lines
+
+
+def function_gains(run):
+    """Held gain error in % at each corner, from the function bench's own output."""
+    gains = {}
+    for corner in CORNERS:
+        log = run / "function" / corner / "post.log"
+        found = re.findall(r"^gain_error_pct = (\S+)$", log.read_text(), re.M)
+        if len(found) != 1:
+            raise DatasheetError(f"{log}: expected one gain_error_pct, found {len(found)}")
+        gains[corner] = float(found[0])
+    return gains
+
+
+def snr_db(noise):
+    """SNR of a full-scale sine with this input noise and 10-bit quantisation, in dB."""
+    signal = FULL_SCALE / 2 / math.sqrt(2)
+    return 20 * math.log10(signal / math.hypot(noise, QUANTISATION))
+
+
+def enob(noise):
+    return (snr_db(noise) - 1.76) / 6.02
+
+
+def accuracy(values, gains):
+    """Offset, gain error and noise of the sign-off run in volts and in LSB, and the ENOB that noise leaves."""
+    macro = values["risetrack"]
+    _, _, statistic = figures_of(macro, "offset")
+    if len(statistic) != 2:
+        raise DatasheetError("the offset row has no 3-sigma bounds")
+    bottom, top = sorted(statistic)
+    offset_mean, offset_spread = (bottom + top) / 2 * 1e-3, (top - bottom) / 2 * 1e-3
+    noise, _, _ = figures_of(macro, "noise")
+    noise = {corner.split(",")[0]: value * 1e-6 for corner, value in noise.items()}
+    if "tt" not in noise or "tt" not in gains:
+        raise DatasheetError("the run has no noise or gain at tt")
+    quiet, loud = min(noise, key=noise.get), max(noise, key=noise.get)
+    low, high = min(gains, key=gains.get), max(gains, key=gains.get)
+
+    def gain_row(condition, corner):
+        error = gains[corner] / 100
+        return [f"   * - Held gain error, {condition}", f"     - {corner}", f"     - {gains[corner]:.2f} %",
+                f"     - {error * FULL_SCALE / LSB:.1f}"]
+
+    def noise_rows(condition, corner):
+        value = noise[corner]
+        return [f"   * - Input-referred noise, {condition}", f"     - {corner}", f"     - {value * 1e6:.0f} uV rms",
+                f"     - {value / LSB:.2f} rms",
+                f"   * - SNR and ENOB with 10-bit quantisation, {condition}", f"     - {corner}",
+                f"     - {snr_db(value):.1f} dB", f"     - {enob(value):.2f} bits"]
+
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 20 20 20", "",
+             "   * - Quantity", "     - Condition", "     - Volts", "     - LSB",
+             "   * - LSB of a 10-bit conversion of 0.8 Vpp", "     - ", f"     - {LSB * 1e6:.2f} uV", "     - 1",
+             "   * - Quantisation noise", "     - ", f"     - {QUANTISATION * 1e6:.1f} uV rms",
+             f"     - {QUANTISATION / LSB:.3f} rms",
+             "   * - Offset before trim, mean", f"     - {statistic_count(macro['offset'])} samples at tt",
+             f"     - {offset_mean * 1e3:.2f} mV", f"     - {offset_mean / LSB:.1f}",
+             "   * - Offset before trim, 3-sigma", f"     - {statistic_count(macro['offset'])} samples at tt",
+             f"     - {offset_spread * 1e3:.2f} mV", f"     - {offset_spread / LSB:.1f}"]
+    lines += gain_row("typical", "tt") + gain_row("least", low) + gain_row("largest", high)
+    lines += noise_rows("typical", "tt") + noise_rows("least", quiet) + noise_rows("largest", loud)
     return lines
 
 
@@ -247,15 +343,12 @@ def wakeup_events(path):
     waves = measure.read_waveforms(path, ("time", "vdiff", "clk", "enable", "ready", "bias_en", "clamp"))
     time = waves["time"]
     threshold = post.clock_threshold(waves)
-    rises = measure.crossings(time, waves["enable"], threshold, rising=True)
-    falls = measure.crossings(time, waves["enable"], threshold, rising=False)
+    episodes = post.enable_episodes(waves, threshold)
+    steady = post.steady_held_value(episodes, threshold)
     events = []
-    for rise in rises:
-        later = falls[falls > rise]
-        stop = later[0] if later.size else time[-1]
-        keep = (time >= rise - post.ENABLE_LEAD) & (time <= stop)
-        episode = {name: values[keep] for name, values in waves.items()}
-        result = post.wake(episode, threshold)
+    for episode in episodes:
+        rise = measure.crossings(episode["time"], episode["enable"], threshold, rising=True)[0]
+        result = post.wake(episode, steady, threshold)
         bias = measure.crossings(episode["time"], episode["bias_en"], threshold, rising=True)
         release = measure.crossings(episode["time"], episode["clamp"], threshold, rising=False)
         if bias.size == 0 or release.size == 0:
@@ -455,17 +548,23 @@ def main(argv=None):
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.rst"))
     parser.add_argument("--figures", type=Path, default=Path("doc"))
     parser.add_argument("--flow", type=Path, default=Path("build/flow"), help="folder of the sequencer's flow run")
+    parser.add_argument("--schematic", type=Path, default=Path("build/schematic"),
+                        help="folder of the schematic runs of make schematic (default: build/schematic)")
     args = parser.parse_args(argv)
 
     try:
         values = {config: read_values(args.run / config / "spec" / "values.csv") for config in NETLISTS}
+        schematic = {config: read_values(args.schematic / config / "spec" / "values.csv") for config in NETLISTS}
         rows = {config: read_rows(Path("signoff") / f"{config}.toml") for config in NETLISTS}
+        locked = {config: set(read_rows(Path("signoff") / f"{config}.limits.toml")) for config in NETLISTS}
         spec = args.run / "risetrack" / "spec"
         core_area = read_figure(args.run / "core" / "report.json", "core.area_um2")
         blocks = {"features": features(values, rows["risetrack"]),
-                  "characteristics": characteristics(values, rows), "wakeup": wakeup_table(spec),
+                  "characteristics": characteristics(values, rows, schematic, locked),
+                  "accuracy": accuracy(values, function_gains(spec)), "wakeup": wakeup_table(spec),
                   "area": area_table(core_area, flow_area(args.flow))}
-        text = replace_blocks(args.datasheet.read_text(), blocks, f"{args.run}/*/spec, {args.flow} and spice/")
+        origin = f"{args.run}/*/spec, {args.schematic}/*/spec, {args.flow} and spice/"
+        text = replace_blocks(args.datasheet.read_text(), blocks, origin)
         draw_wakeup(spec / "wakeup" / "tt" / "wakeup.txt", args.figures / "wakeup_timing.png")
         draw_spectrum(spec / "sfdr" / "tt" / "sfdr.txt", args.figures / "held_spectrum.png")
         draw_settling(spec / "settling" / "tt" / "settling.txt", args.figures / "settling.png")

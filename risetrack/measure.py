@@ -368,6 +368,48 @@ def settling_error_pct(time, value, hold_edge, final_time, at=600e-9):
     return float(abs(early - final) / abs(final) * 100)
 
 
+class LateStep(NamedTuple):
+    rising: bool
+    lead: float
+    hold_edge: float
+    error_pct: float
+
+
+def late_step_errors(time, value, vin, clk, threshold, at=600e-9, final_lead=50e-9, full_scale=0.8, guard=GUARD):
+    """Settling of the held output after each input step made in track.
+
+    An input step is a crossing of vin through 0 V. Each must lie in a track
+    phase that a complete hold follows. The error is abs(value at hold edge + at
+    - value at hold end - final_lead) in % of full_scale, so it does not grow
+    without bound when the tracked value ends near zero.
+    """
+    time, value = _trace(time, value)
+    time, vin = _trace(time, vin)
+    intervals = hold_intervals(time, clk, threshold)
+
+    steps = [(float(instant), True) for instant in crossings(time, vin, 0.0, rising=True)]
+    steps += [(float(instant), False) for instant in crossings(time, vin, 0.0, rising=False)]
+    if not steps:
+        raise MeasureError("the input never crosses 0 V, no step to settle")
+
+    results = []
+    for instant, rising in sorted(steps):
+        if any(hold.start <= instant <= hold.end for hold in intervals):
+            raise MeasureError(f"input step at {instant:.6e} s lies in hold, not in track")
+        following = [hold for hold in intervals if hold.start > instant]
+        if not following or not following[0].complete:
+            raise MeasureError(f"input step at {instant:.6e} s has no complete hold after it")
+        hold = following[0]
+        early_time = hold.start + at
+        final_time = hold.end - final_lead
+        if not hold.start + guard <= early_time < final_time:
+            raise MeasureError(f"hold from {hold.start:.6e} s is too short for a sample at hold edge + {at:.3g} s")
+        early, final = sample(time, value, [early_time, final_time], intervals, guard)
+        error = float(abs(early - final) / full_scale * 100)
+        results.append(LateStep(rising, hold.start - instant, hold.start, error))
+    return results
+
+
 def worst(values):
     """Largest of the given errors."""
     values = [float(value) for value in values]

@@ -18,6 +18,8 @@ FEEDTHROUGH_TONE = 100e3
 FEEDTHROUGH_START = 11e-6
 FEEDTHROUGH_CYCLES = 3
 ENABLE_LEAD = 10e-9
+STEADY_HOLDS = 2
+STEADY_AFTER = 16e-6
 
 
 def clock_threshold(waves):
@@ -99,6 +101,27 @@ def settling(directory, skip):
     }
 
 
+def late_step(directory, skip):
+    waves = measure.read_waveforms(directory / "late_step.txt", ("time", "vdiff", "vin", "clk"))
+    steps = measure.late_step_errors(waves["time"], waves["vdiff"], waves["vin"], waves["clk"],
+                                     clock_threshold(waves), at=SETTLE_AT, final_lead=FINAL_LEAD)
+    rise = [step.error_pct for step in steps if step.rising]
+    fall = [step.error_pct for step in steps if not step.rising]
+    if not rise:
+        raise measure.MeasureError("no rising input step")
+    if not fall:
+        raise measure.MeasureError("no falling input step")
+
+    error_rise = measure.worst(rise)
+    error_fall = measure.worst(fall)
+    return {
+        "error_pct": measure.worst([error_rise, error_fall]),
+        "error_rise_pct": error_rise,
+        "error_fall_pct": error_fall,
+        "lead_max_ns": max(step.lead for step in steps) * 1e9,
+    }
+
+
 def feedthrough(directory, skip):
     waves = measure.read_waveforms(directory / "feedthrough.txt", ("time", "vdiff", "vin", "clk"))
     time = waves["time"]
@@ -118,41 +141,73 @@ def wakeup(directory, skip):
     time = waves["time"]
     threshold = clock_threshold(waves)
 
-    # each enable pulse is a wake-up of its own, judged up to the fall of enable
-    rises = measure.crossings(time, waves["enable"], threshold, rising=True)
-    falls = measure.crossings(time, waves["enable"], threshold, rising=False)
-    if rises.size == 0:
-        raise measure.MeasureError("enable never rises")
-
+    episodes = enable_episodes(waves, threshold)
+    steady = steady_held_value(episodes, threshold)
     times, errors = [], []
-    for rise in rises:
-        later = falls[falls > rise]
-        stop = later[0] if later.size else time[-1]
-        keep = (time >= rise - ENABLE_LEAD) & (time <= stop)
-        episode = {name: values[keep] for name, values in waves.items()}
-        result = wake(episode, threshold)
+    for episode in episodes:
+        result = wake(episode, steady, threshold)
         times.append(result.seconds)
         errors.append(result.error_after_ready_pct)
 
     return {
         "wakeup_us": measure.worst(times) * 1e6,
         "ready_early_error_pct": measure.worst(errors),
+        "steady_v": steady,
     }
 
 
-def wake(waves, threshold):
-    time, vdiff, clk = waves["time"], waves["vdiff"], waves["clk"]
+def enable_episodes(waves, threshold):
+    """The record cut into one piece for each enable pulse, each up to the fall of enable."""
+    time = waves["time"]
+    rises = measure.crossings(time, waves["enable"], threshold, rising=True)
+    falls = measure.crossings(time, waves["enable"], threshold, rising=False)
+    if rises.size == 0:
+        raise measure.MeasureError("enable never rises")
 
-    # settled value from the last two hold centres
-    intervals = measure.hold_intervals(time, clk, threshold)
-    holds = measure.select_holds(intervals, CENTRE)
-    if len(holds) < 2:
-        raise measure.MeasureError(f"{len(holds)} hold intervals after enable, 2 are needed for the settled value")
-    centre = measure.sample(time, vdiff, [hold.start + CENTRE for hold in holds[-2:]], intervals)
-    settled = float(np.mean(centre))
+    episodes = []
+    for rise in rises:
+        later = falls[falls > rise]
+        stop = later[0] if later.size else time[-1]
+        keep = (time >= rise - ENABLE_LEAD) & (time <= stop)
+        episodes.append({name: values[keep] for name, values in waves.items()})
+    return episodes
 
-    return measure.wakeup_time(time, waves["enable"], waves["ready"], clk, vdiff, settled, threshold,
-                               offset=SETTLE_AT)
+
+def wake(episode, steady, threshold):
+    return measure.wakeup_time(episode["time"], episode["enable"], episode["ready"], episode["clk"],
+                               episode["vdiff"], steady, threshold, offset=SETTLE_AT)
+
+
+def steady_held_value(episodes, threshold):
+    """Mean of the last held outputs of the enable pulse that runs longest after its ready edge.
+
+    The outputs are taken at hold edge + SETTLE_AT, as the wake-up figures are,
+    and must all lie at least STEADY_AFTER after ready, so that the tail bias
+    has settled.
+    """
+    best = None
+    for episode in episodes:
+        time, clk = episode["time"], episode["clk"]
+        ready = measure.crossings(time, episode["ready"], threshold, rising=True)
+        if ready.size == 0:
+            continue
+        intervals = measure.hold_intervals(time, clk, threshold)
+        holds = measure.select_holds(intervals, SETTLE_AT)
+        if len(holds) < STEADY_HOLDS:
+            continue
+        instants = np.array([hold.start + SETTLE_AT for hold in holds[-STEADY_HOLDS:]])
+        after = float(instants[0] - ready[0])
+        if best is None or after > best[0]:
+            best = (after, measure.sample(time, episode["vdiff"], instants, intervals))
+
+    if best is None:
+        raise measure.MeasureError(f"no enable pulse has ready and {STEADY_HOLDS} held outputs")
+    after, held = best
+    if after < STEADY_AFTER:
+        raise measure.MeasureError(f"the steady held value needs {STEADY_HOLDS} held outputs at least "
+                                   f"{STEADY_AFTER * 1e6:g} us after ready, the longest enable pulse gives "
+                                   f"{after * 1e6:.4g} us")
+    return float(np.mean(held))
 
 
 BENCHES = {
@@ -161,6 +216,7 @@ BENCHES = {
     "core_sfdr": (core_sfdr, 2),
     "undersampled": (undersampled, 2),
     "settling": (settling, 1),
+    "late_step": (late_step, None),
     "feedthrough": (feedthrough, None),
     "wakeup": (wakeup, None),
 }

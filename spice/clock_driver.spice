@@ -39,7 +39,7 @@ xbufferbp delay6 delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 
 xbufferbn delay6 delay5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xbufferbp
 
 * mute inverters
-xmutebp mute_b delay6 mute_rail mute_rail sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives two 72 um quad gates
+xmutebp mute_b delay6 mute_rail mute_rail sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives the quad gates of both sides with their wiring
 xmutebn mute_b delay6 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmutebp
 xmutep mute mute_b mute_rail mute_rail sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmutebp
 xmuten mute mute_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmutebp

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from risetrack import datasheet
@@ -8,26 +10,69 @@ def write_values(path, rows):
     return path
 
 
-def test_corners_give_min_typical_max(tmp_path):
-    values = datasheet.read_values(write_values(tmp_path / "values.csv", [
-        "sfdr3,tt,74.5,dBc,schematic", "sfdr3,ss_cold,67.1,dBc,schematic", "sfdr3,ff_hot,72.1,dBc,schematic"]))
-    cells = datasheet.characteristic("sfdr3", {}, values["sfdr3"])
-    assert (cells["min"], cells["typ"], cells["max"]) == ("67.1", "74.5", "74.5")
-    assert cells["spread"] == ""
+GRID_ROWS = {"risetrack": {"sfdr3": {"min": 60, "unit": "dBc"}, "sfdr3_mismatch": {"min": 60, "unit": "dBc"},
+                            "offset": {"min": -10, "max": 10, "unit": "mV", "stretch": True}}}
 
 
-def test_samples_give_mean_and_three_sigma(tmp_path):
-    values = datasheet.read_values(write_values(tmp_path / "values.csv", [
-        f"sfdr3_mismatch,tt sample {index},{value},dBc,schematic" for index, value in enumerate([70, 72, 74], 1)]))
-    cells = datasheet.characteristic("sfdr3_mismatch", {}, values["sfdr3_mismatch"])
-    assert cells["spread"] == "72 mean, 6 3-sigma, 3 samples"
-    assert (cells["min"], cells["max"]) == ("70", "74")
+def grid(tmp_path, rows, schematic_rows, names):
+    values = {"risetrack": datasheet.read_values(write_values(tmp_path / "values.csv", rows))}
+    schematic = {"risetrack": datasheet.read_values(write_values(tmp_path / "schematic.csv", schematic_rows))}
+    saved = datasheet.ROWS
+    datasheet.ROWS = [("risetrack", name, name) for name in names]
+    try:
+        lines = datasheet.characteristics(values, GRID_ROWS, schematic, {"risetrack": {"sfdr3", "sfdr3_mismatch"}})
+    finally:
+        datasheet.ROWS = saved
+    cells = [line.split("- ", 1)[1] if "- " in line else "" for line in lines[4:]]
+    return [cells[index:index + 6] for index in range(0, len(cells), 6)]
 
 
-def test_statistic_bounds_give_mean_and_three_sigma(tmp_path):
-    values = datasheet.read_values(write_values(tmp_path / "values.csv", [
-        'offset,"tt, 3sigma of 30 samples",-39,mV,schematic', 'offset,"tt, 3sigma of 30 samples",35,mV,schematic']))
-    assert datasheet.characteristic("offset", {}, values["offset"])["spread"] == "-2 mean, 37 3-sigma, 30 samples"
+def test_grid_gives_limit_schematic_and_extracted_rows(tmp_path):
+    table = grid(tmp_path, ["sfdr3,tt,74.5,dBc,schematic", "sfdr3,ss_cold,67.1,dBc,schematic",
+                            "sfdr3,ff_hot,72.1,dBc,schematic"],
+                 ["sfdr3,tt,75,dBc,schematic", "sfdr3,ss_cold,68,dBc,schematic"], ["sfdr3"])
+    assert table[1] == ["sfdr3 (dBc)", "limit", "60", "", "", "specification"]
+    assert table[2] == ["", "schematic", "68", "75", "75", "make schematic"]
+    assert table[3] == ["", "core extracted", "67.1", "74.5", "74.5", "signoff run signoff/risetrack.toml"]
+
+
+def test_grid_gives_samples_and_three_sigma(tmp_path):
+    table = grid(tmp_path, [f"sfdr3_mismatch,tt sample {index},{value},dBc,schematic"
+                            for index, value in enumerate([70, 72, 74], 1)], [], ["sfdr3_mismatch"])
+    assert table[2] == ["", "core extracted, 3 samples at tt", "70", "72", "74", "signoff run signoff/risetrack.toml"]
+    assert table[3] == ["", "mean -+ 3-sigma", "66", "72", "78", "signoff run signoff/risetrack.toml"]
+
+
+def test_grid_gives_statistic_bounds(tmp_path):
+    table = grid(tmp_path, ['offset,"tt, 3sigma of 30 samples",-39,mV,schematic',
+                            'offset,"tt, 3sigma of 30 samples",35,mV,schematic'], [], ["offset"])
+    assert table[1] == ["offset (mV)", "limit", "-10", "", "10", "project row, stretch"]
+    assert table[2] == ["", "core extracted, mean -+ 3-sigma of 30 samples at tt", "-39", "-2", "35",
+                        "signoff run signoff/risetrack.toml"]
+
+
+def test_grid_says_a_row_not_run_on_the_schematic(tmp_path):
+    table = grid(tmp_path, ["sfdr3,tt,74.5,dBc,schematic"], [], ["sfdr3"])
+    assert table[2][:3] == ["", "schematic", "not run"]
+
+
+def test_enob_of_noise_and_quantisation():
+    assert datasheet.LSB == pytest.approx(781.25e-6)
+    assert datasheet.QUANTISATION == pytest.approx(225.5e-6, rel=1e-3)
+    assert datasheet.enob(0.0) == pytest.approx(10.0, abs=0.01)
+    assert datasheet.enob(486e-6) == pytest.approx(8.75, abs=0.01)
+    assert datasheet.snr_db(350e-6) == pytest.approx(20 * math.log10(0.4 / math.sqrt(2) / math.hypot(350e-6, datasheet.QUANTISATION)))
+
+
+def test_gains_read_from_the_function_output(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        folder = tmp_path / "function" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"sample_error_pct = 1\ngain_error_pct = {index - 2.5}\nhold_cm_v = 1.4\n")
+    assert datasheet.function_gains(tmp_path)["tt"] == -2.5
+    (tmp_path / "function" / "ff_hot" / "post.log").write_text("sample_error_pct = 1\n")
+    with pytest.raises(datasheet.DatasheetError, match="gain_error_pct"):
+        datasheet.function_gains(tmp_path)
 
 
 @pytest.mark.parametrize("text, message", [

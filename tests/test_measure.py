@@ -37,7 +37,7 @@ def test_read_waveforms_columns():
     assert list(waves) == ["time", "vdiff", "clk", "enable", "ready"]
     assert all(column.shape == waves["time"].shape for column in waves.values())
     assert waves["time"][0] == 0
-    assert waves["time"][-1] == pytest.approx(43.5e-6)
+    assert waves["time"][-1] == pytest.approx(55.5e-6)
     assert waves["clk"].max() == 1.8
 
 
@@ -328,6 +328,51 @@ def test_settling_error_refused():
         measure.settling_error_pct(time, value, 1e-6, 4.05e-6)
     with pytest.raises(MeasureError, match="must follow"):
         measure.settling_error_pct(time, value, 1e-6, 1.5e-6)
+
+
+# late step
+
+def late_step_record(rising, step_at=0.9005e-6, tau=80e-9, held=0.146, end=4.2e-6):
+    """One input step at step_at, then an exponential in hold from the track value to held."""
+    sign = 1 if rising else -1
+    time = np.linspace(0, end, 4201)
+    clk = np.where((time % PERIOD < 1e-6) & ~np.isclose(time % PERIOD, 1e-6, rtol=0, atol=1e-15), 1.8, 0.0)
+    vin = np.where(time < step_at, -0.4 * sign, 0.4 * sign)
+    edge = 0.9995e-6
+    start = -0.4 * sign
+    value = np.where(time < edge, start, held * sign + (start - held * sign) * np.exp(-(time - edge) / tau))
+    return time, value, vin, clk
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_late_step_error_in_full_scale(rising):
+    time, value, vin, clk = late_step_record(rising)
+    steps = measure.late_step_errors(time, value, vin, clk, THRESHOLD)
+    assert len(steps) == 1
+    assert steps[0].rising == rising
+    assert steps[0].lead == pytest.approx(99e-9, abs=1e-12)
+
+    # in % of 0.8 V, not of the held 0.146 V
+    expected = 0.546 * (math.exp(-600e-9 / 80e-9) - math.exp(-2950e-9 / 80e-9)) / 0.8 * 100
+    assert steps[0].error_pct == pytest.approx(expected, rel=1e-3)
+
+
+def test_late_step_error_near_zero_held_value():
+    time, value, vin, clk = late_step_record(True, held=1e-5)
+    error = measure.late_step_errors(time, value, vin, clk, THRESHOLD)[0].error_pct
+    assert error == pytest.approx(0.40001 * math.exp(-600e-9 / 80e-9) / 0.8 * 100, rel=1e-3)
+
+
+def test_late_step_refused():
+    time, value, vin, clk = late_step_record(True, step_at=2e-6)
+    with pytest.raises(MeasureError, match="lies in hold"):
+        measure.late_step_errors(time, value, vin, clk, THRESHOLD)
+    time, value, vin, clk = late_step_record(True, end=3.5e-6)
+    with pytest.raises(MeasureError, match="no complete hold"):
+        measure.late_step_errors(time, value, vin, clk, THRESHOLD)
+    time, value, vin, clk = late_step_record(True)
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.late_step_errors(time, value, np.full_like(vin, 0.4), clk, THRESHOLD)
 
 
 @pytest.mark.parametrize("errors, expected", [([0.04, 0.03], 0.04), ([0.03, 0.045], 0.045)])

@@ -113,7 +113,18 @@ def test_wakeup(case, wakeup_us, error_pct):
     assert figures("wakeup", case) == {
         "wakeup_us": pytest.approx(wakeup_us, abs=1e-6),
         "ready_early_error_pct": pytest.approx(error_pct, abs=1e-6),
+        "steady_v": pytest.approx(0.3, abs=1e-9),
     }
+
+
+def test_wakeup_judged_against_the_steady_value():
+    result = figures("wakeup", "wakeup_drift")
+    assert result["ready_early_error_pct"] == pytest.approx(0.045, abs=1e-6)
+    assert result["wakeup_us"] == pytest.approx(19.6, abs=1e-6)
+
+
+def test_wakeup_needs_a_steady_value_long_after_ready():
+    assert "at least 16 us after ready" in refused("wakeup", CASES / "wakeup_steady_short")
 
 
 @pytest.mark.parametrize("case", ["wakeup_second_worse", "wakeup_first_worse"])
@@ -121,7 +132,35 @@ def test_wakeup_takes_the_worst_pulse(case):
     assert figures("wakeup", case) == {
         "wakeup_us": pytest.approx(28.0, abs=1e-6),
         "ready_early_error_pct": pytest.approx(0.08, abs=1e-6),
+        "steady_v": pytest.approx(0.3, abs=1e-9),
     }
+
+
+@pytest.mark.parametrize("case, rise, fall", [
+    ("late_step_rise_worse", 0.004, 0.003),
+    ("late_step_fall_worse", 0.002, 0.005),
+])
+def test_late_step_worst_polarity(case, rise, fall):
+    assert figures("late_step", case) == {
+        "error_pct": pytest.approx(max(rise, fall), abs=1e-9),
+        "error_rise_pct": pytest.approx(rise, abs=1e-9),
+        "error_fall_pct": pytest.approx(fall, abs=1e-9),
+        "lead_max_ns": pytest.approx(100.0, abs=1e-6),
+    }
+
+
+def test_late_step_in_hold_refused():
+    assert "lies in hold" in refused("late_step", CASES / "late_step_in_hold")
+
+
+def test_late_step_needs_both_polarities():
+    assert "no falling input step" in refused("late_step", CASES / "late_step_rise_only")
+
+
+def test_late_step_takes_no_skip():
+    result = post("late_step", CASES / "late_step_rise_worse", "--skip", "1")
+    assert result.returncode != 0
+    assert "does not apply" in result.stderr
 
 
 def test_feedthrough():
@@ -152,7 +191,7 @@ def test_damaged_input_fails(bench, case, message):
 
 
 def test_missing_file_fails(tmp_path):
-    for bench in ("function", "sfdr", "settling", "feedthrough", "wakeup"):
+    for bench in ("function", "sfdr", "settling", "late_step", "feedthrough", "wakeup"):
         assert "file not found" in refused(bench, tmp_path)
 
 

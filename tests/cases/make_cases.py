@@ -33,10 +33,20 @@ SETTLING_ERRORS = {
 
 WAKEUP_SETTLED = 0.3
 WAKEUP_ERRORS = [None, -20.0, -2.0, -0.2, -0.12, 0.08, -0.03, 0.04, -0.02, 0.015, -0.015]
+WAKEUP_DRIFT_ERRORS = [None, -20.0, -2.0, -0.2, -0.06, -0.045, -0.04, -0.035, -0.03, -0.02, -0.01, -0.005]
 WAKEUP_ENABLE = 2_000_000
 WAKEUP_READY = {"wakeup_ready_early": 18_000_000, "wakeup_ready_late": 30_000_000}
-WAKEUP_END = 43_500_000
-WAKEUP_REPEAT = 44_000_000
+WAKEUP_END = 55_500_000
+WAKEUP_SHORT_END = 43_500_000
+WAKEUP_REPEAT = 56_000_000
+
+LATE_STEP_LEAD = 100_000
+LATE_STEP_HELD = [-0.4, 0.146, -0.146]
+LATE_STEP_ERRORS = {
+    "late_step_rise_worse": [0.004, 0.003],
+    "late_step_fall_worse": [0.002, 0.005],
+}
+LATE_STEP_IN_HOLD = 2_000_000
 
 FEEDTHROUGH_TONE = 100e3
 FEEDTHROUGH_SOURCE = 0.4
@@ -82,11 +92,31 @@ settling_rise_worse         settling.txt       Exponential steps between -0.4 V 
                                                first hold 1.0 %).
 settling_fall_worse         settling.txt       As above (error_rise_pct = 0.030,
                                                error_fall_pct = 0.045).
+late_step_rise_worse        late_step.txt      Input steps from -0.4 V to 0.4 V and back, each
+                                               100 ns before a hold edge, held at 0.146 V and
+                                               -0.146 V (error_rise_pct = 0.004, error_fall_pct
+                                               = 0.003 of the 0.8 V full scale, lead_max_ns =
+                                               100).
+late_step_fall_worse        late_step.txt      As above (error_rise_pct = 0.002,
+                                               error_fall_pct = 0.005).
+late_step_in_hold           late_step.txt      late_step_rise_worse with the first step 2 us
+                                               into the first hold, refused.
+late_step_rise_only         late_step.txt      late_step_rise_worse cut before the falling
+                                               step, refused.
 wakeup_ready_early          wakeup.txt         Enable at 2.0005 us, ready at 18.0005 us, outputs
-                                               settled from 25.6005 us (wakeup_us = 23.6,
-                                               ready_early_error_pct = 0.08).
+                                               settled from 25.6005 us, steady value from the
+                                               last two held outputs 31.6 us and 35.6 us after
+                                               ready (wakeup_us = 23.6, ready_early_error_pct =
+                                               0.08).
 wakeup_ready_late           wakeup.txt         As above with ready at 30.0005 us (wakeup_us =
                                                28.0, ready_early_error_pct = 0.02).
+wakeup_drift                wakeup.txt         wakeup_ready_early with outputs that approach
+                                               the steady value from 0.045 % below it after
+                                               ready and reach it at 49.6005 us (wakeup_us = 19.6,
+                                               ready_early_error_pct = 0.045).
+wakeup_steady_short         wakeup.txt         wakeup_ready_late ending at 43.5 us, so its last
+                                               held outputs lie 7.6 us and 11.6 us after ready,
+                                               too early for the steady value, refused.
 garbled_field               sfdr.txt           sfdr_62dbc with a field that is not a number.
 garbled_truncated           sfdr.txt           sfdr_62dbc cut inside a row, no final newline.
 garbled_ragged              sfdr.txt           sfdr_62dbc with a row that lost its last field.
@@ -104,7 +134,7 @@ bad_single_row              sfdr.txt           Header and one row.
 bad_inf                     sfdr.txt           An infinite value.
 bad_column                  wakeup.txt         wakeup_ready_late without the ready column.
 wakeup_second_worse         wakeup.txt         wakeup_ready_early, then enable low, then
-                                               wakeup_ready_late 44 us later (wakeup_us = 28.0,
+                                               wakeup_ready_late 56 us later (wakeup_us = 28.0,
                                                ready_early_error_pct = 0.08).
 wakeup_first_worse          wakeup.txt         The same two pulses in the other order.
 feedthrough_80db            feedthrough.txt    Clock stopped low at 1 us, 0.4 V tone at 100 kHz
@@ -234,14 +264,57 @@ def settling_case(errors):
     return record(["vdiff", "clk"], points, [vdiff, clk])
 
 
-def wakeup_case(ready_at):
+def late_step_case(errors, first_step=None, periods=3):
+    """Input steps late in track, each held output settling to errors[k] % of 0.8 V at hold edge + 600 ns."""
+    steps = [PERIOD + HOLD_EDGE - LATE_STEP_LEAD, 2 * PERIOD + HOLD_EDGE - LATE_STEP_LEAD]
+    if first_step is not None:
+        steps[0] = first_step
+    taus = [600_000 / math.log(abs(end - start) / 0.8 * 100 / error)
+            for start, end, error in zip(LATE_STEP_HELD, LATE_STEP_HELD[1:], errors)]
+
+    def held(index, point):
+        if index == 0:
+            return LATE_STEP_HELD[0]
+        start, end = LATE_STEP_HELD[index - 1], LATE_STEP_HELD[index]
+        return end + (start - end) * math.exp(-max(point - hold_edge(index), 0) / taus[index - 1])
+
+    def vdiff(point):
+        index = hold_of(point)
+        if index is not None:
+            return held(index, point)
+        period = point // PERIOD
+        return LATE_STEP_HELD[0] if period == 0 else held(period - 1, period * PERIOD)
+
+    def vin(point):
+        if point < steps[0]:
+            return -0.4
+        return 0.4 if point < steps[1] else -0.4
+
+    after = [50_000, 100_000, 200_000, 400_000, 600_000, 1_000_000, 1_500_000, 2_200_000, 2_950_000]
+    phases = [0, EDGE, 500_000, TRACK, TRACK + EDGE] + [HOLD_EDGE + delay for delay in after]
+    edges = [point + delta for point in steps for delta in (-500, 500)]
+    points = grid(phases, periods * PERIOD + 250_000, edges)
+
+    def vin_edge(point):
+        for step in steps:
+            if step - 500 <= point <= step + 500:
+                before = vin(step - 501)
+                return before + (vin(step + 501) - before) * (point - step + 500) / 1000
+        return vin(point)
+
+    return record(["vdiff", "vin", "clk"], points, [vdiff, vin_edge, clk])
+
+
+def wakeup_case(ready_at, end=WAKEUP_END, errors=WAKEUP_ERRORS):
     def vdiff(point):
         index = hold_of(point)
         if point < WAKEUP_ENABLE:
             return 0.0
-        if index is None or WAKEUP_ERRORS[index] is None:
+        if index is not None and index >= len(errors):
+            return WAKEUP_SETTLED
+        if index is None or errors[index] is None:
             return WAKEUP_SETTLED / 2
-        return WAKEUP_SETTLED * (1 + WAKEUP_ERRORS[index] / 100)
+        return WAKEUP_SETTLED * (1 + errors[index] / 100)
 
     def enable(point):
         return CLK_HIGH if point >= WAKEUP_ENABLE + EDGE else 0.0
@@ -251,12 +324,12 @@ def wakeup_case(ready_at):
 
     phases = [0, EDGE, 500_000, TRACK, TRACK + EDGE, HOLD_EDGE + 600_000, HOLD_EDGE + 1_500_000, 3_300_000]
     extra = [WAKEUP_ENABLE, WAKEUP_ENABLE + EDGE, ready_at, ready_at + EDGE]
-    points = grid(phases, WAKEUP_END, extra)
+    points = grid(phases, end, extra)
     return record(["vdiff", "clk", "enable", "ready"], points, [vdiff, clk, enable, ready])
 
 
 def two_wakeups(first_ready, second_ready):
-    """Two enable pulses, the second 44 us after the first, with enable low in between."""
+    """Two enable pulses, the second 56 us after the first, with enable low in between."""
     first = wakeup_case(first_ready).rstrip("\n").split("\n")
     second = wakeup_case(second_ready).rstrip("\n").split("\n")
     rows = [[float(field) for field in line.split()] for line in first[1:]]
@@ -341,6 +414,13 @@ def cases():
     }
     for name, errors in SETTLING_ERRORS.items():
         files[f"{name}/settling.txt"] = settling_case(errors)
+    for name, errors in LATE_STEP_ERRORS.items():
+        files[f"{name}/late_step.txt"] = late_step_case(errors)
+    files["late_step_in_hold/late_step.txt"] = late_step_case(LATE_STEP_ERRORS["late_step_rise_worse"],
+                                                              first_step=HOLD_EDGE + LATE_STEP_IN_HOLD)
+    files["late_step_rise_only/late_step.txt"] = late_step_case(LATE_STEP_ERRORS["late_step_rise_worse"], periods=2)
+    files["wakeup_drift/wakeup.txt"] = wakeup_case(WAKEUP_READY["wakeup_ready_early"], errors=WAKEUP_DRIFT_ERRORS)
+    files["wakeup_steady_short/wakeup.txt"] = wakeup_case(WAKEUP_READY["wakeup_ready_late"], end=WAKEUP_SHORT_END)
     return files
 
 
