@@ -83,7 +83,8 @@ def main():
 
     parameters = model.Parameters(**{**model.linear().__dict__, "buffer_tau_s": BUFFER_TAU,
                                      "buffer_slew_v_per_s": BUFFER_SLEW})
-    time = np.linspace(0, 2.2e-6, 22001)
+    # 5 ns points from the step on keep the slew phase and the tail's fit window well sampled
+    time = np.concatenate([np.linspace(0, 195e-9, 40), np.round(np.arange(200e-9, 2.2e-6 + 1e-12, 5e-9), 12)])
     step = model.buffer_response(parameters, 0.4, -0.4, np.clip(time - model.STEP_AT, 0, None))
     table(folder, "buffer_step.txt", {"time": time, "out_diff": step})
 
