@@ -23,12 +23,12 @@ rtl:
 layout:
 	$(PYTHON) layout/core.py
 
-# routed sequencer from the stock flow, as standard-cell spice for the macro
+# routed sequencer from the stock flow, written as standard-cell spice by openroad's write_cdl
 sequencer: $(SEQUENCER)
 
 $(SEQUENCER): rtl/sequencer.sv $(wildcard flow/*)
 	$(PYTHON) flow/run.py build/flow
-	$(PYTHON) flow/spice.py build/flow/results/sky130hd/sequencer/base/6_final.v $@
+	$(PYTHON) flow/netlist.py build/flow $@
 
 sequencer-tb:
 	$(PYTHON) rtl/sequencer_tb.py build/sequencer_tb

@@ -158,7 +158,7 @@ The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gd
 
 ## Sequencer
 
-rtl/sequencer.sv is the wake-up sequencer. bias_en follows enable and reset_n at once, so the bias starts before any clock edge. The clamp falls at the track edge where its two-flop synchroniser passes enable, and ready rises at the second hold edge after that, once the held outputs have settled. enable or reset_n low forces power-down at once. ``make sequencer`` runs it through the stock OpenROAD flow on sky130hd (flow/), constrained to the 250 kS/s clock with budgets on its ports, and flow/spice.py writes the routed netlist as a subcircuit of the kit's standard cells. That netlist is the sequencer inside the macro (spice/risetrack.spice), so the benches of the whole macro drive its own pins. No bench uses the RTL through d_cosim any more.
+rtl/sequencer.sv is the wake-up sequencer. bias_en follows enable and reset_n at once, so the bias starts before any clock edge. The clamp falls at the track edge where its two-flop synchroniser passes enable, and ready rises at the second hold edge after that, once the held outputs have settled. enable or reset_n low forces power-down at once. ``make sequencer`` runs it through the stock OpenROAD flow on sky130hd (flow/), constrained to the 250 kS/s clock with budgets on its ports. OpenROAD's write_cdl then writes the routed design as a subcircuit of the kit's standard cells from their CDL, and flow/netlist.py puts its ports in the macro's order, names its supplies vdd and vss, and stops the build if the netlist lacks a port, a cell's SPICE pins differ from its CDL, or a net is left undriven. That netlist is the sequencer inside the macro (spice/risetrack.spice), so the benches of the whole macro drive its own pins. No bench uses the RTL through d_cosim any more.
 
 Its testbench (rtl/sequencer_tb.sv) checks the RTL against a reference model after every event, and fails on any unknown output from reset onward. It covers wake-up at both sides of a track edge, enable glitches shorter than a period, enable dropped and reset_n pulsed at each step of a wake-up and while awake, and the clock stopped in track and in hold.
 
@@ -199,7 +199,7 @@ The benches also need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Open
 |---|---|
 | spice/ | one block a file: transconductor, preamp, sampler, core, buffer, clock_driver, bias, and risetrack (the analog level and the top level), and tail_unit, the one finger of the tail master |
 | rtl/ | sequencer.sv, its testbench and the testbench's runner |
-| flow/ | the sequencer's flow configuration, constraints, timing script and the converter to spice |
+| flow/ | the sequencer's flow configuration, constraints, timing script and the netlist writer's wrapper |
 | benches/ | ngspice decks, one a figure, and the shared harness |
 | layout/ | core.py, the gdstk script of the core, and plot.py for its picture |
 | risetrack/ | measurement code run as each bench's post script, the model and its bench, the datasheet generator, the reader of the netlists' sizes, and the sizing sweeps |
