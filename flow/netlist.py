@@ -3,8 +3,7 @@
 
 Usage: python3 flow/netlist.py FOLDER OUTPUT
 
-FOLDER is the work folder of flow/run.py. The subcircuit gets the macro's port order, and the
-flow's supply nets VDD and VSS become vdd and vss.
+FOLDER is the work folder of flow/run.py.
 """
 
 import os
