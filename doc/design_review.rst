@@ -118,10 +118,10 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
      - Not built yet.
      - noise bench
    * - DR22
-     - A 792 kB simulated waveform is committed as a test case, and flow/spice.py carries a hand-written netlist reader where the flow's own writer serves.
+     - A 792 kB simulated waveform was committed as a test case, and a hand-written Verilog reader wrote the routed sequencer's netlist where the flow's own writer serves.
      - minor
-     - Not built yet.
-     - pytest; flow bench
+     - The model's buffer-step case is written by its generator in 5 ns points (16 kB). The routed netlist comes from OpenROAD's write_cdl with the kit's standard-cell CDL, and flow/netlist.py only puts the ports in the macro's order, names the supplies and checks the cells, supply pins and drivers. The new netlist has the same cells and connections as the old one, and the wakeup bench at tt gave the same figures with it.
+     - pytest (model fit); ``make sequencer``; wakeup bench
    * - DR23
      - The SFDR3 term budget did not add up, and at 29/32 of fs the on-resistance term grows.
      - serious
