@@ -19,8 +19,8 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive bias_drive clamp_drive outp out
 
 * hold keepers: a source behind a choke, joined to each hold node by a noiseless resistor that
 * is opened in track, so that in hold the open hold nodes sit at their track operating point
-* instead of leaking about 0.25 v away. The choke is open from 1 khz up, so the source sets the
-* dc only. The flattened node name reaches the hold node inside the harness from this level.
+* instead of leaking about 0.25 v away; the choke is open from 1 khz up, so the source sets the
+* dc only, and the flattened node name reaches the hold node inside the harness from this level
 vkeepp keep_sourcep 0 0
 lkeepp keep_sourcep keep_chokep 1e9
 rkeepp keep_chokep xbench.xdut.holdp 1 noisy=0
@@ -71,8 +71,8 @@ print all > noise_hold.txt
 
 * nodes of every device from the expanded netlist, so that the extracted core's devices, whose
 * names are only numbers, can be grouped by the nets they touch; each line becomes
-* "device value node,node,..." with the resistors' model width last. listing warns once for
-* each model line it cuts short; the device lines stay whole.
+* "device value node,node,..." with the resistors' model width last; listing warns once for
+* each model line it cuts short, and the device lines stay whole
 listing e > noise_listing.txt
 shell sh -c "grep -E '^ *[0-9]+ : [mr][.]' noise_listing.txt | sed -E 's/^ *[0-9]+ : //' | tr -s ' ' | cut -d' ' -f1-6 | sed 's/ /,/g; s/,/ /' | LC_ALL=C sort -k1,1 > noise_nodes.txt"
 
