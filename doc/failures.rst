@@ -235,3 +235,63 @@ Mute edges with the larger quad
 -------------------------------
 
 The candidate's quad gates (72 um each, two on each of mute and mute_b) slowed the mute inverters, and the mute bench's track-edge lag rose to 9.31 ns at ss_hot against the 10 ns limit (schematic). The mute inverters and their taper were widened (16 um and 8 um, and 4 um and 2 um), which gave 8.99 ns. A wider mute rail switch gained only 0.13 ns more and was not kept, because it would leak in power-down. The quad of the fourth attempt is a twelfth of that gate area.
+
+Noise within the power budget
+-----------------------------
+
+Each attempt ran on a copy of the tree (build/attempts/NAME, the files of commit 914426d with the routed sequencer's netlist) with the preamp's or the buffer's netlist changed, and with the core as a schematic, because the drawn core does not change here. Each was judged at tt by these commands, run in the copy:
+
+``signoff sim signoff/risetrack.toml noise --corner tt --samples 0 --schematic --out build/noise_tt -j 1``
+
+``signoff sim signoff/risetrack.toml power --corner tt --samples 0 --schematic --out build/power_tt -j 1``
+
+``signoff sim signoff/risetrack.toml sfdr --corner tt --samples 0 --schematic --at cm=1.0 --out build/sfdr_tt -j 1``
+
+and, where a loop changed, ``signoff sim signoff/risetrack.toml stability --corner tt --samples 0 --schematic --out build/stability_tt -j 1``. The reference is the same set on this branch's tree: 496.6 uV, 178.12 uW, SFDR3 75.87 dBc, buffer margin 90.9 deg and cm loop margin 77.3 deg with 11.2 dB of loop gain. The aim is 350 uV at tt with power near 150 uW. No attempt improved the noise by more than 30 uV, so none was run at the window's edges, and none met the aim, so none was kept. The analysis behind them is in doc/noise.rst.
+
+==========================================  ===========  =========  ==========  =====================================
+attempt                                     noise        power      SFDR3       other
+==========================================  ===========  =========  ==========  =====================================
+reference                                   496.6 uV     178.12 uW  75.87 dBc   track gain 0.995
+1. resistive fixed bleeds                   506.8 uV     176.31 uW  52.96 dBc   track gain 0.919
+2. as 1, trimmed bleeds degenerated         500.0 uV     176.10 uW  53.77 dBc   track gain 0.924
+3. nulling resistor halved                  483.0 uV     178.12 uW  75.80 dBc   buffer margin 66.4 deg (59.8 at ff_hot)
+4. buffer mirror loads twice as long        495.2 uV     178.11 uW  75.75 dBc   buffer margin 82.0 deg
+5. attempts 2, 3 and 4                      485.4 uV     176.10 uW  53.78 dBc   track gain 0.924
+6. both bleed parts degenerated             488.5 uV     177.65 uW  72.21 dBc   cm loop gain -6.3 dB
+7. nulling resistor a quarter               491.0 uV     178.12 uW  75.85 dBc   buffer margin 51.9 deg
+8. compensation through the cascode         783.4 uV     stopped    stopped     buffer margin -162.8 deg
+9. attempts 3, 4 and 6                      475.5 uV     177.65 uW  72.19 dBc   cm loop gain -6.3 dB
+10. attempts 3 and 4, fixed bleeds          482.0 uV     177.90 uW  70.93 dBc   buffer margin 59.2 deg
+    degenerated
+==========================================  ===========  =========  ==========  =====================================
+
+Resistive fixed bleeds
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bleeds give 132 uV in track on the schematic, and a resistor of the same current makes 4kT/R of noise current where a pfet makes gamma 4kT gm. The four fixed bleed pfets were replaced by res_high_po of 0.35 um by 142 um (about 142 kOhm, 4.8 uA across the bleed's 0.69 V) from vdd to each drain node, and the fixed bleed's reference and diode were removed (attempt 1, build/attempts/a1_resistive_fixed_bleeds). The bleeds fell to 105 uV and the track noise at the hold nodes to 385.5 uV, but the track gain fell from 0.995 to 0.919, so the input-referred figure rose to 506.8 uV, and SFDR3 fell to 52.96 dBc. The drain node is the cascode's source, whose 1/gm (about 12 kOhm) is not small against 142 kOhm, so the resistor takes about 8 % of the signal current, and that share follows the cascode's gm as it moves with the signal. A pfet bleed has megohms of output resistance and takes none. Degenerating the trimmed bleeds as well (attempt 2, a2_degenerated_bleeds, 100 kOhm under each trimmed bleed and 357 kOhm under the trim mirror's master) brought the bleeds to 66 uV without repairing gain or SFDR3.
+
+Degenerated pfet bleeds
+~~~~~~~~~~~~~~~~~~~~~~~
+
+To keep the bleeds' output resistance, both parts stayed pfets with source resistors (attempt 6, a6_degenerated_pfet_bleeds): 46 kOhm under each fixed bleed (gm Rs near 1, as much as its 0.69 V of VSD leaves over a VDSAT of 0.36 V) and 258 kOhm under its diode, 100 kOhm under each trimmed bleed (gm Rs near 3) and 357 kOhm under the trim master. The track gain held (0.995) and the bleeds fell from 132 uV to 76 uV, for 488.5 uV in all, 8 uV less. The degeneration divides the transconductance of the trimmed part, which carries the cm loop, by about four, and the loop gain at 10 Hz fell from 11.2 dB to -6.3 dB, so the loop no longer reaches unity gain and holds no common mode. Degenerating the fixed bleeds alone (attempt 10, a10_fixed_degenerated_buffer, with attempts 3 and 4) kept the loop but took 0.22 V from their VSD (0.47 V against a VDSAT of 0.36 V) and cost 5 dB of SFDR3 (70.93 dBc), for 14.6 uV less noise.
+
+Buffer nulling resistor
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The nulling resistor gives 80 uV per buffer in hold, a share that grows with Rz gm2. Halving it to 22.5 um, about 7.5 kOhm (attempt 3, build/attempts/a3_buffer_nulling), took the hold noise from 261.3 uV to 236.4 uV and the input-referred figure to 483.0 uV, with power and SFDR3 unchanged. The zero moves up as Rz approaches 1/gm2 (6.4 kOhm), so the buffer's phase margin fell from 90.9 deg to 66.4 deg at tt, from 98.6 deg to 74.1 deg at ss_cold and from 81.4 deg to 59.8 deg at ff_hot, under the 60 deg limit (the stability command with ``--corner C``, 69.3 deg at ss_hot and 63.7 deg at ff_cold). A quarter (attempt 7, a7_buffer_nulling_quarter, 11.25 um) gave 51.9 deg at tt, under the 60 deg limit, and a hold noise of 252.2 uV, more than attempt 3. Attempt 3 keeps power and SFDR3 at tt but not the margin at ff_hot, and its 13.6 uV are a tenth of the 146.6 uV between the schematic's figure and the aim. A length between 22.5 um and 45 um, which would trade the two, was not tried.
+
+Buffer mirror loads
+~~~~~~~~~~~~~~~~~~~
+
+The mirror loads give 55 uV per buffer. Doubling their length to 11.2 um (attempt 4, a4_buffer_mirrors) lowered their gm and their share to 59 uV for both buffers, but the hold noise fell only from 261.3 uV to 259.0 uV (495.2 uV in all), because the input pair, the folding sources and the output stage are untouched. With the halved nulling resistor and degenerated fixed bleeds (attempt 10) the longer mirrors' node added enough phase lag to bring the buffer's margin to 59.2 deg at tt.
+
+Compensation through the cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Compensation from the output into the folding cascode's source (fold_p) needs no nulling resistor. Attempt 8 (a8_buffer_cascode_compensation) moved the 2.45 pF Miller capacitor there and removed xnull. The buffer's loop crossed unity at 59 MHz with a margin of -162.8 deg, so the buffer is unstable, and the noise read 783.4 uV. The power and sfdr runs were stopped after 3.5 CPU-minutes each, because their transients hardly advanced.
+
+All steps together
+~~~~~~~~~~~~~~~~~~
+
+Attempt 5 (a5_combined) joined the resistive and degenerated bleeds of attempt 2 with the halved nulling resistor and the longer mirror loads and gave 485.4 uV with the gain and SFDR3 of attempt 2. Attempt 9 (a9_best_combined) joined the degenerated pfet bleeds, the halved nulling resistor and the longer mirror loads and gave 475.5 uV, 21.2 uV under the reference, with a broken cm loop. Every attempt left power between 176.1 uW and 178.1 uW. The figures agree with the tails' floor in doc/noise.rst: the tails' 370 uV on the hold capacitors lies above the aim by itself, and only a larger Chold with a lower RL and more current in the tails, the bleeds and the buffers would lower it, which costs power at the rate that doc/noise.rst gives for 150 uV. Within the power budget the aim of 350 uV is not reached, and the 150 uV stretch row stays unmet.
