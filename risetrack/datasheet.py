@@ -199,11 +199,11 @@ def characteristics(values, rows, schematic, locked):
             mean, sigma = float(np.mean(samples)), float(np.std(samples, ddof=1))
             lines += grid_row("", f"{EXTRACTED[config]}, {len(samples)} samples at tt", number(min(samples)),
                               number(mean), number(max(samples)), run)
-            lines += grid_row("", "mean -+ 3-sigma", number(mean - 3 * sigma), number(mean),
+            lines += grid_row("", "mean +- 3-sigma", number(mean - 3 * sigma), number(mean),
                               number(mean + 3 * sigma), run)
         if len(statistic) == 2:
             bottom, top = sorted(statistic)
-            lines += grid_row("", f"{EXTRACTED[config]}, mean -+ 3-sigma of {statistic_count(entries)} samples at tt",
+            lines += grid_row("", f"{EXTRACTED[config]}, mean +- 3-sigma of {statistic_count(entries)} samples at tt",
                               number(bottom), number((bottom + top) / 2), number(top), run)
     return lines
 
@@ -258,7 +258,7 @@ def accuracy(values, gains):
                 f"     - {snr_db(value):.1f} dB", f"     - {enob(value):.2f} bits"]
 
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 20 20 20", "",
-             "   * - Quantity", "     - Condition", "     - Volts", "     - LSB",
+             "   * - Quantity", "     - Condition", "     - Value", "     - LSB",
              "   * - LSB of a 10-bit conversion of 0.8 Vpp", "     - ", f"     - {LSB * 1e6:.2f} uV", "     - 1",
              "   * - Quantisation noise", "     - ", f"     - {QUANTISATION * 1e6:.1f} uV rms",
              f"     - {QUANTISATION / LSB:.3f} rms",
@@ -266,7 +266,7 @@ def accuracy(values, gains):
              f"     - {offset_mean * 1e3:.2f} mV", f"     - {offset_mean / LSB:.1f}",
              "   * - Offset before trim, 3-sigma", f"     - {statistic_count(macro['offset'])} samples at tt",
              f"     - {offset_spread * 1e3:.2f} mV", f"     - {offset_spread / LSB:.1f}"]
-    lines += gain_row("typical", "tt") + gain_row("least", low) + gain_row("largest", high)
+    lines += gain_row("typical", "tt") + gain_row("lowest", low) + gain_row("highest", high)
     lines += noise_rows("typical", "tt") + noise_rows("least", quiet) + noise_rows("largest", loud)
     return lines
 

@@ -40,14 +40,14 @@ def test_grid_gives_samples_and_three_sigma(tmp_path):
     table = grid(tmp_path, [f"sfdr3_mismatch,tt sample {index},{value},dBc,schematic"
                             for index, value in enumerate([70, 72, 74], 1)], [], ["sfdr3_mismatch"])
     assert table[2] == ["", "core extracted, 3 samples at tt", "70", "72", "74", "signoff run signoff/risetrack.toml"]
-    assert table[3] == ["", "mean -+ 3-sigma", "66", "72", "78", "signoff run signoff/risetrack.toml"]
+    assert table[3] == ["", "mean +- 3-sigma", "66", "72", "78", "signoff run signoff/risetrack.toml"]
 
 
 def test_grid_gives_statistic_bounds(tmp_path):
     table = grid(tmp_path, ['offset,"tt, 3sigma of 30 samples",-39,mV,schematic',
                             'offset,"tt, 3sigma of 30 samples",35,mV,schematic'], [], ["offset"])
     assert table[1] == ["offset (mV)", "limit", "-10", "", "10", "project row, stretch"]
-    assert table[2] == ["", "core extracted, mean -+ 3-sigma of 30 samples at tt", "-39", "-2", "35",
+    assert table[2] == ["", "core extracted, mean +- 3-sigma of 30 samples at tt", "-39", "-2", "35",
                         "signoff run signoff/risetrack.toml"]
 
 
