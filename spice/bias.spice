@@ -30,24 +30,26 @@ xtailoff vbt pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 
 * wake-up charge of the tail gates
 * the tails put about 25 pf on vbt, which the master alone charges in some 15 us; while clamp is
-* high, ten more fingers of the master take ten more units of current, so vbt settles within 2 us
-* at the master's own current density; when clamp falls, vbt dips by about 5 mv and is back within
-* 0.7 mv 3 us later, before ready
-xclampinvp clamp_b clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.18 long against leakage in power-down
-xclampinvn clamp_b clamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
-xboostsource1 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp
-xboostsource2 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostsource3 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostsource4 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostsource5 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostsource6 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostsource7 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostsource8 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostsource9 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostsource10 boost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
-xboostswitch vbt clamp_b boost vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small; 0.15 long leaked 26 na into the master at ff_hot
-xboostdiode vbt vbt boost_foot vss sky130_fd_pr__nfet_01v8 w={10*tail_unit_w} l={tail_unit_l} nf=10 ad={5.5*tail_unit_stripe} as={5.5*tail_unit_stripe} pd={10*tail_unit_w} ps={10*tail_unit_w} $ ten fingers of the master
-xboostfoot boost_foot clamp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, 0.3 mv at 10 ua
+* high, xboostswitch joins vbt to ten more fingers of the master fed by ten more units of current,
+* so vbt settles within 2 us at the master's own current density
+* the ten fingers are diodes on boost, not on vbt, so the switch carries only their mismatch and
+* opens with nothing flowing. clamp opens xboostswitch and xboostgate before xboostgateoff lifts
+* the sources' gates, so that boost falls with vbt and vbp already cut off from it
+xboostsource1 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp
+xboostsource2 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource3 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource4 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource5 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource6 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource7 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource8 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource9 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostsource10 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
+xboostdiode boost boost vss vss sky130_fd_pr__nfet_01v8 w={10*tail_unit_w} l={tail_unit_l} nf=10 ad={5.5*tail_unit_stripe} as={5.5*tail_unit_stripe} pd={10*tail_unit_w} ps={10*tail_unit_w} $ ten fingers of the master
+xboostswitch vbt clamp boost vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet, 1.25 v of gate drive at vbt; 0.5 long halves the step at the release against 1 um (0.17 mv at tt)
+xboostgate boost_gate clamp vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, opens with clamp near 1.45 v
+xboostgateoff boost_gate clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts only with clamp under about 0.8 v, after xboostgate is open; 0.18 long against leakage
+xboostgatepd boost_gate bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sources off in power-down, where xboostgate passes vdd only to a threshold below
 
 * cm reference, 0.6 of 0.79 vdd, opened in power-down
 xrefon ref_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the divider in power-down, 0.15 leaks 40 na at ff_hot
