@@ -47,7 +47,7 @@ xboostsource9 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0
 xboostsource10 boost boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xboostsource1
 xboostdiode boost boost vss vss sky130_fd_pr__nfet_01v8 w={10*tail_unit_w} l={tail_unit_l} nf=10 ad={5.5*tail_unit_stripe} as={5.5*tail_unit_stripe} pd={10*tail_unit_w} ps={10*tail_unit_w} $ ten fingers of the master
 xboostswitch vbt clamp boost vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet, 1.25 v of gate drive at vbt; 0.5 long halves the step at the release against 1 um (0.17 mv at tt)
-xboostgate boost_gate clamp vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, opens with clamp near 1.45 v
+xboostgate boost_gate clamp vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, opens with clamp a threshold above vbp, before xboostgateoff conducts
 xboostgateoff boost_gate clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts only with clamp under about 0.8 v, after xboostgate is open; 0.18 long against leakage
 xboostgatepd boost_gate bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sources off in power-down, where xboostgate passes vdd only to a threshold below
 
