@@ -5,7 +5,7 @@ The bias block charges vbt, the gate of every tail finger (about 25 pF), with te
 
 The entries below give the dip that the former circuit left at the release and the two attempts that removed it. Figures come from two testbenches:
 
-- A scratch deck of the bias block alone, with the 1 uA reference from a pfet mirror as in the harness's fixture and the core's tail gates on vbt (four tails of eleven fingers, four single fingers), bias_en raised at 1 us and clamp dropped at 9 us, run at reltol 1e-5 with signoff's start-up file.
+- A scratch deck of the bias block alone (not kept in the tree), with the 1 uA reference from a pfet mirror as in the harness's fixture and the core's tail gates on vbt (four tails of eleven fingers, four single fingers), bias_en raised at 1 us and clamp dropped at 9 us, run at reltol 1e-5 with signoff's start-up file.
 - The wakeup bench on the whole macro with the core extracted, from ``signoff sim signoff/risetrack.toml wakeup --corner C --samples 0 -j 1``. For the judgement against the steady value, the deck and cells of that run were copied and run again with ngspice with the record lengthened from 60 us to 100 us, so that the second enable pulse lasts 56 us, and with vbt saved. The steady held value is the mean of the held outputs at hold edge + 600 ns at 85.6, 89.6, 93.6 and 97.6 us, 32 us or more after ready. Each held output at hold edge + 600 ns from the ready edge onward is given as its error against that value. The first wake releases the clamp 8 us after enable (enable just after a track edge), and the second only 4 us after enable (enable just before a track edge). Ready rises 5 us after the release in both.
 
 Dip of vbt at the release
@@ -35,7 +35,7 @@ The ten fingers were moved onto boost, behind an nfet switch (1 um by 0.5 um, ga
 Second attempt: the sources' gates cut from vbp
 -----------------------------------------------
 
-The foot was removed, and the sources' gates were put on a node of their own, as described at the top of this page. xboostgate (nfet) opens once clamp falls to a threshold above vbp (vbp is 0.72 V at tt), and xboostgateoff (pfet) conducts only once clamp is a pfet threshold below vdd (about 0.8 V at tt), so the order holds on the clamp's own edge. With the switch 1 um long, the release stepped vbt by -0.17 mV at tt. The step is the switch's own channel charge, so the switch was halved to 0.5 um, which gave -0.088 mV. A half-size dummy on vbt, driven from an inverted clamp, turned the step into -0.08 mV for a nanosecond and then +0.035 mV, so it was not kept. xboostgatepd was added because in power-down xboostgate passes vdd only to a threshold below it, which would leave the sources' gates floating.
+The foot was removed, and the sources' gates were put on a node of their own, as described at the top of this page. xboostgate (nfet) opens once clamp falls to a threshold above vbp (vbp is 0.72 V at tt), and xboostgateoff (pfet) conducts only once clamp is a pfet threshold below vdd (about 0.8 V at tt), so the order holds on the clamp's own edge. With the switch 1 um long, the release stepped vbt by -0.17 mV at tt. The step is the switch's own channel charge, so the switch was halved to 0.5 um, which gave -0.089 mV. A half-size dummy on vbt, driven from an inverted clamp, turned the step into -0.08 mV for a nanosecond and then +0.035 mV, so it was not kept. xboostgatepd was added because in power-down xboostgate passes vdd only to a threshold below it, which would leave the sources' gates floating.
 
 On the scratch deck, with vbt's final value taken 16 us after the release:
 
@@ -60,16 +60,24 @@ ss_hot   -0.0029 %           -0.0022 %           0.0002 %                       
 ff_cold  -0.0015 %           -0.0069 %           0.0005 %                          -0.23 mV
 =======  ==================  ==================  ================================  ======================
 
-Every held output from ready onward is within 0.01 % of the steady value, and from the second output after ready within 0.0005 %. The step at the release itself is -0.09 mV at tt and ff_cold, and at ss_hot the ten-finger device adds its 0.18 mV. The rest comes from the core's first track after the release, which takes vbt to 582.75 mV at ff_cold against 582.87 mV final, while the bias block alone would relax from above. The first output of the second wake still reads -0.0095 % at tt, while vbt is within 0.1 mV of its final value over the whole track before it. The first held output after the release (49.6 us) reads -1.16 % at tt, -11.6 % at ss_hot and +2.5 % at ff_cold, where the first wake's (17.6 us) reads -0.011 %, -0.015 % and -0.002 %. The former circuit gave -3.2 %, -15.1 % and +2.4 % there. That transient starts at the release in the core or the buffers and not in the bias block, and its cause was not traced.
+Every held output from ready onward is within 0.01 % of the steady value, and from the second output after ready within 0.0005 %. The step at the release itself is -0.09 mV at tt and ff_cold, and at ss_hot the ten-finger device adds its 0.18 mV. The rest comes from the core's first track after the release, which takes vbt to 582.75 mV at ff_cold against 582.87 mV final, where the bias block alone would fall from its boosted value 0.18 mV above final and stop there. The first output of the second wake still reads -0.0095 % at tt, while vbt is within 0.1 mV of its final value over the whole track before it. The first held output after the release (49.6 us) reads -1.16 % at tt, -11.6 % at ss_hot and +2.5 % at ff_cold, where the first wake's (17.6 us) reads -0.011 %, -0.015 % and -0.002 %. The former circuit gave -3.2 %, -15.1 % and +2.4 % there. That transient starts at the release in the core or the buffers and not in the bias block, and its cause was not traced.
 
-The project's benches on the final netlist at tt, from ``signoff sim signoff/risetrack.toml BENCH --corner C --samples 0 -j 1``:
+The project's benches on the final netlist, from ``signoff sim signoff/risetrack.toml BENCH --corner C --samples 0 -j 1``, against the former circuit. The former wakeup figures at tt, ss_hot and ff_cold are from the same command, and the other former figures are the Results of the project's README.
 
-==========================================  ========  ===========  ==========
-figure                                      corner    before       after
-==========================================  ========  ===========  ==========
-wakeup.wakeup_us                            tt        13.55 us     12.95 us
-wakeup.ready_early_error_pct                tt        0.0164 %     0.0056 %
-powerdown.current_na                        tt        61.5 nA      61.5 nA
-==========================================  ========  ===========  ==========
+=================================  ========  ===========  ==========
+figure                             corner    before       after
+=================================  ========  ===========  ==========
+wakeup.wakeup_us                   every     13.55 us     12.95 us
+wakeup.ready_early_error_pct       tt        0.0164 %     0.0056 %
+wakeup.ready_early_error_pct       ss_cold   0.023 %      0.0146 %
+wakeup.ready_early_error_pct       ss_hot    0.0212 %     0.0022 %
+wakeup.ready_early_error_pct       ff_cold   0.0120 %     0.0042 %
+wakeup.ready_early_error_pct       ff_hot    0.016 %      0.0019 %
+powerdown.current_na               tt        61.5 nA      61.5 nA
+powerdown.current_na               ff_hot    147.3 nA     145.1 nA
+power.power_uw                     tt        178.1 uW     178.2 uW
+stability.phase_margin_deg         tt        77.0 deg     77.0 deg
+settling.error_pct                 tt        0.0019 %     0.0019 %
+=================================  ========  ===========  ==========
 
-The wake-up now reads 12.95 us because the held outputs lie within 0.05 % of the settled value before ready rises, so the figure is the ready edge itself (21.002 us, enable at 8.051 us), where before it was the first held output after ready (21.6 us).
+The wake-up now reads 12.95 us because the held outputs lie within 0.05 % of the settled value before ready rises, so the figure is the ready edge itself (21.002 us, enable at 8.051 us), where before it was the first held output after ready (21.6 us). The sequencer is unchanged.
