@@ -62,7 +62,7 @@ ff_cold  -0.0015 %           -0.0069 %           0.0005 %                       
 
 Every held output from ready onward is within 0.01 % of the steady value, and from the second output after ready within 0.0005 %. The step at the release itself is -0.09 mV at tt and ff_cold, and at ss_hot the ten-finger device adds its 0.18 mV. The rest comes from the core's first track after the release, which takes vbt to 582.75 mV at ff_cold against 582.87 mV final, where the bias block alone would fall from its boosted value 0.18 mV above final and stop there. The first output of the second wake still reads -0.0095 % at tt, while vbt is within 0.1 mV of its final value over the whole track before it. The first held output after the release (49.6 us) reads -1.16 % at tt, -11.6 % at ss_hot and +2.5 % at ff_cold, where the first wake's (17.6 us) reads -0.011 %, -0.015 % and -0.002 %. The former circuit gave -3.2 %, -15.1 % and +2.4 % there. That transient starts at the release in the core or the buffers and not in the bias block, and its cause was not traced.
 
-At ss_cold, where the wakeup row read worst before, the same long record gives -0.0240 % and -0.0548 % for the first outputs after ready with the former circuit, and +0.0014 % and -0.0261 % with the new one. The second wake there is the only case above 0.01 %, and its next output reads +0.0016 %. Its first held output after the release reads -18.3 %, so the track before ready starts from a held value far from the new one, and that step pulls vbt 0.085 mV below its steady course during the track. The same record with vbt tied to an ideal 610.845 mV from 50 us onward reads -0.0126 % there, so about half of the -0.0261 % comes through vbt's own impedance (the master's gm against the tail gates) and half from the core's start-up transient above. Neither is the dip at the release.
+At ss_cold, where the wakeup row read worst before, the same long record gives -0.0240 % and -0.0548 % for the first outputs after ready with the former circuit, and +0.0014 % and -0.0261 % with the new one. The second wake there is the only case above 0.01 %, and its next output reads +0.0016 %. Its first held output after the release reads -18.3 %, so the track before ready starts from a held value far from the new one, and that step pulls vbt 0.085 mV below its steady course during the track. The same record with vbt tied to an ideal 610.845 mV from 50 us onward reads -0.0126 % there, so about half of the -0.0261 % comes through vbt's own impedance (the master's gm against the tail gates) and half from the core's start-up transient above. Neither is the dip at the release. A master of two fingers fed by two units, with twice the gm on vbt for 1 uA more, read -0.0237 % in the same record, so a stiffer master does little for it and was not kept.
 
 The project's benches on the final netlist, from ``signoff sim signoff/risetrack.toml BENCH --corner C --samples 0 -j 1``, against the former circuit. The former wakeup figures at tt, ss_hot and ff_cold are from the same command, and the other former figures are the Results of the project's README.
 
