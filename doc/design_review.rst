@@ -95,18 +95,18 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR17
      - For the converter the macro gave about 8.7 bits: 490 uV of noise, an offset 3-sigma of 37.2 mV before trim and a held gain spread of 1.8 % over temperature, with no figure in LSB or ENOB.
      - serious for the product
-     - Offset: broken down by every device group (doc/offset.rst); the hold buffers are sized for matching (20.1 mV with the core extracted); the split bleed is drawn next. Not built yet: the noise analysis and the datasheet in LSB and ENOB.
-     - offset bench (stretch row), ``make offset-breakdown``
+     - Offset: broken down by every device group (doc/offset.rst), the split bleed drawn and the hold buffers sized for matching, 9.20 mV 3-sigma at tt with the core extracted. Noise: the analysis is in doc/noise.rst, and ten attempts within the power budget (doc/failures.rst) did not reach the 350 uV aim, because the tails alone put 370 uV on the hold capacitors at tt. The datasheet gives offset, held gain error and noise in volts and LSB, and the SNR and ENOB that the noise leaves, from the sign-off run.
+     - offset and noise benches (stretch rows), ``make offset-breakdown``, datasheet accuracy table
    * - DR18
      - wakeup_ready_valid judged the outputs against hold centres that still drift, so its true margin was smaller than it read, with the tail master's dip at the clamp release.
      - moderate
-     - Not built yet.
-     - wakeup bench
+     - The row now compares each held output from ready onward with the steady held value of the same input, the mean of two held outputs at least 16 us after ready in the same bench, whose first enable pulse was lengthened for it. On the landed bias it read 0.039 % at tt against 0.016 % before. The dip is removed: the boost fingers sit behind their own switch, which opens with no current flowing, and the boost sources' gates are cut from vbp before they are lifted, so the release steps vbt by -0.09 mV at tt (doc/wake_dip.rst). The row reads 0.0093 % at tt and wake-up 12.95 us.
+     - wakeup bench, row wakeup_ready_valid; pytest (wakeup_drift, wakeup_steady_short)
    * - DR19
      - The settling row's step arrives at a track edge, so it measures the pedestal's recovery and not a late full-scale step.
      - moderate
-     - Not built yet.
-     - settling bench
+     - Own row late_step_settling: full-scale steps 100 ns before the hold edge, error at hold edge + 600 ns in % of 0.8 V, at most 0.05 %, both polarities, at every corner. The planted fault bypassed_null (the Miller capacitor joined to the first stage's output) must fail it.
+     - late_step bench; fault bypassed_null; pytest (late-step cases)
    * - DR20
      - core_sfdr drove the core from ideal sources and an ideal mute delay, and the analog level carried no wire loads on the clock and hold nets.
      - minor
@@ -115,7 +115,7 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR21
      - The noise testbench's hold-mode analysis took the buffers' noise 0.25 V off their operating point.
      - minor
-     - Not built yet.
+     - Each hold node has a keeper (a source behind a 1e9 H choke and a noiseless resistor, open in track) set to its track operating point for the hold analysis, and the bench withholds its figure if the hold nodes move by 1 mV. The old bench read 47 uV low at ss_hot and 17 uV low at ff_hot (doc/noise.rst).
      - noise bench
    * - DR22
      - A 792 kB simulated waveform was committed as a test case, and a hand-written Verilog reader wrote the routed sequencer's netlist where the flow's own writer serves.
@@ -150,7 +150,7 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
    * - DR28
      - The noise aim of 300 uV is below what the listed steps can give.
      - minor
-     - Not built yet.
+     - The aim is 350 uV, and doc/noise.rst gives the analysis. The tails alone give 370 uV at tt with the kit's noise model, so 350 uV is out of reach within the power budget as well, and ten attempts are recorded in doc/failures.rst.
      - noise bench (stretch row)
    * - DR29
      - A new tail unit would leave xbleedref and xcmsink, two fingers of the tail master added with the split bleed, at 8 by 8 um, so the fixed bleed and the cm sink fall to about a quarter and the preamp output cm settles 90 mV to 130 mV low. The headroom candidate was judged before the split bleed.

@@ -120,7 +120,7 @@ With the quieter buffer of the noise work (tail of 8 units, folding sources of 5
 Wake-up slowed by the tail gates
 --------------------------------
 
-The long tails put about 25 pF of gate on vbt, which the 1 uA master charged in some 15 us, so the second acquisition after enable was still 0.4 % short and the wakeup post found no settled output. While clamp is high, ten more fingers of the master now take ten more units of current, so vbt settles in about 2 us at the master's own current density and does not step when clamp falls. Wake-up is 13.55 us at tt and ss_cold. A transient of the bias block with the core (tt and ss_cold, read again at review) shows vbt within 0.23 mV of its final value 2 us after enable. When clamp falls, the charge path's switches pull vbt down by 4.7 mV (tt) and 3.8 mV (ss_cold), and it is back within 0.7 mV 3 us later, before ready. The netlist had claimed a step of about 0.1 mV, an estimate that no run had made. The wakeup_ready_valid row (0.020 % worst) is simulated with this dip. A cleaner release, such as opening the current source before the extra fingers, has not been tried.
+The long tails put about 25 pF of gate on vbt, which the 1 uA master charged in some 15 us, so the second acquisition after enable was still 0.4 % short and the wakeup post found no settled output. While clamp is high, ten more fingers of the master now take ten more units of current, so vbt settles in about 2 us at the master's own current density and does not step when clamp falls. Wake-up is 13.55 us at tt and ss_cold. A transient of the bias block with the core (tt and ss_cold, read again at review) shows vbt within 0.23 mV of its final value 2 us after enable. When clamp falls, the charge path's switches pull vbt down by 4.7 mV (tt) and 3.8 mV (ss_cold), and it is back within 0.7 mV 3 us later, before ready. The netlist had claimed a step of about 0.1 mV, an estimate that no run had made. The wakeup_ready_valid row (0.020 % worst) is simulated with this dip. A cleaner release, such as opening the current source before the extra fingers, has not been tried. The dip was removed in a later step (Tail master's dip at the clamp release).
 
 Power-down leakage at ff_hot
 ----------------------------
@@ -146,6 +146,11 @@ Quieter bleeds, not kept
 ------------------------
 
 After the tail and buffer work the estimate was 498.6 uV at tt, with 389 uV from the tails and 188 uV from the bleeds in track and 221 uV from the buffers in hold (noise bench). The bleeds were made 7 um by 4 um, with the loop's diode and its dummy 1 um by 4 um, so that they carry the same current at a third of the gm. Their part fell to 127 uV and the estimate to 478.8 uV. The lower bleed gm also lowered the gain of the cm loop, so the hold-node common mode settled at 1.27 V instead of 1.32 V at ss_cold, deeper in the switch's dead band, and SFDR3 there fell from 71.1 dBc to 64.6 dBc. The bleeds stay 22 um by 2 um. A quieter bleed needs a cm loop of more gain first.
+
+Tail master's dip at the clamp release
+--------------------------------------
+
+Judged against the steady held value of the same input, the first held output after ready was -0.0326 % and -0.0402 % off at tt and -0.0420 % at ss_hot, under the 0.05 % limit by a small margin, and the outputs came within 0.01 % only 8.6 us after ready. The ten boost fingers sat on vbt with their sources on a switched foot. When clamp fell the foot opened, but the fingers went on drawing current from vbt until their sources had risen by about a quarter of a volt, which took 0.33 pC from vbt and pulled it down by 4.4 mV, and the 1 uA master brought it back with a time constant of about 1.3 us. The fingers are now diodes on a node of their own, which an nfet switch joins to vbt while clamp is high, so the switch opens with no current flowing. The boost sources take their gates from vbp through a switch that opens first, and only then are their gates lifted to vdd, so the branch turns off with vbt and vbp already cut off from it. The release now steps vbt by -0.09 mV at tt, every held output from ready onward lies within 0.01 % of the steady value at tt, ss_hot and ff_cold, and the wakeup bench reads 12.95 us at every corner. At ss_cold the first output after the fast wake still reads -0.026 %, about half of it from a start-up transient of the core or the buffers at the release whose cause was not traced. The two attempts and their figures are in doc/wake_dip.rst.
 
 Leakage into the bias masters at ff_hot
 ---------------------------------------
