@@ -334,6 +334,14 @@ def features(values, rows):
         quoted = " and ".join(f"{value:.1f} dBc at {level} ({corner})" for value, level, corner, _ in edges)
         lines.append(f"- Input common mode of 0.9 V to 1.1 V not yet held: SFDR3 reads {quoted}, "
                      f"against {edges[0][3]:g} dBc")
+    noise, _, _ = figures_of(macro, "noise")
+    _, _, offset = figures_of(macro, "offset")
+    if "tt" not in noise or len(offset) != 2:
+        raise DatasheetError("the run has no noise at tt or no offset bounds")
+    spread = (max(offset) - min(offset)) / 2
+    lines.append(f"- {noise['tt']:.0f} uV rms of input-referred noise at tt, an ENOB of {enob(noise['tt'] * 1e-6):.2f} "
+                 f"bits with 10-bit quantisation, and an offset of {spread:.1f} mV 3-sigma before trim "
+                 f"({spread * 1e-3 / LSB:.0f} LSB)")
     lines.append("- 1.7 V to 1.9 V supply, -40 C to 85 C, one 1 uA reference current")
     return lines
 

@@ -103,6 +103,8 @@ RUN = [
     "power,tt,158.4,uW,schematic", "powerdown,tt,61.7,nA,schematic", "powerdown,ff_hot,146.4,nA,schematic",
     "wakeup,tt,13.55,us,schematic", "wakeup,ss_cold,13.551,us,schematic",
     "wakeup_ready_valid,tt,0.018,%,schematic", "wakeup_ready_valid,ss_cold,0.024,%,schematic",
+    "noise,tt,486.6,uV,schematic", "noise,ff_hot,526.6,uV,schematic",
+    'offset,"tt, 3sigma of 30 samples",-9.06,mV,schematic', 'offset,"tt, 3sigma of 30 samples",9.34,mV,schematic',
 ]
 ROWS = {"wakeup_ready_valid": {"max": 0.05}, "sfdr3_cm_low": {"min": 60}, "sfdr3_cm_high": {"min": 60}}
 
@@ -122,6 +124,8 @@ def test_features_quote_the_worst_figures(tmp_path):
     assert "158 uW" in text and "147 nA or less" in text
     assert "13.56 us at most, with ready raised only once they are valid" in text
     assert "0.9 V to 1.1 V, with SFDR3 of 61.2 dBc or more at its edges" in text
+    assert "487 uV rms of input-referred noise at tt, an ENOB of 8.75 bits" in text
+    assert "an offset of 9.2 mV 3-sigma before trim (12 LSB)" in text
 
 
 def test_features_say_an_open_window_with_its_figures(tmp_path):

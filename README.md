@@ -16,84 +16,40 @@ risetrack is a differential track-and-hold hard macro for the 10-bit SAR ADC of 
 
 ## Results
 
-``signoff run signoff/risetrack.toml`` ends SIGNOFF PASS: every locked row is met, the second Nyquist zone included, every own row of the operating window is met with the core drawn at the window's sizes, and the four planted faults are caught. ``signoff run signoff/core.toml`` ends SIGNOFF PASS. The stretch rows are printed and gate nothing. The rows of the buffer, the clock driver and the bias block drawn alone are locked and stand in signoff/pending until those blocks are drawn, with the window's records and targets that are still short (signoff/pending). Every figure below is from the clean-clone run of .ci/run described under CI time, with the drawn core simulated from its extracted netlist (capacitance only, coupling kept) and the buffers, clock driver, bias and routed sequencer from their netlists with estimated wire loads, at reltol 1e-5, vntol 1e-9 and abstol 1e-15. signoff's own table labels these runs "schematic", because the other blocks are not drawn. The switch and headroom rows simulate schematic children of the drawn core. The model column comes from the sign-off's model bench at tt, the behavioural model fitted to block runs of the same extracted core. ``make model``, which fits it at every corner, was not run again in this step.
+On the clean-clone run described under CI time (commit b94a120), ``signoff run signoff/risetrack.toml`` ends SIGNOFF PASS with 28 of 28 rows met and the five planted faults caught, and ``signoff run signoff/core.toml`` ends SIGNOFF PASS (DRC and LVS clean, 36,363 um2). Only SIGNOFF PASS is signed off. The stretch rows are printed and gate nothing. What is unmet or not built yet stands in signoff/pending, which ``make test`` prints: the noise and held-gain budgets, the window's records and aim, one crossed corner at the top of the input common mode, the rows of the three blocks not yet drawn, and the CI time budget.
 
-| row: figure | limit | model, tt | extracted, tt | extracted, worst | status |
-|---|---|---|---|---|---|
-| function: sample_error_pct | 2 % at tt, 5 % at every corner | | 1.06 % | 2.44 % (ff_hot) | met |
-| sfdr: sfdr3_dbc | at least 60 dBc | 72.8 dBc | 73.6 dBc | 69.7 dBc (ss_hot) | met |
-| undersampled: sfdr3_dbc, 29/32 of fs | at least 60 dBc | 67.8 dBc | 69.5 dBc | 65.4 dBc (ss_hot) | met |
-| sfdr and undersampled: floor_dbc (own rows) | at most -80 dBc | | -101.5 dBc, -109.9 dBc | -99.9 dBc (ss_cold), -104.1 dBc (ff_cold) | met |
-| sfdr, 10 mismatch samples at tt (own row) | at least 60 dBc | | | 69.9 dBc | met |
-| sfdr at input CM 0.9 V, ss_cold (own row) | at least 60 dBc | | | 60.3 dBc (60.27 dBc at tolerances ten times tighter) | met |
-| sfdr at input CM 1.1 V, ss_hot (own row) | at least 60 dBc | | | 64.2 dBc | met |
-| switch: ron_max_ohm (own row, schematic sampler) | at most 1500 Ohm | | 297 Ohm | 880 Ohm (ss_cold) | met |
-| headroom: tail_margin_v (own row, schematic preamp, least over 0.9 to 1.1 uA) | at least 50 mV | | 182 mV | 129 mV (ss_cold) | met |
-| headroom: input_margin_v (own row, schematic preamp, least over 0.9 to 1.1 uA) | at least 50 mV | | 212 mV | 107 mV (ss_hot) | met |
-| model: sfdr3_error_db | at most 3 dB at tt | 0.80 dB (1.68 dB on the undersampled record) | | | met |
-| feedthrough: feedthrough_db | at most -75 dB | -131.1 dB | -131.1 dB | -130.3 dB (ss_cold) | met |
-| feedthrough, 10 mismatch samples at tt | at most -75 dB (stretch -85 dB) | | | -112.4 dB | met |
-| settling: error_pct | at most 0.05 % | 0.0000003 % | 0.0019 % | 0.0035 % (ff_hot) | met |
-| power: power_uw | at most 220 uW at tt | | 178.1 uW | | met |
-| powerdown: current_na, clock running | at most 500 nA | | 61.5 nA | 147.3 nA (ff_hot) | met |
-| wakeup: wakeup_us | at most 16 us | | 13.55 us | 13.55 us | met |
-| wakeup: ready_early_error_pct (own row) | at most 0.05 % | | 0.016 % | 0.023 % (ss_cold) | met |
-| stability: phase_margin_deg | at least 60 deg | | 77.0 deg | 71.3 deg (ss_cold) | met |
-| mute: mute_lag_hold_ns, mute_lag_track_ns (own rows) | 3 ns to 10 ns | | 5.31 ns, 6.06 ns | 3.66 ns (ff_cold) to 8.71 ns (ss_hot) | met |
-| sequencer: failures | 0 | | 0 (RTL in Icarus) | | met |
-| flow: slack_slow_ns, slack_fast_ns, violations | at least 0 ns, at least 0 ns, 0 | | 0.663 ns, 0.166 ns, 0 (routed, 5 % derate) | | met |
-| offset: offset_mv, 30 samples at tt (own stretch row) | 3-sigma within -10 mV to 10 mV | | | -9.06 mV to 9.33 mV (mean 0.14 mV, 3-sigma 9.20 mV) | met, stretch |
-| noise: input_noise_uvrms (estimate) | at most 150 uV (stretch) | 520 uV | 486 uV | 510 uV (ff_hot) | unmet, stretch |
+Every figure of every row is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst), as a results grid (Electrical characteristics): the limit, then the schematic figures of ``make schematic`` and the extracted figures of the sign-off run, at tt and as minimum and maximum over the five corners, and for the mismatch rows the samples with their mean and 3-sigma. Its accuracy table gives the offset, the held gain error and the noise in volts and in LSB of a 10-bit conversion, with the SNR and ENOB that the noise leaves, and its wake-up table gives each wake-up's events. ``make datasheet`` writes all of them from those runs, so they are not repeated here. In the extracted runs the core is simulated from its extracted netlist (capacitance only, coupling kept) and the buffers, clock driver, bias and routed sequencer from their netlists with estimated wire loads, at reltol 1e-5, vntol 1e-9 and abstol 1e-15. signoff's own table labels them "schematic", because the other blocks are not drawn.
 
-Per corner, extracted (tt 1.8 V 27 C; ss 1.7 V with high R and C; ff 1.9 V with low R and C):
+This step judged the converter's accuracy where its margin lies:
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| function (%) | at most 5 | 1.06 | 0.58 | 0.92 | 1.15 | 2.44 |
-| held gain error (%) | | -2.03 | 1.08 | -1.74 | -2.19 | -4.76 |
-| sfdr3 (dBc) | at least 60 | 73.6 | 73.7 | 69.7 | 74.6 | 69.8 |
-| undersampled sfdr3 (dBc) | at least 60 | 69.5 | 70.4 | 65.4 | 71.7 | 66.1 |
-| sfdr floor (dBc) | at most -80 | -101.5 | -99.9 | -101.9 | -100.8 | -102.2 |
-| switch on-resistance (Ohm) | at most 1500 | 297 | 880 | 375 | 232 | 196 |
-| tail headroom, input headroom (mV) | at least 50 | 182, 212 | 129, 149 | 183, 107 | 173, 323 | 228, 276 |
-| feedthrough (dB) | at most -75 | -131.1 | -130.3 | -131.5 | -131.0 | -132.4 |
-| settling (%) | at most 0.05 | 0.0019 | 0.0017 | 0.0023 | 0.0020 | 0.0035 |
-| powerdown (nA) | at most 500 | 61.5 | 53.8 | 58.4 | 66.4 | 147.3 |
-| wakeup (us) | at most 16 | 13.55 | 13.55 | 13.55 | 13.55 | 13.55 |
-| wakeup_ready_valid (%) | at most 0.05 | 0.016 | 0.023 | 0.021 | 0.012 | 0.016 |
-| stability (deg) | at least 60 | 77.0 | 71.3 | 74.6 | 81.3 | 81.4 |
-| noise (uV, stretch) | at most 150 | 486 | 432 | 467 | 439 | 510 |
+- Late-step settling has an own row: a full-scale differential step 100 ns before the hold edge, so the preamp has not finished tracking and the buffers settle most of the step in hold, with the error at hold edge + 600 ns in % of the 0.8 V full scale. Every corner meets its 0.05 % with a margin of about forty times. The planted fault bypassed_null, the Miller capacitor of the hold buffer joined to the first stage's output, reads 0.080 % at ss_hot and is caught.
+- wakeup_ready_valid compares each held output from ready onward with the steady held value of the same input, taken at least 16 us after ready in the same bench, whose first enable pulse is now 42 us long. Against it the landed bias read 0.039 % at tt. The tail master's dip at the clamp release came from the boost fingers drawing charge from vbt as their foot opened. They now sit behind their own switch, which opens with no current flowing, so the release moves vbt by -0.09 mV at tt (doc/wake_dip.rst). The worst output after ready is now 0.025 % (ss_cold), and wake-up is 12.95 us at every corner, because the held outputs are valid before ready rises.
+- The noise bench holds the hold nodes at their track operating point for its hold-mode analysis, and groups the drawn core's extracted devices by their nets. The old bench read 47 uV low at ss_hot. doc/noise.rst gives the analysis: the preamp's tails alone put 370 uV on the hold capacitors at tt with the kit's noise model, above the 350 uV aim, and 150 uV would take about ten times the preamp and buffer current. Ten attempts within the power budget are in doc/failures.rst. A halved nulling resistor gained 14 uV with power and SFDR3 unchanged but took the buffer's phase margin under 60 deg at ff_hot, and none was kept.
+- The routed sequencer's netlist comes from OpenROAD's write_cdl, and a small, generated buffer-step case replaces the 792 kB waveform among the model's test cases.
 
-The drawn core alone, from ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC and LVS clean, 60 devices, area 36,363 um2), gives core_sfdr3 of 73.4 dBc at tt, 73.4 dBc at ss_cold, 69.3 dBc at ss_hot, 74.4 dBc at ff_cold and 69.6 dBc at ff_hot on the hold nodes, against a limit of 60 dBc. core_sfdr takes its clocks from the clock driver and its bias from the bias block, and the macro carries 50 fF on each clock line and 20 fF on each hold node until they are drawn.
-
-The core is now drawn with the headroom candidate's tails (eleven fingers of a 16 um by 4 um unit), 50 um input pairs and RE of 537 um, and with the fourth attempt's cascodes and quad, nfet_01v8_lvt of 6 um by 0.5 um (doc/window_headroom.rst). At the edges of the input common mode SFDR3 reads 60.3 dBc (ss_cold, 0.9 V, 60.27 dBc at tolerances ten times tighter) and 64.2 dBc (ss_hot, 1.1 V), where the landed design read 53.8 dBc and 57.3 dBc, and the input devices keep 107 mV of margin at the top of the window (38.8 mV before). The bottom edge meets its limit by 0.3 dB only, and the aim of 63 dBc is not reached there. The window's records outside CI (``make window``, ``make window-mismatch``) are in doc/window.rst. The held gain spreads from -4.76 % (ff_hot) to +1.08 % (ss_cold), against the window's budget of +-1 %, which is listed in signoff/pending.
-
-The offset's stretch row is met: 3-sigma from -9.06 mV to 9.33 mV over 30 samples at tt with the core extracted. The candidate's tails carry more of the offset than the old ones, which the hold buffers' larger input pairs, folding sources and mirror loads and the 1.5 um wide load resistors take back (doc/offset.rst). The worst of the ten mismatch samples of SFDR3 at tt reads 69.9 dBc. With the redrawn core one sample first read 39.7 dBc, because the hold buffer's output overshot at each full-scale step in track, and every buffer's sink now carries twice its folding current (doc/failures.rst). That costs about 20 uW, so power is 178.1 uW at tt.
-
-The model reads within 0.80 dB of the transistors at tt on the sfdr record and within 1.68 dB on the undersampled record, against an aim of 1 dB. Its settling figure comes from a single-pole buffer and reads lower than the transistors' at tt.
-
-The noise figure is an estimate from .noise in track (hold nodes) and in hold (outputs), integrated from 1 kHz, with kT/C, because ngspice has no periodic noise analysis. On the extracted core the feedthrough lies 50 dB under its limit.
+The bottom edge of the input common mode (sfdr3_cm_low, ss_cold at 0.9 V) meets its 60 dBc limit by 0.3 dB. It read 60.27 dBc at tolerances ten times tighter on the previous step's tree, whose core, preamp and buffers are unchanged. The window's records outside CI (``make window``, ``make window-mismatch``) are in doc/window.rst and were not run again in this step. The held gain spreads from -4.76 % (ff_hot) to +1.08 % (ss_cold) against the window's budget of +-1 %, which is listed in signoff/pending.
 
 The power-down figure is taken with the clock running. Run alone at tt in an earlier step, the routed sequencer drew 60.9 nA of the macro's 61.7 nA then while its flip-flops were held in reset, and only 0.4 nA between clock edges, so nearly all of it is switching in its clock buffers and flip-flop clock inputs.
 
 ### CI time
 
-The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 28.7 minutes (1721 s, exit 0) for the whole of .ci/run on commit f40b737, and 195 CPU-minutes (user and system time of .ci/run and everything it started). Later commits change only comments and documents, and a second clean clone of commit b88515d passed as well (exit 0, 29.9 minutes, 201 CPU-minutes). That meets the 30 minutes on 8 cores, but misses the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores, and it stands in signoff/pending. The last clean clone of the previous step (commit 7bc70ff) took 22.1 minutes and 146 CPU-minutes. ``make test`` runs pytest (24 s), the core's sign-off (178 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1364 s and its faults 201 s.
+The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 26.5 minutes (1592 s, exit 0) for the whole of .ci/run on commit b94a120, and 184 CPU-minutes (user and system time of .ci/run and everything it started). That meets the 30 minutes on 8 cores. It is 4 CPU-minutes over the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores, and stands in signoff/pending. The previous step's clean clones took 195 and 201 CPU-minutes, and the one before 146 CPU-minutes. ``make test`` runs pytest (23 s), the core's sign-off (148 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1323 s and its faults 128 s.
 
-The rows ran 193 minutes of single-thread runs, read from the run folders under build/signoff/risetrack/spec and build/signoff/core/spec (each run's first and last file). Eight runs shared the 8 cores for nearly all of the time, and each run then takes about twice its time on an idle machine. Every bench took about a third longer than in the previous step, with the same records and maximum steps. The cause was not traced in this step (the drawn core at the window's sizes, the buffer's faster output stage and the resized mute inverters all changed at once).
+The rows ran 184 minutes of single-thread runs, read from the run folders under build/signoff/risetrack/spec and build/signoff/core/spec of that run (each run's first and last file). Eight runs shared the 8 cores for nearly all of the time, and each run then takes about twice its time on an idle machine. The rows new in this step cost little: late_step took 2.8 minutes for its five corners, the wakeup bench's longer first enable pulse took it from 60 us to 72 us of record, and the fault bypassed_null runs late_step again at every corner within the faults' 128 s. The slowdown of the previous step against the one before was not traced.
 
 | bench | runs | minutes |
 |---|---|---|
-| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 67.0 |
-| wakeup | 5 | 33.2 |
-| undersampled | 5 | 22.3 |
-| function | 5 | 17.2 |
-| offset (30 samples) | 30 | 13.8 |
-| core_sfdr (signoff/core.toml) | 5 | 13.1 |
-| model (two records and block runs, at tt) | 1 | 6.9 |
-| powerdown, settling, power | 11 | 10.3 |
-| feedthrough (5 corners, 10 samples) | 15 | 2.5 |
-| flow, noise, mute, stability, switch, headroom, sequencer | 27 | 6.2 |
+| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 66.9 |
+| wakeup | 5 | 30.4 |
+| undersampled | 5 | 19.6 |
+| function | 5 | 15.5 |
+| offset (30 samples) | 30 | 14.1 |
+| core_sfdr (signoff/core.toml) | 5 | 10.4 |
+| model (two records and block runs, at tt) | 1 | 5.8 |
+| powerdown, settling, power | 11 | 10.0 |
+| late_step | 5 | 2.8 |
+| feedthrough (5 corners, 10 samples) | 15 | 2.2 |
+| flow, noise, mute, stability, switch, headroom, sequencer | 27 | 6.8 |
 
 Most of the time of a record now goes to the clock edges: at tt the sfdr record takes about 400 of its 512 time points a period within 50 ns of the track edge and 20 ns of the hold edge, so a longer maximum step than 100 ns gains little. The function, wakeup, power and powerdown benches carry the routed sequencer's standard cells and cost about four times as much per time point as the sfdr record.
 
@@ -139,7 +95,7 @@ The same decks run again with the KLU solver, from copies of their run folders w
 
 The preamp is a unity-gain pair of transconductors, each an nfet_01v8_lvt pair (50 um by 1 um) with a res_high_po degeneration resistor between split tails. The tails are eleven 16 um by 4 um fingers each, mirrored from one finger of the same size, so that they keep their margin at the bottom of the input range with the gate area of the first design's 8 um by 8 um fingers. Every device whose gate sits on the tail master's vbt (the tails, the master, the wake-up diode, the cm loop's tail, the fixed bleed's reference and the trim mirror's sink) is a whole number of fingers of one tail unit, defined once in spice/tail_unit.spice, which the layout script reads as well. Transconductor A feeds the loads through cascodes whose gates sit at vdd and is never switched. Transconductor B feeds them through a quad of current switches, straight in track (the two add) and crossed in hold (B cancels A). The cascodes and the quad are nfet_01v8_lvt of 6 um by 0.5 um, whose low VGS leaves the input devices their drain voltage at the top of the input range and whose small gates load the preamp outputs little (doc/window_headroom.rst). The clock driver opens the transmission gates 3.7 ns to 8.7 ns before it mutes the preamp, at both edges. Each bleed has a fixed part, mirrored from one tail finger, and a part that a slow cm loop trims so that the preamp output sits at 0.79 vdd. Both parts are drawn in common centroid. The loop closes at the core's pins (sense to trim), so that the stability bench can break it on the drawn core. The input pairs sit in isolated p-wells tied to their sources. Each sampling pfet and its dummy sit in an n-well of their own, which two small pfets tie to the preamp output in track and to vdd in hold, so the pfet has no body effect where it conducts and keeps its on-resistance at about 1 kOhm at worst over the hold window at every locked and crossed corner (doc/window_switch.rst). The hold buffers' input pairs (56 um by 2.8 um), folding sources (11.2 um by 5.6 um) and mirror loads (1.4 um by 5.6 um) are sized for matching, and each buffer's output sink carries twice its folding current, so that a full-scale step in track does not make the output overshoot (doc/failures.rst). Each block is one hand-written SPICE file in spice/. The sizes come from the tables in risetrack/sizing.
 
-The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gdstk. It is 149.3 um by 243.6 um (36,363 um2) and is DRC and LVS clean as signoff runs them. Every extracted figure above is simulated with the core's extracted netlist (capacitance only, coupling kept).
+The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gdstk. It is 149.3 um by 243.6 um (36,363 um2) and is DRC and LVS clean as signoff runs them. Every extracted figure is simulated with the core's extracted netlist (capacitance only, coupling kept).
 
 ![Drawn core, from layout/plot.py](doc/core_layout.png)
 
@@ -164,20 +120,22 @@ Its testbench (rtl/sequencer_tb.sv) checks the RTL against a reference model aft
 
 ## Benches
 
-function, power, powerdown and wakeup drive the whole macro through its pins, from power-down at the operating point, so ready rises 13 us into each run and their stimuli start 12 us later than before the sequencer was inside. The sequencer's standard cells doubled ngspice's time per microsecond of the function bench (measured at tt with a 14-cell netlist of it from Yosys, before the routed one), so sfdr, settling, feedthrough, offset, noise, stability and the short mute bench drive the analog level (subcircuit analog) with bias_en high and clamp low, as the sequencer holds them once ready. An operating point cannot set the sequencer's flip-flops, so the small-signal benches could not use the whole macro in any case. The model bench runs the text of benches/sfdr.sp and benches/undersampled.sp for its transistor records. undersampled is the sfdr record with the tone at 29/32 of fs (226.5625 kHz), which folds to bin 3 with its third harmonic in bin 9. switch solves the schematic preamp for the held common mode and gain of its corner and sweeps the schematic sampler's on-resistance over the hold window about them (the swing at the held gain, half the 3-sigma offset and 20 mV on each side), and headroom solves the schematic preamp's operating point at the ends of the input common-mode window, taking the least margin over references of 0.9 uA to 1.1 uA. Both read children of the drawn core, so they judge its schematic.
+function, power, powerdown and wakeup drive the whole macro through its pins, from power-down at the operating point, so ready rises 13 us into each run and their stimuli start 12 us later than before the sequencer was inside. The wakeup bench wakes the macro twice, 50 ns after and 50 ns before a track edge. Its first enable pulse lasts 42 us, so the steady held value of its full-scale input is taken at least 16 us after ready, and every held output from ready onward is judged against it. The sequencer's standard cells doubled ngspice's time per microsecond of the function bench (measured at tt with a 14-cell netlist of it from Yosys, before the routed one), so sfdr, settling, feedthrough, offset, noise, stability and the short mute bench drive the analog level (subcircuit analog) with bias_en high and clamp low, as the sequencer holds them once ready. An operating point cannot set the sequencer's flip-flops, so the small-signal benches could not use the whole macro in any case. The model bench runs the text of benches/sfdr.sp and benches/undersampled.sp for its transistor records. late_step steps the input by full scale 100 ns before two hold edges, up and then down, and judges the held output at hold edge + 600 ns against its value at the end of that hold. undersampled is the sfdr record with the tone at 29/32 of fs (226.5625 kHz), which folds to bin 3 with its third harmonic in bin 9. switch solves the schematic preamp for the held common mode and gain of its corner and sweeps the schematic sampler's on-resistance over the hold window about them (the swing at the held gain, half the 3-sigma offset and 20 mV on each side), and headroom solves the schematic preamp's operating point at the ends of the input common-mode window, taking the least margin over references of 0.9 uA to 1.1 uA. Both read children of the drawn core, so they judge its schematic.
 
-Every transient bench gives tran a maximum time step, because ngspice's default is the print step. The sfdr, core_sfdr, function, feedthrough, offset and powerdown benches and the model's pedestal run step at most 100 ns, the undersampled record 50 ns, mute, power and wakeup 50 ns, and settling 20 ns. The transient benches select the KLU solver in their control section, which cut their time by a fifth to a third with the same figures. The small-signal benches keep ngspice's sparse solver, because KLU breaks .noise.
+Every transient bench gives tran a maximum time step, because ngspice's default is the print step. The sfdr, core_sfdr, function, feedthrough, offset and powerdown benches and the model's pedestal run step at most 100 ns, the undersampled record 50 ns, mute, power and wakeup 50 ns, and settling and late_step 20 ns. The transient benches select the KLU solver in their control section, which cut their time by a fifth to a third with the same figures. The small-signal benches keep ngspice's sparse solver, because KLU breaks .noise.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | draws the core, routes the sequencer, runs its testbench and every bench of the whole macro at tt, printing their figures (`make -j` runs the benches side by side) |
-| `make test` | the test command: pytest on the measurement and model code, then `signoff run` of signoff/risetrack.toml and signoff/core.toml side by side, each printed whole when it ends, then prints signoff/pending |
+| `make` | installs the Python packages of requirements.txt, draws the core, routes the sequencer, runs its testbench and every bench of the whole macro at tt, printing their figures (`make -j` runs the benches side by side) |
+| `make test` | the test command: installs the Python packages, then pytest on the measurement and model code, then `signoff run` of signoff/risetrack.toml and signoff/core.toml side by side, each printed whole when it ends, then prints signoff/pending |
 | `make layout` | writes build/gds/core.gds from layout/core.py |
 | `make sequencer` | runs the stock OpenROAD flow on rtl/sequencer.sv in build/flow and writes its routed netlist as standard-cell spice, build/spice/sequencer.spice |
 | `make sequencer-tb` | runs the sequencer's self-checking testbench in Icarus |
-| `make model` | runs the model bench at every corner and draws the model's SFDR3 curves into doc/ (needs matplotlib) |
+| `make model` | runs the model bench at every corner and draws the model's SFDR3 curves into doc/ |
+| `make schematic` | runs the macro's benches at every corner with the core's schematic and no mismatch, into build/schematic, for the datasheet's schematic rows (the function bench probes the drawn core's nets and is left out), outside CI |
+| `make datasheet` | writes the tables and figures of doc/datasheet.rst from the sign-off runs in build/signoff (``make test``), the schematic runs in build/schematic and the flow run in build/flow |
 | `make converge` | runs the sfdr bench at every corner with the tolerances ten times tighter than the configuration's |
 | `make crossed` | runs each block's shortest bench (`make crossed-blocks`) and the sfdr and undersampled records (`make crossed-sfdr`) at the crossed corners of corners/crossed.toml, outside CI |
 | `make window` | runs the sfdr and undersampled records at input CM 0.9 V and 1.1 V and at a reference of 0.9 uA and 1.1 uA, at every corner, and at input CM 0.9 V and 1.1 V at the crossed corners sf_cold_low_rc, sf_cold_1v7, sf_hot_1v7 and ff_hot_1v7, outside CI |
@@ -185,13 +143,13 @@ Every transient bench gives tran a maximum time step, because ngspice's default 
 | `make offset-breakdown` | splits the offset at tt by device group on the schematic core, each device shifted alone by its kit sigma (doc/offset.rst) |
 | `make sizing` | sweeps the gm/ID, delay and switch tables and the preamp transfer in ngspice again |
 
-`python3 -m risetrack.datasheet` writes the tables and figures of doc/datasheet.rst from the sign-off runs in build/signoff and the flow run in build/flow (it needs matplotlib). `$PYTHON_EXE layout/plot.py` draws doc/core_layout.png from the GDS.
+`$PYTHON_EXE layout/plot.py doc/core_layout.png` draws the core's picture from the GDS.
 
 ## Required tools
 
 `signoff` is required. It is the project's sign-off: it runs every bench at every corner against the locked limits in signoff/risetrack.limits.toml and signoff/core.limits.toml, and for the core also DRC (KLayout and Magic), LVS (Magic and netgen) and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
-The benches also need ngspice 45, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenSTA with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, netgen and KLayout, and Python 3.11 with numpy, pytest and gdstk (requirements.txt). The layout picture needs the klayout Python module, and the plots matplotlib. The SKY130 kit, with its sky130_fd_sc_hd standard cells, is read from `$PDK_ROOT/sky130A`.
+The benches also need ngspice 45, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenSTA with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, netgen and KLayout, and Python 3.11 with numpy, pytest, gdstk and matplotlib (requirements.txt, installed by `make` and `make test`). The layout picture needs the klayout Python module. The SKY130 kit, with its sky130_fd_sc_hd standard cells, is read from `$PDK_ROOT/sky130A`.
 
 ## Layout of the repository
 
