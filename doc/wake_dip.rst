@@ -83,3 +83,5 @@ settling.error_pct                 tt        0.0019 %     0.0019 %
 =================================  ========  ===========  ==========
 
 The wake-up now reads 12.95 us because the held outputs lie within 0.05 % of the settled value before ready rises, so the figure is the ready edge itself (21.002 us, enable at 8.051 us), where before it was the first held output after ready (21.6 us). The sequencer is unchanged.
+
+The ready_early_error_pct figures of that table come from the wakeup bench as it was before this step, which judged each wake against its own last two hold centres. The sign-off row now judges every held output from ready onward against the steady held value of a 42 us enable pulse, and its figures at every corner are in the datasheet's results grid.
