@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TIGHT := build/converge/risetrack.toml
 SEQUENCER := build/spice/sequencer.spice
 PACKAGES := build/packages.stamp
-SCHEMATIC_BENCHES := mute sfdr undersampled switch headroom settling late_step feedthrough power powerdown wakeup \
+SCHEMATIC_BENCHES := function mute sfdr undersampled switch headroom settling late_step feedthrough power powerdown wakeup \
 	stability noise
 
 .PHONY: all rtl layout sequencer sequencer-tb test pytest signoff-macro signoff-core schematic datasheet sizing converge model crossed crossed-blocks crossed-sfdr window window-mismatch offset-breakdown clean $(addprefix model-,$(CORNERS)) $(addprefix sim-,$(BENCHES)) $(addprefix converge-,$(CORNERS))
@@ -64,7 +64,7 @@ sizing:
 	$(PYTHON) -m risetrack.sizing
 
 # the macro's benches with the core's schematic at every corner, no mismatch, for the datasheet's schematic
-# rows, outside CI; the function bench probes the drawn core's nets and is left out
+# rows, outside CI
 schematic: rtl layout sequencer
 	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --samples 0 -j 8 --out build/schematic/risetrack
 	signoff sim signoff/core.toml core_sfdr --schematic --samples 0 -j 5 --out build/schematic/core

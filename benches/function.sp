@@ -31,33 +31,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp o
 set num_threads=1
 option klu
 save outp outn drive_p drive_n clk_drive vdd xbench.xdut.xanalog.holdp xbench.xdut.xanalog.holdn
-+ xbench.xdut.xanalog.xcore.xpreamp_drain_ap xbench.xdut.xanalog.xcore.xpreamp_drain_an xbench.xdut.xanalog.xcore.xpreamp_drain_bp
-+ xbench.xdut.xanalog.xcore.xpreamp_drain_bn xbench.xdut.xanalog.xcore.xpreamp_xa_source_p xbench.xdut.xanalog.xcore.xpreamp_xa_source_n
-+ xbench.xdut.xanalog.xcore.xpreamp_xb_source_p xbench.xdut.xanalog.xcore.xpreamp_xb_source_n
 tran 5n 44u 0 100n
-
-* input devices at the top of the range, late in the tracks of the +0.4 v (inp at 1.2 v) and -0.4 v
-* (inn at 1.2 v) levels; taken from nets of the drawn core's extracted netlist, whose devices have
-* no schematic names to probe, so a run with --schematic stops here
-let drain_source_ap = v(xbench.xdut.xanalog.xcore.xpreamp_drain_ap) - v(xbench.xdut.xanalog.xcore.xpreamp_xa_source_p)
-meas tran vds_ap find drain_source_ap at=32.9u
-let drain_source_bp = v(xbench.xdut.xanalog.xcore.xpreamp_drain_bp) - v(xbench.xdut.xanalog.xcore.xpreamp_xb_source_p)
-meas tran vds_bp find drain_source_bp at=32.9u
-let drain_source_an = v(xbench.xdut.xanalog.xcore.xpreamp_drain_an) - v(xbench.xdut.xanalog.xcore.xpreamp_xa_source_n)
-meas tran vds_an find drain_source_an at=20.9u
-let drain_source_bn = v(xbench.xdut.xanalog.xcore.xpreamp_drain_bn) - v(xbench.xdut.xanalog.xcore.xpreamp_xb_source_n)
-meas tran vds_bn find drain_source_bn at=20.9u
-let input_vds_min_v = vds_ap
-if vds_bp < input_vds_min_v
-  let input_vds_min_v = vds_bp
-end
-if vds_an < input_vds_min_v
-  let input_vds_min_v = vds_an
-end
-if vds_bn < input_vds_min_v
-  let input_vds_min_v = vds_bn
-end
-print input_vds_min_v
 
 let vdiff = v(outp) - v(outn)
 let vin = v(drive_p) - v(drive_n)

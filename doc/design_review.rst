@@ -61,7 +61,7 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
      - At ff_hot the input device at the top of the input range left saturation (VDS 0.05 V at 1.2 V input), because vcas_gm came from a replica that followed the nfet threshold down while the lvt source rose. SFDR3 read 34.7 dBc.
      - serious
      - The cascode gates of A and the high level of the quad gates are vdd. In DC sweeps of the preamp at ff_hot, with an intermediate sizing (4 um by 4 um tail fingers), the static third harmonic fell from -68 dBc with the gate at 1.75 V to -75 dBc at 1.85 V, and a replica that tracks the input device would have to sit at the rail at the slow corners anyway, so the gates were tied to vdd in place of the replica that the review asked for. The cascodes stay saturated down to the bottom of the output swing, because their threshold with body effect exceeds 0.21 vdd + 0.2 V. The cascodes and the quad were widened to 12 um, so their gate-source voltage leaves the input devices at least 0.21 V of VDS at the top of the range.
-     - function bench prints input_vds_min_v at every corner; sfdr at ff_hot
+     - headroom bench (input_headroom row: VDS - VDSAT of the input devices at input CM 1.1 V with one input at 1.3 V, every corner); sfdr at ff_hot
    * - DR11
      - The preamp set SFDR3 at the slow corners (60.0 dBc at ss_cold): the output resistance of the split tails sat in parallel with the degeneration and moved with the source voltage, and the held gain spread from -6.5 % to +8.1 %.
      - serious

@@ -95,7 +95,7 @@ The floor stayed at or under -104 dBc in both.
 Input device out of saturation at ff_hot
 ----------------------------------------
 
-At ff_hot SFDR3 was 34.8 dBc. The cascode gate of transconductor A came from a replica that followed the nfet threshold down, while the source of the lvt input device rose, so the input device at the top of the input range had 0.05 V of VDS against 0.09 V of VDSAT. The cascode gates of A and the high level of the quad gates are now vdd. The cascodes stay saturated down to the bottom of the output swing, because their threshold with body effect is above 0.21 vdd + 0.2 V. The cascodes and the quad were widened from 4 um to 12 um, so their gate-source voltage leaves the input devices at least 0.21 V of VDS at the top of the range (function bench, input_vds_min_v) and 0.14 V over VDSAT at every corner (``python3 -m risetrack.sizing.preamp``).
+At ff_hot SFDR3 was 34.8 dBc. The cascode gate of transconductor A came from a replica that followed the nfet threshold down, while the source of the lvt input device rose, so the input device at the top of the input range had 0.05 V of VDS against 0.09 V of VDSAT. The cascode gates of A and the high level of the quad gates are now vdd. The cascodes stay saturated down to the bottom of the output swing, because their threshold with body effect is above 0.21 vdd + 0.2 V. The cascodes and the quad were widened from 4 um to 12 um, so their gate-source voltage leaves the input devices at least 0.21 V of VDS at the top of the range (the function bench's input_vds_min_v at the time, now judged by the headroom bench) and 0.14 V over VDSAT at every corner (``python3 -m risetrack.sizing.preamp``).
 
 Split tails in parallel with the degeneration
 ---------------------------------------------

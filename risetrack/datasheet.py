@@ -67,10 +67,6 @@ BENCH_ROWS = {"model_sfdr3": "model against core extracted", "sequencer_bench": 
 # the extracted sign-off run of each configuration, and the schematic run of make schematic
 EXTRACTED = {"risetrack": "core extracted", "core": "core extracted"}
 SCHEMATIC_RUN = "make schematic"
-NOT_ON_SCHEMATIC = {
-    "function_typical": "function deck probes the drawn core's nets",
-    "function": "function deck probes the drawn core's nets",
-}
 
 FULL_SCALE = 0.8
 LSB = FULL_SCALE / 1024
@@ -193,7 +189,7 @@ def characteristics(values, rows, schematic, locked):
             if schematic_entries:
                 lines += grid_row("", "schematic", *corner_cells(split_entries(schematic_entries)[0]), SCHEMATIC_RUN)
             else:
-                lines += grid_row("", "schematic", "not run", "", "", NOT_ON_SCHEMATIC.get(name, SCHEMATIC_RUN))
+                lines += grid_row("", "schematic", "not run", "", "", SCHEMATIC_RUN)
             lines += grid_row("", EXTRACTED[config], *corner_cells(corners), run)
         if samples:
             mean, sigma = float(np.mean(samples)), float(np.std(samples, ddof=1))

@@ -134,7 +134,7 @@ Every transient bench gives tran a maximum time step, because ngspice's default 
 | `make sequencer` | runs the stock OpenROAD flow on rtl/sequencer.sv in build/flow and writes its routed netlist as standard-cell spice, build/spice/sequencer.spice |
 | `make sequencer-tb` | runs the sequencer's self-checking testbench in Icarus |
 | `make model` | runs the model bench at every corner and draws the model's SFDR3 curves into doc/ |
-| `make schematic` | runs the macro's benches at every corner with the core's schematic and no mismatch, into build/schematic, for the datasheet's schematic rows (the function bench probes the drawn core's nets and is left out), outside CI |
+| `make schematic` | runs the macro's benches at every corner with the core's schematic and no mismatch, into build/schematic, for the datasheet's schematic rows, outside CI |
 | `make datasheet` | writes the tables and figures of doc/datasheet.rst from the sign-off runs in build/signoff (``make test``), the schematic runs in build/schematic and the flow run in build/flow |
 | `make converge` | runs the sfdr bench at every corner with the tolerances ten times tighter than the configuration's |
 | `make crossed` | runs each block's shortest bench (`make crossed-blocks`) and the sfdr and undersampled records (`make crossed-sfdr`) at the crossed corners of corners/crossed.toml, outside CI |
