@@ -16,7 +16,7 @@ risetrack is a differential track-and-hold hard macro for the 10-bit SAR ADC of 
 
 ## Results
 
-On the clean-clone run described under CI time (commit b94a120), ``signoff run signoff/risetrack.toml`` ends SIGNOFF PASS with 28 of 28 rows met and the five planted faults caught, and ``signoff run signoff/core.toml`` ends SIGNOFF PASS (DRC and LVS clean, 36,363 um2). Only SIGNOFF PASS is signed off. The stretch rows are printed and gate nothing. What is unmet or not built yet stands in signoff/pending, which ``make test`` prints: the noise and held-gain budgets, the window's records and aim, one crossed corner at the top of the input common mode, the rows of the three blocks not yet drawn, and the CI time budget.
+On the clean-clone run described under CI time (commit f499341), ``signoff run signoff/risetrack.toml`` ends SIGNOFF PASS with 28 of 28 rows met and the five planted faults caught, and ``signoff run signoff/core.toml`` ends SIGNOFF PASS (DRC and LVS clean, 36,363 um2). Only SIGNOFF PASS is signed off. The stretch rows are printed and gate nothing. What is unmet or not built yet stands in signoff/pending, which ``make test`` prints: the noise and held-gain budgets, the window's records and aim, one crossed corner at the top of the input common mode, the rows of the three blocks not yet drawn, and the CI time budget.
 
 Every figure of every row is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst), as a results grid (Electrical characteristics): the limit, then the schematic figures of ``make schematic`` and the extracted figures of the sign-off run, at tt and as minimum and maximum over the five corners, and for the mismatch rows the samples with their mean and 3-sigma. Its accuracy table gives the offset, the held gain error and the noise in volts and in LSB of a 10-bit conversion, with the SNR and ENOB that the noise leaves, and its wake-up table gives each wake-up's events. ``make datasheet`` writes all of them from those runs, so they are not repeated here. In the extracted runs the core is simulated from its extracted netlist (capacitance only, coupling kept) and the buffers, clock driver, bias and routed sequencer from their netlists with estimated wire loads, at reltol 1e-5, vntol 1e-9 and abstol 1e-15. signoff's own table labels them "schematic", because the other blocks are not drawn.
 
@@ -33,23 +33,23 @@ The power-down figure is taken with the clock running. Run alone at tt in an ear
 
 ### CI time
 
-The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 26.5 minutes (1592 s, exit 0) for the whole of .ci/run on commit b94a120, and 184 CPU-minutes (user and system time of .ci/run and everything it started). That meets the 30 minutes on 8 cores. It is 4 CPU-minutes over the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores, and stands in signoff/pending. The previous step's clean clones took 195 and 201 CPU-minutes, and the one before 146 CPU-minutes. ``make test`` runs pytest (23 s), the core's sign-off (148 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1323 s and its faults 128 s.
+The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 29.6 minutes (1779 s, exit 0) for the whole of .ci/run on commit f499341, and 198 CPU-minutes (user and system time of .ci/run and everything it started). An earlier clean clone of this step, commit b94a120, whose benches differ only in nodes that the function bench no longer saves, took 26.5 minutes and 184 CPU-minutes, so two runs of nearly the same tree on this machine differ by about 8 %. Both meet the 30 minutes on 8 cores, and both exceed the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores, which stands in signoff/pending. The previous step's clean clones took 195 and 201 CPU-minutes, and the one before 146 CPU-minutes. ``make test`` runs pytest, the core's sign-off (173 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1378 s and its faults 218 s.
 
-The rows ran 184 minutes of single-thread runs, read from the run folders under build/signoff/risetrack/spec and build/signoff/core/spec of that run (each run's first and last file). Eight runs shared the 8 cores for nearly all of the time, and each run then takes about twice its time on an idle machine. The rows new in this step cost little: late_step took 2.8 minutes for its five corners, the wakeup bench's longer first enable pulse took it from 60 us to 72 us of record, and the fault bypassed_null runs late_step again at every corner within the faults' 128 s. The slowdown of the previous step against the one before was not traced.
+The rows ran 194 minutes of single-thread runs on commit f499341, read from the run folders under build/signoff/risetrack/spec and build/signoff/core/spec (each run's first and last file). Eight runs shared the 8 cores for nearly all of the time, and each run then takes about twice its time on an idle machine. The rows new in this step cost little: late_step took 2.8 minutes for its five corners, the wakeup bench's longer first enable pulse took it from 60 us to 72 us of record, and the fault bypassed_null runs late_step again at every corner within the faults' time. The slowdown of the previous step against the one before was not traced.
 
 | bench | runs | minutes |
 |---|---|---|
-| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 66.9 |
-| wakeup | 5 | 30.4 |
-| undersampled | 5 | 19.6 |
-| function | 5 | 15.5 |
-| offset (30 samples) | 30 | 14.1 |
-| core_sfdr (signoff/core.toml) | 5 | 10.4 |
-| model (two records and block runs, at tt) | 1 | 5.8 |
-| powerdown, settling, power | 11 | 10.0 |
+| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 69.0 |
+| wakeup | 5 | 30.6 |
+| undersampled | 5 | 18.8 |
+| function | 5 | 17.5 |
+| offset (30 samples) | 30 | 15.0 |
+| core_sfdr (signoff/core.toml) | 5 | 12.6 |
+| model (two records and block runs, at tt) | 1 | 5.5 |
+| powerdown, settling, power | 11 | 11.1 |
 | late_step | 5 | 2.8 |
-| feedthrough (5 corners, 10 samples) | 15 | 2.2 |
-| flow, noise, mute, stability, switch, headroom, sequencer | 27 | 6.8 |
+| feedthrough (5 corners, 10 samples) | 15 | 2.7 |
+| flow, noise, mute, stability, switch, headroom, sequencer | 27 | 8.2 |
 
 Most of the time of a record now goes to the clock edges: at tt the sfdr record takes about 400 of its 512 time points a period within 50 ns of the track edge and 20 ns of the hold edge, so a longer maximum step than 100 ns gains little. The function, wakeup, power and powerdown benches carry the routed sequencer's standard cells and cost about four times as much per time point as the sfdr record.
 
