@@ -10,14 +10,15 @@ Features
 --------
 
 .. begin generated features
-.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
+.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/schematic/*/spec, build/flow and spice/
 
-- Hold-mode SFDR3 of 69.6 dBc or more at 15/32 of fs and 65.4 dBc or more at 29/32 of fs, at every sign-off corner with the input common mode at 1.0 V and the drawn core extracted
+- Hold-mode SFDR3 of 69.5 dBc or more at 15/32 of fs and 65.3 dBc or more at 29/32 of fs, at every sign-off corner with the input common mode at 1.0 V and the drawn core extracted
 - Hold-mode SFDR3 of 69.8 dBc or more over 10 mismatch samples at tt
 - Hold-mode feedthrough of -130.2 dB or less, and -112.3 dB or less under mismatch
-- 178 uW at 250 kS/s (tt), and 148 nA or less in power-down with the clock running
-- Wake-up from enable to valid outputs in 13.55 us at most, with ready raised only once they are valid
+- 178 uW at 250 kS/s (tt), and 146 nA or less in power-down with the clock running
+- Wake-up from enable to valid outputs in 12.96 us at most, with ready raised only once they are valid
 - Input common mode from 0.9 V to 1.1 V, with SFDR3 of 60.3 dBc or more at its edges
+- 487 uV rms of input-referred noise at tt, an ENOB of 8.75 bits with 10-bit quantisation, and an offset of 9.2 mV 3-sigma before trim (12 LSB)
 - 1.7 V to 1.9 V supply, -40 C to 85 C, one 1 uA reference current
 
 .. end generated features
@@ -85,229 +86,522 @@ Inputs between 125 kHz and 250 kHz are sampled in the second Nyquist zone with n
 The sign-off corners pair slow transistors with high resistors and capacitors, and fast ones with low. The other pairings (crossed corners) are run outside the sign-off, and their records are in the project's doc/crossed.rst and doc/window.rst.
 
 .. begin generated characteristics
-.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
+.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/schematic/*/spec, build/flow and spice/
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 18 9 9 9 17 12
+   :widths: 30 22 10 10 10 18
 
    * - Parameter
-     - Limit
+     - Figure
      - Min
      - Typ (tt)
      - Max
-     - Mismatch
-     - Netlist
+     - Run
    * - Held-sample error, tt (%)
-     - at most 2 %
-     - 1.06
-     - 1.06
-     - 1.06
+     - limit
      - 
-     - core extracted, other blocks schematic
+     - 
+     - 2
+     - specification
+   * - 
+     - schematic
+     - 0.5981
+     - 0.5981
+     - 0.5981
+     - make schematic
+   * - 
+     - core extracted
+     - 1.059
+     - 1.059
+     - 1.059
+     - signoff run signoff/risetrack.toml
    * - Held-sample error (%)
-     - at most 5 %
-     - 0.5765
-     - 1.06
-     - 2.439
+     - limit
      - 
-     - core extracted, other blocks schematic
+     - 
+     - 5
+     - specification
+   * - 
+     - schematic
+     - 0.4758
+     - 0.5981
+     - 1.946
+     - make schematic
+   * - 
+     - core extracted
+     - 0.5805
+     - 1.059
+     - 2.44
+     - signoff run signoff/risetrack.toml
    * - Hold-mode SFDR3 (dBc)
-     - at least 60 dBc
-     - 69.67
-     - 73.62
-     - 74.6
+     - limit
+     - 60
      - 
-     - core extracted, other blocks schematic
+     - 
+     - specification
+   * - 
+     - schematic
+     - 72.28
+     - 75.79
+     - 75.79
+     - make schematic
+   * - 
+     - core extracted
+     - 69.6
+     - 73.55
+     - 74.53
+     - signoff run signoff/risetrack.toml
    * - Hold-mode SFDR3, mismatch (dBc)
-     - at least 60 dBc
-     - 69.87
+     - limit
+     - 60
      - 
-     - 74.52
-     - 72.37 mean, 5.028 3-sigma, 10 samples
-     - core extracted, other blocks schematic
+     - 
+     - project row
+   * - 
+     - core extracted, 10 samples at tt
+     - 69.83
+     - 72.3
+     - 74.42
+     - signoff run signoff/risetrack.toml
+   * - 
+     - mean +- 3-sigma
+     - 67.35
+     - 72.3
+     - 77.25
+     - signoff run signoff/risetrack.toml
    * - Floor of the SFDR3 record (dBc)
-     - at most -80 dBc
-     - -102.2
-     - -101.5
-     - -99.88
+     - limit
      - 
-     - core extracted, other blocks schematic
+     - 
+     - -80
+     - project row
+   * - 
+     - schematic
+     - -153.9
+     - -151.6
+     - -126.3
+     - make schematic
+   * - 
+     - core extracted
+     - -101.9
+     - -101.6
+     - -99.39
+     - signoff run signoff/risetrack.toml
    * - Hold-mode SFDR3, input CM 0.9 V (dBc)
-     - at least 60 dBc
-     - 60.3
+     - limit
+     - 60
      - 
-     - 60.3
      - 
-     - core extracted, other blocks schematic
+     - project row
+   * - 
+     - schematic
+     - 62.09
+     - 
+     - 62.09
+     - make schematic
+   * - 
+     - core extracted
+     - 60.33
+     - 
+     - 60.33
+     - signoff run signoff/risetrack.toml
    * - Hold-mode SFDR3, input CM 1.1 V (dBc)
-     - at least 60 dBc
-     - 64.21
+     - limit
+     - 60
      - 
-     - 64.21
      - 
-     - core extracted, other blocks schematic
+     - project row
+   * - 
+     - schematic
+     - 65.04
+     - 
+     - 65.04
+     - make schematic
+   * - 
+     - core extracted
+     - 64.2
+     - 
+     - 64.2
+     - signoff run signoff/risetrack.toml
    * - Hold-mode SFDR3, 29/32 of fs (dBc)
-     - at least 60 dBc
-     - 65.43
-     - 69.46
-     - 71.68
+     - limit
+     - 60
      - 
-     - core extracted, other blocks schematic
+     - 
+     - specification
+   * - 
+     - schematic
+     - 70.64
+     - 74.23
+     - 74.23
+     - make schematic
+   * - 
+     - core extracted
+     - 65.37
+     - 69.36
+     - 71.53
+     - signoff run signoff/risetrack.toml
    * - Floor of the undersampled record (dBc)
-     - at most -80 dBc
-     - -114.1
-     - -109.9
-     - -104.1
+     - limit
      - 
-     - core extracted, other blocks schematic
+     - 
+     - -80
+     - project row
+   * - 
+     - schematic
+     - -141.2
+     - -123.2
+     - -115.2
+     - make schematic
+   * - 
+     - core extracted
+     - -110.3
+     - -110.3
+     - -102.5
+     - signoff run signoff/risetrack.toml
    * - Switch on-resistance over the hold window (Ohm)
-     - at most 1500 Ohm
+     - limit
+     - 
+     - 
+     - 1500
+     - project row
+   * - 
+     - schematic sampler, a child of the core
      - 195.8
      - 297.3
      - 879.8
-     - 
-     - schematic sampler, a child of the core
+     - signoff run signoff/risetrack.toml
    * - Tail VDS - VDSAT, input CM 0.9 V (V)
-     - at least 0.05 V
+     - limit
+     - 0.05
+     - 
+     - 
+     - project row
+   * - 
+     - schematic preamp and bias
      - 0.1293
      - 0.1817
      - 0.2277
-     - 
-     - schematic preamp and bias
+     - signoff run signoff/risetrack.toml
    * - Input-device VDS - VDSAT, input CM 1.1 V (V)
-     - at least 0.05 V
+     - limit
+     - 0.05
+     - 
+     - 
+     - project row
+   * - 
+     - schematic preamp and bias
      - 0.1069
      - 0.2123
      - 0.3231
-     - 
-     - schematic preamp and bias
+     - signoff run signoff/risetrack.toml
    * - SFDR3 of the core alone (dBc)
-     - at least 60 dBc
-     - 69.34
-     - 73.39
-     - 74.43
+     - limit
+     - 60
      - 
+     - 
+     - specification
+   * - 
+     - schematic
+     - 72.33
+     - 75.52
+     - 75.52
+     - make schematic
+   * - 
      - core extracted
+     - 69.27
+     - 73.28
+     - 74.33
+     - signoff run signoff/core.toml
    * - Model SFDR3 against transistors (dB)
-     - at most 3 dB
-     - 0.7981
-     - 0.7981
-     - 0.7981
+     - limit
      - 
+     - 
+     - 3
+     - specification
+   * - 
      - model against core extracted
+     - 0.828
+     - 0.828
+     - 0.828
+     - signoff run signoff/risetrack.toml
    * - Hold-mode feedthrough (dB)
-     - at most -75 dB
+     - limit
+     - 
+     - 
+     - -75
+     - specification
+   * - 
+     - schematic
+     - -207.3
+     - -207.3
+     - -199.1
+     - make schematic
+   * - 
+     - core extracted
      - -132.4
      - -131.1
      - -130.3
-     - 
-     - core extracted, other blocks schematic
+     - signoff run signoff/risetrack.toml
    * - Hold-mode feedthrough, mismatch (dB)
-     - at most -75 dB
+     - limit
+     - 
+     - 
+     - -75
+     - specification
+   * - 
+     - core extracted, 10 samples at tt
      - -133
-     - 
+     - -120.3
      - -112.4
-     - -120.3 mean, 22.06 3-sigma, 10 samples
-     - core extracted, other blocks schematic
+     - signoff run signoff/risetrack.toml
+   * - 
+     - mean +- 3-sigma
+     - -142.4
+     - -120.3
+     - -98.28
+     - signoff run signoff/risetrack.toml
    * - Settling error 600 ns after the hold edge (%)
-     - at most 0.05 %
+     - limit
+     - 
+     - 
+     - 0.05
+     - specification
+   * - 
+     - schematic
+     - 0.001033
+     - 0.001125
+     - 0.002083
+     - make schematic
+   * - 
+     - core extracted
      - 0.001722
-     - 0.001868
-     - 0.003505
+     - 0.001865
+     - 0.00351
+     - signoff run signoff/risetrack.toml
+   * - Settling error after a step late in track (%)
+     - limit
      - 
-     - core extracted, other blocks schematic
+     - 
+     - 0.05
+     - project row
+   * - 
+     - schematic
+     - 0.000387
+     - 0.0005749
+     - 0.0008036
+     - make schematic
+   * - 
+     - core extracted
+     - 0.0002345
+     - 0.0007405
+     - 0.001202
+     - signoff run signoff/risetrack.toml
    * - Mean supply power (uW)
-     - at most 220 uW
-     - 178.1
-     - 178.1
-     - 178.1
+     - limit
      - 
-     - core extracted, other blocks schematic
+     - 
+     - 220
+     - specification
+   * - 
+     - schematic
+     - 178.2
+     - 178.2
+     - 178.2
+     - make schematic
+   * - 
+     - core extracted
+     - 178.2
+     - 178.2
+     - 178.2
+     - signoff run signoff/risetrack.toml
    * - Power-down current (nA)
-     - at most 500 nA
-     - 53.83
+     - limit
+     - 
+     - 
+     - 500
+     - specification
+   * - 
+     - schematic
+     - 53.77
+     - 61.48
+     - 145
+     - make schematic
+   * - 
+     - core extracted
+     - 53.84
      - 61.53
-     - 147.3
-     - 
-     - core extracted, other blocks schematic
+     - 145
+     - signoff run signoff/risetrack.toml
    * - Wake-up time (us)
-     - at most 16 us
-     - 13.55
-     - 13.55
-     - 13.55
+     - limit
      - 
-     - core extracted, other blocks schematic
+     - 
+     - 16
+     - specification
+   * - 
+     - schematic
+     - 12.95
+     - 12.95
+     - 12.95
+     - make schematic
+   * - 
+     - core extracted
+     - 12.95
+     - 12.95
+     - 12.95
+     - signoff run signoff/risetrack.toml
    * - Output error from ready onward (%)
-     - at most 0.05 %
-     - 0.01202
-     - 0.01644
-     - 0.02342
+     - limit
      - 
-     - core extracted, other blocks schematic
+     - 
+     - 0.05
+     - project row
+   * - 
+     - schematic
+     - 0.0008948
+     - 0.002596
+     - 0.008546
+     - make schematic
+   * - 
+     - core extracted
+     - 0.001499
+     - 0.009314
+     - 0.02475
+     - signoff run signoff/risetrack.toml
    * - Phase margin (deg)
-     - at least 60 deg
-     - 71.3
-     - 76.99
-     - 81.37
+     - limit
+     - 60
      - 
-     - core extracted, other blocks schematic
+     - 
+     - specification
+   * - 
+     - schematic
+     - 73.3
+     - 77.26
+     - 81.39
+     - make schematic
+   * - 
+     - core extracted
+     - 71.31
+     - 77
+     - 81.37
+     - signoff run signoff/risetrack.toml
    * - Switch open to mute (ns)
-     - at least 3 and at most 10 ns
+     - limit
+     - 3
+     - 
+     - 10
+     - project row
+   * - 
+     - schematic
+     - 3.664
+     - 5.313
+     - 7.692
+     - make schematic
+   * - 
+     - core extracted
      - 3.662
      - 5.311
      - 7.69
-     - 
-     - core extracted, other blocks schematic
+     - signoff run signoff/risetrack.toml
    * - Switch closed to unmute (ns)
-     - at least 3 and at most 10 ns
+     - limit
+     - 3
+     - 
+     - 10
+     - project row
+   * - 
+     - schematic
+     - 4.175
+     - 6.057
+     - 8.713
+     - make schematic
+   * - 
+     - core extracted
      - 4.173
      - 6.055
-     - 8.711
-     - 
-     - core extracted, other blocks schematic
+     - 8.712
+     - signoff run signoff/risetrack.toml
    * - Input-referred noise (estimate) (uV)
-     - at most 150 uV, stretch
-     - 432.3
-     - 485.6
-     - 509.7
+     - limit
      - 
-     - core extracted, other blocks schematic
+     - 
+     - 150
+     - specification, stretch
+   * - 
+     - schematic
+     - 441.6
+     - 496.6
+     - 538.3
+     - make schematic
+   * - 
+     - core extracted
+     - 433.3
+     - 486.6
+     - 526.6
+     - signoff run signoff/risetrack.toml
    * - Offset before trim (mV)
-     - at least -10 and at most 10 mV (3sigma), stretch
+     - limit
+     - -10
      - 
-     - 
-     - 
-     - 0.1383 mean, 9.195 3-sigma, 30 samples
-     - core extracted, other blocks schematic
+     - 10
+     - project row, stretch
+   * - 
+     - core extracted, mean +- 3-sigma of 30 samples at tt
+     - -9.057
+     - 0.1383
+     - 9.334
+     - signoff run signoff/risetrack.toml
    * - Sequencer testbench failures
-     - at most 0
-     - 0
-     - 0
-     - 0
+     - limit
      - 
+     - 
+     - 0
+     - specification
+   * - 
      - RTL
+     - 0
+     - 0
+     - 0
+     - signoff run signoff/risetrack.toml
    * - Sequencer slack, slow corner (ns)
-     - at least 0 ns
-     - 0.663
-     - 0.663
-     - 0.663
+     - limit
+     - 0
      - 
+     - 
+     - specification
+   * - 
      - routed gates
+     - 0.663
+     - 0.663
+     - 0.663
+     - signoff run signoff/risetrack.toml
    * - Sequencer slack, fast corner (ns)
-     - at least 0 ns
-     - 0.166
-     - 0.166
-     - 0.166
+     - limit
+     - 0
      - 
+     - 
+     - specification
+   * - 
      - routed gates
+     - 0.166
+     - 0.166
+     - 0.166
+     - signoff run signoff/risetrack.toml
    * - Sequencer routing violations
-     - at most 0
-     - 0
-     - 0
-     - 0
+     - limit
      - 
+     - 
+     - 0
+     - specification
+   * - 
      - routed gates
+     - 0
+     - 0
+     - 0
+     - signoff run signoff/risetrack.toml
 
 .. end generated characteristics
 
@@ -326,7 +620,7 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
 .. image:: wakeup_timing.png
 
 .. begin generated wakeup
-.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
+.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/schematic/*/spec, build/flow and spice/
 
 .. list-table::
    :header-rows: 1
@@ -343,8 +637,8 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
      - 0.8
      - 7.95
      - 12.95
-     - 13.55
-     - 13.55
+     - 9.55
+     - 12.95
    * - tt
      - 52 ns
      - 0.8
@@ -357,8 +651,8 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
      - 1.3
      - 7.95
      - 12.95
-     - 13.55
-     - 13.55
+     - 9.55
+     - 12.95
    * - ss_cold
      - 52 ns
      - 1.3
@@ -368,11 +662,11 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
      - 9.65
    * - ss_hot
      - 3952 ns
-     - 1.1
+     - 1.2
      - 7.95
      - 12.95
-     - 13.55
-     - 13.55
+     - 9.55
+     - 12.95
    * - ss_hot
      - 52 ns
      - 1.2
@@ -385,8 +679,8 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
      - 0.6
      - 7.95
      - 12.95
-     - 13.55
-     - 13.55
+     - 9.55
+     - 12.95
    * - ff_cold
      - 52 ns
      - 0.6
@@ -399,8 +693,8 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
      - 0.7
      - 7.95
      - 12.95
-     - 13.55
-     - 13.55
+     - 9.55
+     - 12.95
    * - ff_hot
      - 52 ns
      - 0.7
@@ -419,6 +713,69 @@ The offset is the held differential output with both inputs shorted at 1.0 V, be
 The held gain error is the least-squares slope of the held staircase of the function bench against its input, less one. In LSB it is the error of the full-scale span of 1024 codes. The noise is the input-referred estimate of the noise bench, and the ENOB is that of a full-scale sine with this noise and the quantisation noise of 10 bits, before offset, gain and distortion. The analysis of the noise is in the project's doc/noise.rst. The table comes from the extracted sign-off run.
 
 .. begin generated accuracy
+.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/schematic/*/spec, build/flow and spice/
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Condition
+     - Value
+     - LSB
+   * - LSB of a 10-bit conversion of 0.8 Vpp
+     - 
+     - 781.25 uV
+     - 1
+   * - Quantisation noise
+     - 
+     - 225.5 uV rms
+     - 0.289 rms
+   * - Offset before trim, mean
+     - 30 samples at tt
+     - 0.14 mV
+     - 0.2
+   * - Offset before trim, 3-sigma
+     - 30 samples at tt
+     - 9.20 mV
+     - 11.8
+   * - Held gain error, typical
+     - tt
+     - -2.02 %
+     - -20.7
+   * - Held gain error, lowest
+     - ff_hot
+     - -4.76 %
+     - -48.7
+   * - Held gain error, highest
+     - ss_cold
+     - 1.08 %
+     - 11.1
+   * - Input-referred noise, typical
+     - tt
+     - 487 uV rms
+     - 0.62 rms
+   * - SNR and ENOB with 10-bit quantisation, typical
+     - tt
+     - 54.4 dB
+     - 8.75 bits
+   * - Input-referred noise, least
+     - ss_cold
+     - 433 uV rms
+     - 0.55 rms
+   * - SNR and ENOB with 10-bit quantisation, least
+     - ss_cold
+     - 55.3 dB
+     - 8.89 bits
+   * - Input-referred noise, largest
+     - ff_hot
+     - 527 uV rms
+     - 0.67 rms
+   * - SNR and ENOB with 10-bit quantisation, largest
+     - ff_hot
+     - 53.9 dB
+     - 8.66 bits
+
 .. end generated accuracy
 
 Area
@@ -427,7 +784,7 @@ Area
 The core is drawn and its area is that of its layout. The sequencer's block is the die of the flow's routed layout. The buffers, the clock driver and the bias are not drawn yet, so their areas are estimates: the area of their devices, each 1 um wider and longer, times the ratio of drawn area to device area that the core shows.
 
 .. begin generated area
-.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/flow and spice/
+.. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/schematic/*/spec, build/flow and spice/
 
 .. list-table::
    :header-rows: 1
@@ -448,10 +805,10 @@ The core is drawn and its area is that of its layout. The sequencer's block is t
      - 413
      - estimate, device area times 2.3 as in the drawn core
    * - bias
-     - 8,255
+     - 8,204
      - estimate, device area times 2.3 as in the drawn core
    * - total
-     - 60,155
+     - 60,104
      - drawn, routed and estimated parts together
 
 .. end generated area
