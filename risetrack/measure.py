@@ -370,7 +370,7 @@ def settling_error_pct(time, value, hold_edge, final_time, at=600e-9):
 
 class LateStep(NamedTuple):
     rising: bool
-    lead: float
+    to_hold: float
     hold_edge: float
     error_pct: float
 

@@ -91,7 +91,10 @@ def settling(directory, skip):
         raise measure.MeasureError(f"no rising step after skipping {skip} hold intervals")
     if not fall:
         raise measure.MeasureError(f"no falling step after skipping {skip} hold intervals")
+    return worst_polarity(rise, fall)
 
+
+def worst_polarity(rise, fall):
     error_rise = measure.worst(rise)
     error_fall = measure.worst(fall)
     return {
@@ -111,15 +114,7 @@ def late_step(directory, skip):
         raise measure.MeasureError("no rising input step")
     if not fall:
         raise measure.MeasureError("no falling input step")
-
-    error_rise = measure.worst(rise)
-    error_fall = measure.worst(fall)
-    return {
-        "error_pct": measure.worst([error_rise, error_fall]),
-        "error_rise_pct": error_rise,
-        "error_fall_pct": error_fall,
-        "lead_max_ns": max(step.lead for step in steps) * 1e9,
-    }
+    return {**worst_polarity(rise, fall), "step_to_hold_max_ns": max(step.to_hold for step in steps) * 1e9}
 
 
 def feedthrough(directory, skip):

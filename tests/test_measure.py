@@ -350,7 +350,7 @@ def test_late_step_error_in_full_scale(rising):
     steps = measure.late_step_errors(time, value, vin, clk, THRESHOLD)
     assert len(steps) == 1
     assert steps[0].rising == rising
-    assert steps[0].lead == pytest.approx(99e-9, abs=1e-12)
+    assert steps[0].to_hold == pytest.approx(99e-9, abs=1e-12)
 
     # in % of 0.8 V, not of the held 0.146 V
     expected = 0.546 * (math.exp(-600e-9 / 80e-9) - math.exp(-2950e-9 / 80e-9)) / 0.8 * 100

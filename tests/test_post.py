@@ -145,7 +145,7 @@ def test_late_step_worst_polarity(case, rise, fall):
         "error_pct": pytest.approx(max(rise, fall), abs=1e-9),
         "error_rise_pct": pytest.approx(rise, abs=1e-9),
         "error_fall_pct": pytest.approx(fall, abs=1e-9),
-        "lead_max_ns": pytest.approx(100.0, abs=1e-6),
+        "step_to_hold_max_ns": pytest.approx(100.0, abs=1e-6),
     }
 
 

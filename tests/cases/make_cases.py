@@ -95,8 +95,8 @@ settling_fall_worse         settling.txt       As above (error_rise_pct = 0.030,
 late_step_rise_worse        late_step.txt      Input steps from -0.4 V to 0.4 V and back, each
                                                100 ns before a hold edge, held at 0.146 V and
                                                -0.146 V (error_rise_pct = 0.004, error_fall_pct
-                                               = 0.003 of the 0.8 V full scale, lead_max_ns =
-                                               100).
+                                               = 0.003 of the 0.8 V full scale,
+                                               step_to_hold_max_ns = 100).
 late_step_fall_worse        late_step.txt      As above (error_rise_pct = 0.002,
                                                error_fall_pct = 0.005).
 late_step_in_hold           late_step.txt      late_step_rise_worse with the first step 2 us
