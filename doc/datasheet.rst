@@ -820,7 +820,7 @@ The held spectrum is the 32-point DFT of the hold-centre samples of the sfdr ben
 
 .. image:: held_spectrum.png
 
-The settling curve is the error of the differential output after each hold edge of the settling bench at tt, against the value 50 ns before the end of that hold, from the sign-off run (core extracted). The dashed line is the 0.05 % limit and the dotted line the 600 ns at which the SAR samples. The settling bench steps its input at the track edges, so by the hold edge the output has followed most of the step. The late-step row of the table steps the input by full scale 100 ns before the hold edge instead, where the preamp has not finished tracking and the buffers must cover several hundred millivolts in hold. Its error is taken in % of the 0.8 V full scale, because the value held after such a step can lie near zero.
+The settling curve is the error of the differential output after each hold edge of the settling bench at tt, against the value 50 ns before the end of that hold, from the sign-off run (core extracted). The dashed line is the 0.05 % limit and the dotted line the 600 ns at which the SAR samples. The settling bench steps its input at the track edges, so by the hold edge the output has followed most of the step. The late-step row of the table steps the input by full scale 100 ns before the hold edge instead, where the preamp has not finished tracking and the buffer outputs still move by about 0.27 V in hold (ss_hot, sign-off run). Its error is taken in % of the 0.8 V full scale, because the value held after such a step can lie near zero.
 
 .. image:: settling.png
 

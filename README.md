@@ -22,7 +22,7 @@ Every figure of every row is in the datasheet, [doc/datasheet.rst](doc/datasheet
 
 This step judged the converter's accuracy where its margin lies:
 
-- Late-step settling has an own row: a full-scale differential step 100 ns before the hold edge, so the preamp has not finished tracking and the buffers settle most of the step in hold, with the error at hold edge + 600 ns in % of the 0.8 V full scale. Every corner meets its 0.05 % with a margin of about forty times, and at tolerances ten times tighter (``signoff sim build/converge/risetrack.toml late_step``, the configuration that ``make converge`` writes) tt and ff_hot read 0.00074 % and 0.00120 %, as in the sign-off run. The planted fault bypassed_null, the Miller capacitor of the hold buffer joined to the first stage's output, reads 0.080 % at ss_hot and is caught.
+- Late-step settling has an own row: a full-scale differential step 100 ns before the hold edge, so the preamp has not finished tracking and the buffer outputs still move by about 0.27 V in hold (ss_hot), with the error at hold edge + 600 ns in % of the 0.8 V full scale. Every corner meets its 0.05 % with a margin of about forty times, and at tolerances ten times tighter (``signoff sim build/converge/risetrack.toml late_step``, the configuration that ``make converge`` writes) tt and ff_hot read 0.00074 % and 0.00120 %, as in the sign-off run. The planted fault bypassed_null, the Miller capacitor of the hold buffer joined to the first stage's output, reads 0.080 % at ss_hot and is caught.
 - wakeup_ready_valid compares each held output from ready onward with the steady held value of the same input, taken at least 16 us after ready in the same bench, whose first enable pulse is now 42 us long. Against it the landed bias read 0.039 % at tt. The tail master's dip at the clamp release came from the boost fingers drawing charge from vbt as their foot opened. They now sit behind their own switch, which opens with no current flowing, so the release moves vbt by -0.09 mV at tt (doc/wake_dip.rst). The worst output after ready is now 0.025 % (ss_cold), and wake-up is 12.95 us at every corner, because the held outputs are valid before ready rises.
 - The noise bench holds the hold nodes at their track operating point for its hold-mode analysis, and groups the drawn core's extracted devices by their nets. The old bench read 47 uV low at ss_hot. doc/noise.rst gives the analysis: the preamp's tails alone put 370 uV on the hold capacitors at tt with the kit's noise model, above the 350 uV aim, and 150 uV would take about ten times the preamp and buffer current. Ten attempts within the power budget are in doc/failures.rst. A halved nulling resistor gained 14 uV with power and SFDR3 unchanged but took the buffer's phase margin under 60 deg at ff_hot, and none was kept.
 - The routed sequencer's netlist comes from OpenROAD's write_cdl, and a small, generated buffer-step case replaces the 792 kB waveform among the model's test cases.
