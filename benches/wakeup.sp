@@ -15,7 +15,7 @@ vinn drive_n 0 {cm-half}
 vreset reset_drive 0 {vdd}
 
 * first wake 50 ns after the track edge at 4 us, the slowest phase for the synchroniser, kept on
-* until 28 us after ready for the steady held value; then 10 us of power-down and a second wake
+* until about 29 us after ready for the steady held value; then 10 us of power-down and a second wake
 * 50 ns before the track edge at 56 us, the fastest phase
 venable enable_drive 0 pwl(0 0 4.05u 0 4.052u {vdd} 46u {vdd} 46.002u 0 55.95u 0 55.952u {vdd})
 

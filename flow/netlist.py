@@ -7,9 +7,10 @@ FOLDER is the work folder of flow/run.py.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
+
+from run import run
 
 FLOW = Path(__file__).resolve().parent
 SCRIPT = FLOW / "netlist.tcl"
@@ -61,14 +62,7 @@ def directions(text):
 def write_cdl(odb, masters, cdl, log):
     cdl.unlink(missing_ok=True)
     env = dict(os.environ, NETLIST_ODB=str(odb), NETLIST_MASTERS=str(masters), NETLIST_CDL=str(cdl))
-    with open(log, "w") as output:
-        try:
-            result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)],
-                                    stdout=output, stderr=subprocess.STDOUT, env=env)
-        except OSError as error:
-            fail(f"cannot run openroad: {error}")
-    if result.returncode != 0:
-        fail(f"write_cdl failed (openroad exited with {result.returncode}), see {log}")
+    run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)], log, cwd=None, env=env)
     return required(cdl).read_text()
 
 
