@@ -375,11 +375,13 @@ class LateStep(NamedTuple):
     error_pct: float
 
 
-def late_step_errors(time, value, vin, clk, threshold, at=600e-9, final_lead=50e-9, full_scale=0.8, guard=GUARD):
+def late_step_errors(time, value, vin, clk, threshold, at=600e-9, final_lead=50e-9, full_scale=0.8, guard=GUARD,
+                     latest=200e-9):
     """Settling of the held output after each input step made in track.
 
     An input step is a crossing of vin through 0 V. Each must lie in a track
-    phase that a complete hold follows. The error is abs(value at hold edge + at
+    phase that a complete hold follows, at most latest before its hold edge,
+    so that an early step cannot pass for a late one. The error is abs(value at hold edge + at
     - value at hold end - final_lead) in % of full_scale, so it does not grow
     without bound when the tracked value ends near zero.
     """
@@ -400,6 +402,9 @@ def late_step_errors(time, value, vin, clk, threshold, at=600e-9, final_lead=50e
         if not following or not following[0].complete:
             raise MeasureError(f"input step at {instant:.6e} s has no complete hold after it")
         hold = following[0]
+        if hold.start - instant > latest:
+            raise MeasureError(f"input step at {instant:.6e} s comes {(hold.start - instant) * 1e9:.0f} ns before its "
+                               f"hold edge, more than {latest * 1e9:.0f} ns")
         early_time = hold.start + at
         final_time = hold.end - final_lead
         if not hold.start + guard <= early_time < final_time:

@@ -367,6 +367,9 @@ def test_late_step_refused():
     time, value, vin, clk = late_step_record(True, step_at=2e-6)
     with pytest.raises(MeasureError, match="lies in hold"):
         measure.late_step_errors(time, value, vin, clk, THRESHOLD)
+    time, value, vin, clk = late_step_record(True, step_at=0.5e-6)
+    with pytest.raises(MeasureError, match="before its hold edge"):
+        measure.late_step_errors(time, value, vin, clk, THRESHOLD)
     time, value, vin, clk = late_step_record(True, end=3.5e-6)
     with pytest.raises(MeasureError, match="no complete hold"):
         measure.late_step_errors(time, value, vin, clk, THRESHOLD)
