@@ -33,7 +33,7 @@ The power-down figure is taken with the clock running. Run alone at tt in an ear
 
 ### CI time
 
-The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 29.6 minutes (1779 s, exit 0) for the whole of .ci/run on commit f499341, and 198 CPU-minutes (user and system time of .ci/run and everything it started). An earlier clean clone of this step, commit b94a120, whose benches differ only in nodes that the function bench no longer saves, took 26.5 minutes and 184 CPU-minutes, and the last, commit 4a971cc, which only renames a figure of the late-step post, took 27.4 minutes and 185 CPU-minutes, so runs of nearly the same tree on this machine differ by about 8 %. All three meet the 30 minutes on 8 cores, and all three exceed the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores, which stands in signoff/pending. The previous step's clean clones took 195 and 201 CPU-minutes, and the one before 146 CPU-minutes. ``make test`` runs pytest, the core's sign-off (173 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1378 s and its faults 218 s.
+The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 29.6 minutes (1779 s, exit 0) for the whole of .ci/run on commit f499341, and 198 CPU-minutes (user and system time of .ci/run and everything it started). An earlier clean clone of this step, commit b94a120, whose benches differ only in nodes that the function bench no longer saves, took 26.5 minutes and 184 CPU-minutes, commit 4a971cc, which only renames a figure of the late-step post, took 27.4 minutes and 185 CPU-minutes, and the last, commit 489caf4, with the late-step measurement's check on the step's place and the flow's netlist writer on the flow script's runner, took 26.8 minutes and 180 CPU-minutes, so runs of nearly the same tree on this machine differ by about 10 %. All four meet the 30 minutes on 8 cores. Three exceed the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores and the last sits at it, so the budget is not met with margin and stands in signoff/pending. The previous step's clean clones took 195 and 201 CPU-minutes, and the one before 146 CPU-minutes. ``make test`` runs pytest, the core's sign-off (173 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1378 s and its faults 218 s.
 
 The rows ran 194 minutes of single-thread runs on commit f499341, read from the run folders under build/signoff/risetrack/spec and build/signoff/core/spec (each run's first and last file). Eight runs shared the 8 cores for nearly all of the time, and each run then takes about twice its time on an idle machine. The rows new in this step cost little: late_step took 2.8 minutes for its five corners, the wakeup bench's longer first enable pulse took it from 60 us to 72 us of record, and the fault bypassed_null runs late_step again at every corner within the faults' time. The slowdown of the previous step against the one before was not traced.
 
