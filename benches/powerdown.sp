@@ -18,9 +18,10 @@ vinn drive_n 0 {cm}
 xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp outn ready ibias ref_out harness
 
 * the op of a powered-down macro leaves nodes floating, so the figure comes from a transient
+* ngspice's own sparse solver: with klu the floating nodes stalled the time steps at ff_cold, where
+* almost no leakage defines them
 .control
 set num_threads=1
-option klu
 save vdd#branch vibias#branch
 tran 10n 30u 0 100n
 meas tran supply_a avg vdd#branch from=20u to=30u

@@ -24,7 +24,7 @@ xbench vdd vdd_ref vss drive_p drive_n clk_drive enable_drive reset_drive outp o
 .control
 set num_threads=1
 option klu
-save outp outn clk_drive enable_drive ready xbench.xdut.bias_en xbench.xdut.clamp
+save vdd outp outn clk_drive enable_drive ready xbench.xdut.bias_en xbench.xdut.clamp
 tran 5n 72u 0 50n
 let vdiff = v(outp) - v(outn)
 let clk = v(clk_drive)
@@ -34,6 +34,17 @@ let clamp = v(xbench.xdut.clamp)
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt vdiff clk enable ready bias_en clamp
+* each output against vdd through the power-down that the enable fall at 46 us starts from
+* operation, up to the second wake
+meas tran pd_outp_max max v(outp) from=46u to=55.95u
+meas tran pd_outn_max max v(outn) from=46u to=55.95u
+meas tran pd_vdd min v(vdd) from=46u to=55.95u
+let pd_out_max = pd_outp_max
+if pd_outn_max > pd_outp_max
+  let pd_out_max = pd_outn_max
+end
+let powerdown_out_margin_mv = (pd_vdd - pd_out_max) * 1e3
+print powerdown_out_margin_mv
 .endc
 
 .end

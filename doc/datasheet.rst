@@ -43,18 +43,18 @@ The preamp is a unity-gain pair of source-degenerated transconductors with nfet_
 Pins
 ----
 
-============  =========  ==========================================================================
+============  =========  =======================================================================================
 Pin           Direction  Function
-============  =========  ==========================================================================
+============  =========  =======================================================================================
 vdd, vss      supply     1.7 V to 1.9 V
 inp, inn      input      analog input, 0.8 Vpp differential about 1.0 V
-outp, outn    output     held output, common mode about 0.79 vdd, for 1 pF per side
+outp, outn    output     held output, common mode about 0.79 vdd, for 1 pF per side, pulled to vss in power-down
 clk           input      sample clock, high = track (1 us), low = hold (3 us)
 ibias         input      1 uA reference current, sourced into the pin, blocked in power-down
 enable        input      high = operate, low = power-down, asynchronous to clk
 reset_n       input      low = power-down and sequencer reset, asynchronous to clk
 ready         output     high once the held outputs are valid, low in power-down
-============  =========  ==========================================================================
+============  =========  =======================================================================================
 
 Operating conditions
 --------------------
@@ -613,7 +613,7 @@ In track (clk high) the preamp drives the hold capacitors through the closed tra
 Power-down and wake-up
 ----------------------
 
-With enable or reset_n low, bias_en is low and every bias gate of the macro is clamped, the reference pin is blocked and the hold nodes are shorted (clamp high). ready is low. The power-down current in the table is measured with the clock running. Nearly all of it is drawn at the clock edges by the sequencer's clock buffers and flip-flop clock inputs, which keep switching while the flip-flops are held in reset (60.9 nA at tt for the sequencer alone, 0.4 nA between clock edges), so stopping the clock in power-down removes it.
+With enable or reset_n low, bias_en is low and every bias gate of the macro is clamped, the reference pin is blocked, the hold nodes are shorted (clamp high) and each buffer pulls its output to vss. ready is low. The power-down current in the table is measured with the clock running. Nearly all of it is drawn at the clock edges by the sequencer's clock buffers and flip-flop clock inputs, which keep switching while the flip-flops are held in reset (60.9 nA at tt for the sequencer alone, 0.4 nA between clock edges), so stopping the clock in power-down removes it.
 
 When enable rises with reset_n high, bias_en follows at once and the bias starts, with a charge path that drives the tail bias while clamp is high. A two-flip-flop synchroniser passes enable on the rising (track) edges of clk, and its second stage releases the clamp. ready rises at the second falling (hold) edge after the clamp release. Enable or reset_n low at any time forces power-down at once. The wakeup testbench wakes the macro twice through its own pins, 50 ns after and 50 ns before a track edge, and the table gives each event from the enable edge. The diagram shows the first wake-up at tt, from the sign-off run (core extracted).
 

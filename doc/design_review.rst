@@ -182,3 +182,8 @@ The plan was reviewed before circuit work by reading and hand calculation, with 
      - minor
      - Each row names what its bench simulates (the switch and headroom rows their schematic children of the core), and the feature lines are written by the generator from the figures they quote, the window's edges among them.
      - tests of the datasheet generator; the datasheet written from the sign-off run
+   * - DR35
+     - Powered down from operation, each output floated, and the Miller capacitor carried xoff's step onto it, 0.46 V to 0.66 V above vdd.
+     - serious
+     - Each buffer pulls its output to vss in power-down.
+     - row powerdown_outputs at every corner

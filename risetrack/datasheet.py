@@ -41,6 +41,7 @@ ROWS = [
     ("risetrack", "powerdown", "Power-down current"),
     ("risetrack", "wakeup", "Wake-up time"),
     ("risetrack", "wakeup_ready_valid", "Output error from ready onward"),
+    ("risetrack", "powerdown_outputs", "Margin of the outputs below vdd in power-down"),
     ("risetrack", "stability", "Phase margin"),
     ("risetrack", "mute_lag_hold", "Switch open to mute"),
     ("risetrack", "mute_lag_track", "Switch closed to unmute"),

@@ -93,7 +93,7 @@ The same decks run again with the KLU solver, from copies of their run folders w
 
 ## Design
 
-The preamp is a unity-gain pair of transconductors, each an nfet_01v8_lvt pair (50 um by 1 um) with a res_high_po degeneration resistor between split tails. The tails are eleven 16 um by 4 um fingers each, mirrored from one finger of the same size, so that they keep their margin at the bottom of the input range with the gate area of the first design's 8 um by 8 um fingers. Every device whose gate sits on the tail master's vbt (the tails, the master, the wake-up diode, the cm loop's tail, the fixed bleed's reference and the trim mirror's sink) is a whole number of fingers of one tail unit, defined once in spice/tail_unit.spice, which the layout script reads as well. Transconductor A feeds the loads through cascodes whose gates sit at vdd and is never switched. Transconductor B feeds them through a quad of current switches, straight in track (the two add) and crossed in hold (B cancels A). The cascodes and the quad are nfet_01v8_lvt of 6 um by 0.5 um, whose low VGS leaves the input devices their drain voltage at the top of the input range and whose small gates load the preamp outputs little (doc/window_headroom.rst). The clock driver opens the transmission gates 3.7 ns to 8.7 ns before it mutes the preamp, at both edges. Each bleed has a fixed part, mirrored from one tail finger, and a part that a slow cm loop trims so that the preamp output sits at 0.79 vdd. Both parts are drawn in common centroid. The loop closes at the core's pins (sense to trim), so that the stability bench can break it on the drawn core. The input pairs sit in isolated p-wells tied to their sources. Each sampling pfet and its dummy sit in an n-well of their own, which two small pfets tie to the preamp output in track and to vdd in hold, so the pfet has no body effect where it conducts and keeps its on-resistance at about 1 kOhm at worst over the hold window at every locked and crossed corner (doc/window_switch.rst). The hold buffers' input pairs (56 um by 2.8 um), folding sources (11.2 um by 5.6 um) and mirror loads (1.4 um by 5.6 um) are sized for matching, and each buffer's output sink carries twice its folding current, so that a full-scale step in track does not make the output overshoot (doc/failures.rst). Each block is one hand-written SPICE file in spice/. The sizes come from the tables in risetrack/sizing.
+The preamp is a unity-gain pair of transconductors, each an nfet_01v8_lvt pair (50 um by 1 um) with a res_high_po degeneration resistor between split tails. The tails are eleven 16 um by 4 um fingers each, mirrored from one finger of the same size, so that they keep their margin at the bottom of the input range with the gate area of the first design's 8 um by 8 um fingers. Every device whose gate sits on the tail master's vbt (the tails, the master, the wake-up diode, the cm loop's tail, the fixed bleed's reference and the trim mirror's sink) is a whole number of fingers of one tail unit, defined once in spice/tail_unit.spice, which the layout script reads as well. Transconductor A feeds the loads through cascodes whose gates sit at vdd and is never switched. Transconductor B feeds them through a quad of current switches, straight in track (the two add) and crossed in hold (B cancels A). The cascodes and the quad are nfet_01v8_lvt of 6 um by 0.5 um, whose low VGS leaves the input devices their drain voltage at the top of the input range and whose small gates load the preamp outputs little (doc/window_headroom.rst). The clock driver opens the transmission gates 3.7 ns to 8.7 ns before it mutes the preamp, at both edges. Each bleed has a fixed part, mirrored from one tail finger, and a part that a slow cm loop trims so that the preamp output sits at 0.79 vdd. Both parts are drawn in common centroid. The loop closes at the core's pins (sense to trim), so that the stability bench can break it on the drawn core. The input pairs sit in isolated p-wells tied to their sources. Each sampling pfet and its dummy sit in an n-well of their own, which two small pfets tie to the preamp output in track and to vdd in hold, so the pfet has no body effect where it conducts and keeps its on-resistance at about 1 kOhm at worst over the hold window at every locked and crossed corner (doc/window_switch.rst). The hold buffers' input pairs (56 um by 2.8 um), folding sources (11.2 um by 5.6 um) and mirror loads (1.4 um by 5.6 um) are sized for matching, and each buffer's output sink carries twice its folding current, so that a full-scale step in track does not make the output overshoot (doc/failures.rst). In power-down an nfet pulls each buffer's output to vss, because the step that turns the second stage off would otherwise reach the floating output through the Miller capacitor. Each block is one hand-written SPICE file in spice/. The sizes come from the tables in risetrack/sizing.
 
 The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gdstk. It is 149.3 um by 243.6 um (36,363 um2) and is DRC and LVS clean as signoff runs them. Every extracted figure is simulated with the core's extracted netlist (capacitance only, coupling kept).
 
@@ -105,7 +105,7 @@ The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gd
 |---|---|---|
 | vdd, vss | supply | 1.7 V to 1.9 V |
 | inp, inn | in | analog input, 0.8 Vpp differential about 1.0 V |
-| outp, outn | out | held output, common mode about 0.79 vdd, 1 pF per side |
+| outp, outn | out | held output, common mode about 0.79 vdd, 1 pF per side, pulled to vss in power-down |
 | clk | in | sample clock, high = track (1 us), low = hold (3 us) |
 | ibias | in | 1 uA reference current, sourced into the pin, blocked in power-down |
 | enable | in | high = operate, low = power-down, asynchronous to clk |
@@ -120,9 +120,9 @@ Its testbench (rtl/sequencer_tb.sv) checks the RTL against a reference model aft
 
 ## Benches
 
-function, power, powerdown and wakeup drive the whole macro through its pins, from power-down at the operating point, so ready rises 13 us into each run and their stimuli start 12 us later than before the sequencer was inside. The wakeup bench wakes the macro twice, 50 ns after and 50 ns before a track edge. Its first enable pulse lasts 42 us, so the steady held value of its full-scale input is taken at least 16 us after ready, and every held output from ready onward is judged against it. The sequencer's standard cells doubled ngspice's time per microsecond of the function bench (measured at tt with a 14-cell netlist of it from Yosys, before the routed one), so sfdr, settling, feedthrough, offset, noise, stability and the short mute bench drive the analog level (subcircuit analog) with bias_en high and clamp low, as the sequencer holds them once ready. An operating point cannot set the sequencer's flip-flops, so the small-signal benches could not use the whole macro in any case. The model bench runs the text of benches/sfdr.sp and benches/undersampled.sp for its transistor records. late_step steps the input by full scale 100 ns before two hold edges, up and then down, and judges the held output at hold edge + 600 ns against its value at the end of that hold. undersampled is the sfdr record with the tone at 29/32 of fs (226.5625 kHz), which folds to bin 3 with its third harmonic in bin 9. switch solves the schematic preamp for the held common mode and gain of its corner and sweeps the schematic sampler's on-resistance over the hold window about them (the swing at the held gain, half the 3-sigma offset and 20 mV on each side), and headroom solves the schematic preamp's operating point at the ends of the input common-mode window, taking the least margin over references of 0.9 uA to 1.1 uA. Both read children of the drawn core, so they judge its schematic.
+function, power, powerdown and wakeup drive the whole macro through its pins, from power-down at the operating point, so ready rises 13 us into each run and their stimuli start 12 us later than before the sequencer was inside. The wakeup bench wakes the macro twice, 50 ns after and 50 ns before a track edge. Its first enable pulse lasts 42 us, so the steady held value of its full-scale input is taken at least 16 us after ready, and every held output from ready onward is judged against it. Between the two wakes it powers the macro down from operation for 10 us, and the row powerdown_outputs holds the higher of outp and outn at or below vdd from the enable fall to the second wake. The sequencer's standard cells doubled ngspice's time per microsecond of the function bench (measured at tt with a 14-cell netlist of it from Yosys, before the routed one), so sfdr, settling, feedthrough, offset, noise, stability and the short mute bench drive the analog level (subcircuit analog) with bias_en high and clamp low, as the sequencer holds them once ready. An operating point cannot set the sequencer's flip-flops, so the small-signal benches could not use the whole macro in any case. The model bench runs the text of benches/sfdr.sp and benches/undersampled.sp for its transistor records. late_step steps the input by full scale 100 ns before two hold edges, up and then down, and judges the held output at hold edge + 600 ns against its value at the end of that hold. undersampled is the sfdr record with the tone at 29/32 of fs (226.5625 kHz), which folds to bin 3 with its third harmonic in bin 9. switch solves the schematic preamp for the held common mode and gain of its corner and sweeps the schematic sampler's on-resistance over the hold window about them (the swing at the held gain, half the 3-sigma offset and 20 mV on each side), and headroom solves the schematic preamp's operating point at the ends of the input common-mode window, taking the least margin over references of 0.9 uA to 1.1 uA. Both read children of the drawn core, so they judge its schematic.
 
-Every transient bench gives tran a maximum time step, because ngspice's default is the print step. The sfdr, core_sfdr, function, feedthrough, offset and powerdown benches and the model's pedestal run step at most 100 ns, the undersampled record 50 ns, mute, power and wakeup 50 ns, and settling and late_step 20 ns. The transient benches select the KLU solver in their control section, which cut their time by a fifth to a third with the same figures. The small-signal benches keep ngspice's sparse solver, because KLU breaks .noise.
+Every transient bench gives tran a maximum time step, because ngspice's default is the print step. The sfdr, core_sfdr, function, feedthrough, offset and powerdown benches and the model's pedestal run step at most 100 ns, the undersampled record 50 ns, mute, power and wakeup 50 ns, and settling and late_step 20 ns. The transient benches other than powerdown select the KLU solver in their control section, which cut their time by a fifth to a third with the same figures. The small-signal benches keep ngspice's sparse solver, because KLU breaks .noise, and so does powerdown, because with KLU the floating nodes of a powered-down macro stalled its time steps at ff_cold (doc/failures.rst).
 
 ## Commands
 
