@@ -4,7 +4,7 @@ risetrack
 Differential track-and-hold macro for a 10-bit SAR ADC on SKY130
 ----------------------------------------------------------------
 
-risetrack samples a 0.8 Vpp differential input about a 1.0 V common mode at 250 kS/s and holds it for the SAR conversion, driving the SAR DAC (1 pF per side) through two unity-gain buffers. Its preamplifier is muted in hold, so the open sampling switch sees a quiet node and the held sample does not follow the input. A wake-up sequencer inside the macro brings it up from power-down on one enable pin and signals ready once the held outputs are valid.
+risetrack samples a 0.8 Vpp differential input about a 1.0 V common mode at 250 kS/s and holds it for the SAR conversion, driving the SAR DAC (1 pF per side) through two unity-gain buffers. Its preamplifier is muted in hold, so the open sampling switch sees a quiet node and the held sample does not follow the input. A wake-up sequencer inside the macro brings it up from power-down on one enable pin and signals ready once the differential held output is valid.
 
 Features
 --------
@@ -14,9 +14,9 @@ Features
 
 - Hold-mode SFDR3 of 69.5 dBc or more at 15/32 of fs and 65.3 dBc or more at 29/32 of fs, at every sign-off corner with the input common mode at 1.0 V and the drawn core extracted
 - Hold-mode SFDR3 of 69.8 dBc or more over 10 mismatch samples at tt
-- Hold-mode feedthrough of -130.2 dB or less, and -112.3 dB or less under mismatch
+- Hold-mode feedthrough of -130.2 dB or less, and -112.3 dB or less over 10 mismatch samples at tt
 - 178 uW at 250 kS/s (tt), and 146 nA or less in power-down with the clock running
-- Wake-up from enable to valid outputs in 12.96 us at most, with ready raised only once they are valid
+- Wake-up from enable to a valid differential output in 12.96 us at most, with ready raised only once it is valid
 - Input common mode from 0.9 V to 1.1 V, with SFDR3 of 60.3 dBc or more at its edges
 - 487 uV rms of input-referred noise at tt, an ENOB of 8.75 bits with 10-bit quantisation, and an offset of 9.2 mV 3-sigma before trim (12 LSB)
 - 1.7 V to 1.9 V supply, -40 C to 85 C, one 1 uA reference current
@@ -43,9 +43,9 @@ The preamp is a unity-gain pair of source-degenerated transconductors with nfet_
 Pins
 ----
 
-============  =========  =======================================================================================
+============  =========  ===============================================================================================
 Pin           Direction  Function
-============  =========  =======================================================================================
+============  =========  ===============================================================================================
 vdd, vss      supply     1.7 V to 1.9 V
 inp, inn      input      analog input, 0.8 Vpp differential about 1.0 V
 outp, outn    output     held output, common mode about 0.79 vdd, for 1 pF per side, pulled to vss in power-down
@@ -53,8 +53,8 @@ clk           input      sample clock, high = track (1 us), low = hold (3 us)
 ibias         input      1 uA reference current, sourced into the pin, blocked in power-down
 enable        input      high = operate, low = power-down, asynchronous to clk
 reset_n       input      low = power-down and sequencer reset, asynchronous to clk
-ready         output     high once the held outputs are valid, low in power-down
-============  =========  =======================================================================================
+ready         output     high once the differential held output is within 0.05 % of its settled value, low in power-down
+============  =========  ===============================================================================================
 
 Operating conditions
 --------------------
@@ -452,7 +452,7 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - 12.95
      - 12.95
      - signoff run signoff/risetrack.toml
-   * - Output error from ready onward (%)
+   * - Differential output error from ready onward (%)
      - limit
      - 
      - 
@@ -615,7 +615,7 @@ Power-down and wake-up
 
 With enable or reset_n low, bias_en is low and every bias gate of the macro is clamped, the reference pin is blocked, the hold nodes are shorted (clamp high) and each buffer pulls its output to vss. ready is low. The power-down current in the table is measured with the clock running. Nearly all of it is drawn at the clock edges by the sequencer's clock buffers and flip-flop clock inputs, which keep switching while the flip-flops are held in reset (60.9 nA at tt for the sequencer alone, 0.4 nA between clock edges), so stopping the clock in power-down removes it.
 
-When enable rises with reset_n high, bias_en follows at once and the bias starts, with a charge path that drives the tail bias while clamp is high. A two-flip-flop synchroniser passes enable on the rising (track) edges of clk, and its second stage releases the clamp. ready rises at the second falling (hold) edge after the clamp release. Enable or reset_n low at any time forces power-down at once. The wakeup testbench wakes the macro twice through its own pins, 50 ns after and 50 ns before a track edge, and the table gives each event from the enable edge. The diagram shows the first wake-up at tt, from the sign-off run (core extracted).
+When enable rises with reset_n high, bias_en follows at once and the bias starts, with a charge path that drives the tail bias while clamp is high. A two-flip-flop synchroniser passes enable on the rising (track) edges of clk, and its second stage releases the clamp. ready rises at the second falling (hold) edge after the clamp release. Enable or reset_n low at any time forces power-down at once. The sequencer's flip-flops have no power-on reset of their own, so enable or reset_n must be low until the supply is up. The wakeup testbench wakes the macro twice through its own pins, 50 ns after and 50 ns before a track edge, and the table gives each event from the enable edge. Valid means that the differential held output, v(outp) - v(outn), is within 0.05 % of its settled value, and the wake-up time and ready are judged on it alone: the common mode of the outputs is not part of that figure and can still be settling when ready rises. The diagram shows the first wake-up at tt, from the sign-off run (core extracted).
 
 .. image:: wakeup_timing.png
 
@@ -630,7 +630,7 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
      - bias_en (ns)
      - clamp release (us)
      - ready (us)
-     - outputs valid (us)
+     - differential output valid (us)
      - wake-up (us)
    * - tt
      - 3952 ns

@@ -40,7 +40,7 @@ ROWS = [
     ("risetrack", "power", "Mean supply power"),
     ("risetrack", "powerdown", "Power-down current"),
     ("risetrack", "wakeup", "Wake-up time"),
-    ("risetrack", "wakeup_ready_valid", "Output error from ready onward"),
+    ("risetrack", "wakeup_ready_valid", "Differential output error from ready onward"),
     ("risetrack", "powerdown_outputs", "Margin of the outputs below vdd in power-down"),
     ("risetrack", "stability", "Phase margin"),
     ("risetrack", "mute_lag_hold", "Switch open to mute"),
@@ -310,12 +310,12 @@ def features(values, rows):
              f"with the input common mode at 1.0 V and the drawn core extracted",
              f"- Hold-mode SFDR3 of {at_least(min(mismatch))} dBc or more over {len(mismatch)} mismatch samples at tt",
              f"- Hold-mode feedthrough of {at_most(max(feedthrough.values()))} dB or less, and "
-             f"{at_most(max(feedthrough_mismatch))} dB or less under mismatch",
+             f"{at_most(max(feedthrough_mismatch))} dB or less over {len(feedthrough_mismatch)} mismatch samples at tt",
              f"- {power['tt']:.0f} uW at 250 kS/s (tt), and {at_most(max(powerdown.values()), 0)} nA or less "
              f"in power-down with the clock running"]
-    wake = f"- Wake-up from enable to valid outputs in {at_most(max(wakeup.values()), 2)} us at most"
+    wake = f"- Wake-up from enable to a valid differential output in {at_most(max(wakeup.values()), 2)} us at most"
     if max(valid.values()) <= rows["wakeup_ready_valid"]["max"]:
-        wake += ", with ready raised only once they are valid"
+        wake += ", with ready raised only once it is valid"
     lines.append(wake)
 
     # the window's edges, met or not
@@ -344,7 +344,7 @@ def features(values, rows):
 
 
 def wakeup_events(path):
-    """Enable, bias_en, clamp release, ready and valid outputs of each wake-up in a wakeup record."""
+    """Enable, bias_en, clamp release, ready and valid differential output of each wake-up in a wakeup record."""
     waves = measure.read_waveforms(path, ("time", "vdiff", "clk", "enable", "ready", "bias_en", "clamp"))
     time = waves["time"]
     threshold = post.clock_threshold(waves)
@@ -375,7 +375,7 @@ def wakeup_events(path):
 
 def wakeup_table(run):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Enable to next track edge",
-             "     - bias_en (ns)", "     - clamp release (us)", "     - ready (us)", "     - outputs valid (us)",
+             "     - bias_en (ns)", "     - clamp release (us)", "     - ready (us)", "     - differential output valid (us)",
              "     - wake-up (us)"]
     for corner in CORNERS:
         for event in wakeup_events(run / "wakeup" / corner / "wakeup.txt"):

@@ -120,9 +120,9 @@ def test_features_quote_the_worst_figures(tmp_path):
     text = "\n".join(lines)
     assert "SFDR3 of 71.2 dBc or more at 15/32 of fs and 70.0 dBc or more at 29/32" in text
     assert "64.4 dBc or more over 2 mismatch samples" in text
-    assert "-127.8 dB or less, and -100.1 dB or less under mismatch" in text
+    assert "-127.8 dB or less, and -100.1 dB or less over 2 mismatch samples at tt" in text
     assert "158 uW" in text and "147 nA or less" in text
-    assert "13.56 us at most, with ready raised only once they are valid" in text
+    assert "valid differential output in 13.56 us at most, with ready raised only once it is valid" in text
     assert "0.9 V to 1.1 V, with SFDR3 of 61.2 dBc or more at its edges" in text
     assert "487 uV rms of input-referred noise at tt, an ENOB of 8.75 bits" in text
     assert "an offset of 9.2 mV 3-sigma before trim (12 LSB)" in text

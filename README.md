@@ -1,6 +1,6 @@
 # risetrack
 
-risetrack is a differential track-and-hold hard macro for the 10-bit SAR ADC of a low-power SKY130 microcontroller. It samples at 250 kS/s with a 0.8 Vpp differential input about a 1.0 V common mode, and it drives the SAR DAC (1 pF per side) through unity-gain buffers. Its preamplifier is muted in hold, so the open sampling switch sees a quiet node and the held sample does not follow the input. A wake-up sequencer inside the macro brings it up from power-down on one enable pin and raises ready once the held outputs are valid. The reference manual is [doc/datasheet.rst](doc/datasheet.rst).
+risetrack is a differential track-and-hold hard macro for the 10-bit SAR ADC of a low-power SKY130 microcontroller. It samples at 250 kS/s with a 0.8 Vpp differential input about a 1.0 V common mode, and it drives the SAR DAC (1 pF per side) through unity-gain buffers. Its preamplifier is muted in hold, so the open sampling switch sees a quiet node and the held sample does not follow the input. A wake-up sequencer inside the macro brings it up from power-down on one enable pin and raises ready once the differential held output is valid. The reference manual is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
              +------------------- core (drawn) --------------------+
@@ -23,7 +23,7 @@ Every figure of every row is in the datasheet, [doc/datasheet.rst](doc/datasheet
 This step judged the converter's accuracy where its margin lies:
 
 - Late-step settling has an own row: a full-scale differential step 100 ns before the hold edge, so the preamp has not finished tracking and the buffer outputs still move by about 0.27 V in hold (ss_hot), with the error at hold edge + 600 ns in % of the 0.8 V full scale. Every corner meets its 0.05 % with a margin of about forty times, and at tolerances ten times tighter (``signoff sim build/converge/risetrack.toml late_step``, the configuration that ``make converge`` writes) tt and ff_hot read 0.00074 % and 0.00120 %, as in the sign-off run. The planted fault bypassed_null, the Miller capacitor of the hold buffer joined to the first stage's output, reads 0.080 % at ss_hot and is caught.
-- wakeup_ready_valid compares each held output from ready onward with the steady held value of the same input, taken at least 16 us after ready in the same bench, whose first enable pulse is now 42 us long. Against it the landed bias read 0.039 % at tt. The tail master's dip at the clamp release came from the boost fingers drawing charge from vbt as their foot opened. They now sit behind their own switch, which opens with no current flowing, so the release moves vbt by -0.09 mV at tt (doc/wake_dip.rst). The worst output after ready is now 0.025 % (ss_cold), and wake-up is 12.95 us at every corner, because the held outputs are valid before ready rises.
+- wakeup_ready_valid compares each held output from ready onward with the steady held value of the same input, taken at least 16 us after ready in the same bench, whose first enable pulse is now 42 us long. Against it the landed bias read 0.039 % at tt. The tail master's dip at the clamp release came from the boost fingers drawing charge from vbt as their foot opened. They now sit behind their own switch, which opens with no current flowing, so the release moves vbt by -0.09 mV at tt (doc/wake_dip.rst). The worst output after ready is now 0.025 % (ss_cold), and wake-up is 12.95 us at every corner, because the differential held output is valid before ready rises.
 - The noise bench holds the hold nodes at their track operating point for its hold-mode analysis, and groups the drawn core's extracted devices by their nets. The old bench read 47 uV low at ss_hot. doc/noise.rst gives the analysis: the preamp's tails alone put 370 uV on the hold capacitors at tt with the kit's noise model, above the 350 uV aim, and 150 uV would take about ten times the preamp and buffer current. Ten attempts within the power budget are in doc/failures.rst. A halved nulling resistor gained 14 uV with power and SFDR3 unchanged but took the buffer's phase margin under 60 deg at ff_hot, and none was kept.
 - The routed sequencer's netlist comes from OpenROAD's write_cdl, and a small, generated buffer-step case replaces the 792 kB waveform among the model's test cases.
 
@@ -110,11 +110,11 @@ The core (preamp, switches and hold capacitors) is drawn by layout/core.py in gd
 | ibias | in | 1 uA reference current, sourced into the pin, blocked in power-down |
 | enable | in | high = operate, low = power-down, asynchronous to clk |
 | reset_n | in | low = power-down and sequencer reset, asynchronous to clk |
-| ready | out | high once the held outputs are valid |
+| ready | out | high once the differential held output is within 0.05 % of its settled value, low in power-down |
 
 ## Sequencer
 
-rtl/sequencer.sv is the wake-up sequencer. bias_en follows enable and reset_n at once, so the bias starts before any clock edge. The clamp falls at the track edge where its two-flop synchroniser passes enable, and ready rises at the second hold edge after that, once the held outputs have settled. enable or reset_n low forces power-down at once. ``make sequencer`` runs it through the stock OpenROAD flow on sky130hd (flow/), constrained to the 250 kS/s clock with budgets on its ports. OpenROAD's write_cdl then writes the routed design as a subcircuit of the kit's standard cells from their CDL, and flow/netlist.py puts its ports in the macro's order, names its supplies vdd and vss, and stops the build if the netlist lacks a port, a cell's SPICE pins differ from its CDL, or a net is left undriven. That netlist is the sequencer inside the macro (spice/risetrack.spice), so the benches of the whole macro drive its own pins. No bench uses the RTL through d_cosim any more.
+rtl/sequencer.sv is the wake-up sequencer. bias_en follows enable and reset_n at once, so the bias starts before any clock edge. The clamp falls at the track edge where its two-flop synchroniser passes enable, and ready rises at the second hold edge after that, once the differential held output has settled. enable or reset_n low forces power-down at once. ``make sequencer`` runs it through the stock OpenROAD flow on sky130hd (flow/), constrained to the 250 kS/s clock with budgets on its ports. OpenROAD's write_cdl then writes the routed design as a subcircuit of the kit's standard cells from their CDL, and flow/netlist.py puts its ports in the macro's order, names its supplies vdd and vss, and stops the build if the netlist lacks a port, a cell's SPICE pins differ from its CDL, or a net is left undriven. That netlist is the sequencer inside the macro (spice/risetrack.spice), so the benches of the whole macro drive its own pins. No bench uses the RTL through d_cosim any more.
 
 Its testbench (rtl/sequencer_tb.sv) checks the RTL against a reference model after every event, and fails on any unknown output from reset onward. It covers wake-up at both sides of a track edge, enable glitches shorter than a period, enable dropped and reset_n pulsed at each step of a wake-up and while awake, and the clock stopped in track and in hold.
 
