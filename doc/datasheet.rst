@@ -13,12 +13,12 @@ Features
 .. written by python3 -m risetrack.datasheet from build/signoff/*/spec, build/schematic/*/spec, build/flow and spice/
 
 - Hold-mode SFDR3 of 69.5 dBc or more at 15/32 of fs and 65.3 dBc or more at 29/32 of fs, at every sign-off corner with the input common mode at 1.0 V and the drawn core extracted
-- Hold-mode SFDR3 of 69.8 dBc or more over 10 mismatch samples at tt
-- Hold-mode feedthrough of -130.2 dB or less, and -112.3 dB or less over 10 mismatch samples at tt
+- Hold-mode SFDR3 of 70.5 dBc or more over 10 mismatch samples at tt
+- Hold-mode feedthrough of -130.2 dB or less, and -112.4 dB or less over 10 mismatch samples at tt
 - 178 uW at 250 kS/s (tt), and 146 nA or less in power-down with the clock running
 - Wake-up from enable to a valid differential output in 12.96 us at most, with ready raised only once it is valid
 - Input common mode from 0.9 V to 1.1 V, with SFDR3 of 60.3 dBc or more at its edges
-- 487 uV rms of input-referred noise at tt, an ENOB of 8.75 bits with 10-bit quantisation, and an offset of 9.2 mV 3-sigma before trim (12 LSB)
+- 487 uV rms of input-referred noise at tt, an ENOB of 8.75 bits with 10-bit quantisation, and an offset of 11.0 mV 3-sigma before trim (14 LSB)
 - 1.7 V to 1.9 V supply, -40 C to 85 C, one 1 uA reference current
 
 .. end generated features
@@ -142,15 +142,15 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - specification
    * - 
      - schematic
-     - 72.28
-     - 75.79
-     - 75.79
+     - 72.3
+     - 75.81
+     - 75.81
      - make schematic
    * - 
      - core extracted
-     - 69.6
-     - 73.55
-     - 74.53
+     - 69.58
+     - 73.54
+     - 74.51
      - signoff run signoff/risetrack.toml
    * - Hold-mode SFDR3, mismatch (dBc)
      - limit
@@ -160,15 +160,15 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - project row
    * - 
      - core extracted, 10 samples at tt
-     - 69.83
-     - 72.3
-     - 74.42
+     - 70.53
+     - 73.21
+     - 74.87
      - signoff run signoff/risetrack.toml
    * - 
      - mean +- 3-sigma
-     - 67.35
-     - 72.3
-     - 77.25
+     - 69.02
+     - 73.21
+     - 77.4
      - signoff run signoff/risetrack.toml
    * - Floor of the SFDR3 record (dBc)
      - limit
@@ -178,15 +178,15 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - project row
    * - 
      - schematic
-     - -153.9
-     - -151.6
-     - -126.3
+     - -136
+     - -126.5
+     - -126.5
      - make schematic
    * - 
      - core extracted
-     - -101.9
-     - -101.6
-     - -99.39
+     - -102.1
+     - -101.5
+     - -99.47
      - signoff run signoff/risetrack.toml
    * - Hold-mode SFDR3, input CM 0.9 V (dBc)
      - limit
@@ -232,15 +232,15 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - specification
    * - 
      - schematic
-     - 70.64
-     - 74.23
-     - 74.23
+     - 70.69
+     - 74.21
+     - 74.21
      - make schematic
    * - 
      - core extracted
      - 65.37
-     - 69.36
-     - 71.53
+     - 69.35
+     - 71.59
      - signoff run signoff/risetrack.toml
    * - Floor of the undersampled record (dBc)
      - limit
@@ -250,15 +250,15 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - project row
    * - 
      - schematic
-     - -141.2
-     - -123.2
-     - -115.2
+     - -130.1
+     - -124
+     - -118.7
      - make schematic
    * - 
      - core extracted
-     - -110.3
-     - -110.3
-     - -102.5
+     - -110.4
+     - -110.4
+     - -104.1
      - signoff run signoff/risetrack.toml
    * - Switch on-resistance over the hold window (Ohm)
      - limit
@@ -334,9 +334,9 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - specification
    * - 
      - schematic
-     - -207.3
-     - -207.3
-     - -199.1
+     - -209.4
+     - -209.4
+     - -196.8
      - make schematic
    * - 
      - core extracted
@@ -352,15 +352,15 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - specification
    * - 
      - core extracted, 10 samples at tt
-     - -133
-     - -120.3
+     - -130.9
+     - -120
      - -112.4
      - signoff run signoff/risetrack.toml
    * - 
      - mean +- 3-sigma
-     - -142.4
-     - -120.3
-     - -98.28
+     - -141.1
+     - -120
+     - -98.85
      - signoff run signoff/risetrack.toml
    * - Settling error 600 ns after the hold edge (%)
      - limit
@@ -377,8 +377,8 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
    * - 
      - core extracted
      - 0.001722
-     - 0.001865
-     - 0.00351
+     - 0.001866
+     - 0.003506
      - signoff run signoff/risetrack.toml
    * - Settling error after a step late in track (%)
      - limit
@@ -388,13 +388,13 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - project row
    * - 
      - schematic
-     - 0.000387
+     - 0.0003879
      - 0.0005749
-     - 0.0008036
+     - 0.0008037
      - make schematic
    * - 
      - core extracted
-     - 0.0002345
+     - 0.0002346
      - 0.0007405
      - 0.001202
      - signoff run signoff/risetrack.toml
@@ -424,15 +424,15 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - specification
    * - 
      - schematic
-     - 53.77
-     - 61.48
+     - 53.79
+     - 61.49
      - 145
      - make schematic
    * - 
      - core extracted
-     - 53.84
-     - 61.53
-     - 145
+     - 53.83
+     - 61.54
+     - 145.1
      - signoff run signoff/risetrack.toml
    * - Wake-up time (us)
      - limit
@@ -460,15 +460,33 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - project row
    * - 
      - schematic
-     - 0.0008948
-     - 0.002596
-     - 0.008546
+     - 0.000848
+     - 0.002413
+     - 0.008504
      - make schematic
    * - 
      - core extracted
-     - 0.001499
-     - 0.009314
-     - 0.02475
+     - 0.0012
+     - 0.009259
+     - 0.02494
+     - signoff run signoff/risetrack.toml
+   * - Margin of the outputs below vdd in power-down (mV)
+     - limit
+     - 0
+     - 
+     - 
+     - project row
+   * - 
+     - schematic
+     - 148.3
+     - 160.5
+     - 169
+     - make schematic
+   * - 
+     - core extracted
+     - 142.3
+     - 156.2
+     - 164.9
      - signoff run signoff/risetrack.toml
    * - Phase margin (deg)
      - limit
@@ -522,7 +540,7 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - core extracted
      - 4.173
      - 6.055
-     - 8.712
+     - 8.711
      - signoff run signoff/risetrack.toml
    * - Input-referred noise (estimate) (uV)
      - limit
@@ -532,9 +550,9 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - specification, stretch
    * - 
      - schematic
-     - 441.6
+     - 441.5
      - 496.6
-     - 538.3
+     - 538.2
      - make schematic
    * - 
      - core extracted
@@ -550,9 +568,9 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
      - project row, stretch
    * - 
      - core extracted, mean +- 3-sigma of 30 samples at tt
-     - -9.057
-     - 0.1383
-     - 9.334
+     - -10.92
+     - 0.1201
+     - 11.16
      - signoff run signoff/risetrack.toml
    * - Sequencer testbench failures
      - limit
@@ -648,14 +666,14 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
      - 9.65
    * - ss_cold
      - 3952 ns
-     - 1.3
+     - 1.4
      - 7.95
      - 12.95
      - 9.55
      - 12.95
    * - ss_cold
      - 52 ns
-     - 1.3
+     - 1.4
      - 4.05
      - 9.05
      - 9.65
@@ -676,14 +694,14 @@ When enable rises with reset_n high, bias_en follows at once and the bias starts
      - 9.65
    * - ff_cold
      - 3952 ns
-     - 0.6
+     - 0.7
      - 7.95
      - 12.95
      - 9.55
      - 12.95
    * - ff_cold
      - 52 ns
-     - 0.6
+     - 0.7
      - 4.05
      - 9.05
      - 9.65
@@ -733,12 +751,12 @@ The held gain error is the least-squares slope of the held staircase of the func
      - 0.289 rms
    * - Offset before trim, mean
      - 30 samples at tt
-     - 0.14 mV
+     - 0.12 mV
      - 0.2
    * - Offset before trim, 3-sigma
      - 30 samples at tt
-     - 9.20 mV
-     - 11.8
+     - 11.04 mV
+     - 14.1
    * - Held gain error, typical
      - tt
      - -2.02 %
@@ -799,7 +817,7 @@ The core is drawn and its area is that of its layout. The sequencer's block is t
      - 1,600
      - routed by the flow, 40 um by 40 um with 294 um2 of cells
    * - buffer x 2
-     - 13,524
+     - 13,553
      - estimate, device area times 2.3 as in the drawn core
    * - clock_driver
      - 413
@@ -808,7 +826,7 @@ The core is drawn and its area is that of its layout. The sequencer's block is t
      - 8,204
      - estimate, device area times 2.3 as in the drawn core
    * - total
-     - 60,104
+     - 60,133
      - drawn, routed and estimated parts together
 
 .. end generated area

@@ -197,7 +197,7 @@ cascodes and quad                 0.20
 total                             9.86
 ================================  ===========  ======================================
 
-The sum equals the landed design's 9.86 mV, with the tails now the largest group by far. The sign-off's 30 samples with the core extracted give a mean of 0.14 mV and a 3-sigma of 9.20 mV, so the row's bounds lie at -9.06 mV and 9.33 mV. Every change of device count or model moves the later mismatch draws of the same seeds. On the first drawing of the candidate (72 um cascodes and quad) the same row read 10.01 mV at its upper bound with the hold buffer's sink at five units and 10.66 mV with it at ten, and the fourth attempt's study saw 10.02 mV and 11.13 mV over two seeds on the schematic (doc/window_headroom.rst). So the row is met with about 0.7 mV of margin against the draws, and a further step on the offset must come from the tails or the trimmed bleeds.
+The sum equals the landed design's 9.86 mV, with the tails now the largest group by far. The sign-off's 30 samples with the core extracted give a mean of 0.12 mV and a 3-sigma of 11.04 mV, so the row's bounds lie at -10.92 mV and 11.16 mV, outside the row's +-10 mV (signoff/pending). Every change of device count or model moves the later mismatch draws of the same seeds. The three power-down devices of each hold buffer, which are off or static in operation, moved them: with their pull-down disconnected the same draws give the same bounds, and the draws before them gave -9.06 mV and 9.33 mV. On the first drawing of the candidate (72 um cascodes and quad) the same row read 10.01 mV at its upper bound with the hold buffer's sink at five units and 10.66 mV with it at ten, and the fourth attempt's study saw 10.02 mV and 11.13 mV over two seeds on the schematic (doc/window_headroom.rst). So the breakdown's 9.86 mV sits 0.14 mV inside the row, fixed draws land on either side of it, and a further step on the offset must come from the tails or the trimmed bleeds.
 
 Not run
 -------

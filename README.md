@@ -16,40 +16,42 @@ risetrack is a differential track-and-hold hard macro for the 10-bit SAR ADC of 
 
 ## Results
 
-On the clean-clone run described under CI time (commit f499341), ``signoff run signoff/risetrack.toml`` ends SIGNOFF PASS with 28 of 28 rows met and the five planted faults caught, and ``signoff run signoff/core.toml`` ends SIGNOFF PASS (DRC and LVS clean, 36,363 um2). Only SIGNOFF PASS is signed off. The stretch rows are printed and gate nothing. What is unmet or not built yet stands in signoff/pending, which ``make test`` prints: the noise and held-gain budgets, the window's records and aim, one crossed corner at the top of the input common mode, the rows of the three blocks not yet drawn, and the CI time budget.
+On the clean-clone run described under CI time (commit 1d260ae), ``signoff run signoff/risetrack.toml`` ends SIGNOFF PASS with 29 of 29 rows met and the five planted faults caught, and ``signoff run signoff/core.toml`` ends SIGNOFF PASS (DRC and LVS clean, 36,363 um2). Only SIGNOFF PASS is signed off. The stretch rows are printed and gate nothing. What is unmet or not built yet stands in signoff/pending, which ``make test`` prints: the noise and held-gain budgets, the offset's stretch row on the present mismatch draws, the window's records and aim, one crossed corner at the top of the input common mode, the rows of the three blocks not yet drawn, and the CI time budget.
 
 Every figure of every row is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst), as a results grid (Electrical characteristics): the limit, then the schematic figures of ``make schematic`` and the extracted figures of the sign-off run, at tt and as minimum and maximum over the five corners, and for the mismatch rows the samples with their mean and 3-sigma. Its accuracy table gives the offset, the held gain error and the noise in volts and in LSB of a 10-bit conversion, with the SNR and ENOB that the noise leaves, and its wake-up table gives each wake-up's events. ``make datasheet`` writes all of them from those runs, so they are not repeated here. In the extracted runs the core is simulated from its extracted netlist (capacitance only, coupling kept) and the buffers, clock driver, bias and routed sequencer from their netlists with estimated wire loads, at reltol 1e-5, vntol 1e-9 and abstol 1e-15. signoff's own table labels them "schematic", because the other blocks are not drawn.
 
-This step judged the converter's accuracy where its margin lies:
+The converter's accuracy and its power-down are judged where their margin lies:
 
+- Powered down from operation, each hold buffer pulls its output to vss. The row powerdown_outputs holds the higher of outp and outn at or below vdd from the enable fall to the next wake, over the wakeup bench's 10 us of power-down between its two wakes. Its least margin, 142 mV at ss_cold, is the held output at the enable fall. The powerdown bench runs with ngspice's sparse solver, because with KLU the floating nodes of the powered-down macro stalled it at ff_cold (doc/failures.rst).
+- The offset's stretch row reads -10.92 mV to 11.16 mV (mean +- 3-sigma of 30 fixed-seed samples at tt, core extracted) against +-10 mV. Every device added to the netlist moves the later mismatch draws of the same seeds: with the buffers' new pull-down disconnected, the same draws give the same figure to 0.01 uV, and the draws before the three power-down devices of each buffer gave -9.06 mV to 9.33 mV. The device breakdown gives 9.86 mV (doc/offset.rst). The row stands in signoff/pending.
 - Late-step settling has an own row: a full-scale differential step 100 ns before the hold edge, so the preamp has not finished tracking and the buffer outputs still move by about 0.27 V in hold (ss_hot), with the error at hold edge + 600 ns in % of the 0.8 V full scale. Every corner meets its 0.05 % with a margin of about forty times, and at tolerances ten times tighter (``signoff sim build/converge/risetrack.toml late_step``, the configuration that ``make converge`` writes) tt and ff_hot read 0.00074 % and 0.00120 %, as in the sign-off run. The planted fault bypassed_null, the Miller capacitor of the hold buffer joined to the first stage's output, reads 0.080 % at ss_hot and is caught.
 - wakeup_ready_valid compares each held output from ready onward with the steady held value of the same input, taken at least 16 us after ready in the same bench, whose first enable pulse is now 42 us long. Against it the landed bias read 0.039 % at tt. The tail master's dip at the clamp release came from the boost fingers drawing charge from vbt as their foot opened. They now sit behind their own switch, which opens with no current flowing, so the release moves vbt by -0.09 mV at tt (doc/wake_dip.rst). The worst output after ready is now 0.025 % (ss_cold), and wake-up is 12.95 us at every corner, because the differential held output is valid before ready rises.
 - The noise bench holds the hold nodes at their track operating point for its hold-mode analysis, and groups the drawn core's extracted devices by their nets. The old bench read 47 uV low at ss_hot. doc/noise.rst gives the analysis: the preamp's tails alone put 370 uV on the hold capacitors at tt with the kit's noise model, above the 350 uV aim, and 150 uV would take about ten times the preamp and buffer current. Ten attempts within the power budget are in doc/failures.rst. A halved nulling resistor gained 14 uV with power and SFDR3 unchanged but took the buffer's phase margin under 60 deg at ff_hot, and none was kept.
 - The routed sequencer's netlist comes from OpenROAD's write_cdl, and a small, generated buffer-step case replaces the 792 kB waveform among the model's test cases.
 
-The bottom edge of the input common mode (sfdr3_cm_low, ss_cold at 0.9 V) meets its 60 dBc limit by 0.3 dB. It read 60.27 dBc at tolerances ten times tighter on the previous step's tree, whose core, preamp and buffers are unchanged. The window's records outside CI (``make window``, ``make window-mismatch``) are in doc/window.rst and were not run again in this step. The held gain spreads from -4.76 % (ff_hot) to +1.08 % (ss_cold) against the window's budget of +-1 %, which is listed in signoff/pending.
+The bottom edge of the input common mode (sfdr3_cm_low, ss_cold at 0.9 V) meets its 60 dBc limit by 0.3 dB. It read 60.27 dBc at tolerances ten times tighter on an earlier tree with the same core, preamp and buffers in operation. The window's records outside CI (``make window``, ``make window-mismatch``) are in doc/window.rst. Of them only the undersampled record at sf_hot_1v7 with CM 1.1 V (window_crossed_cm_high) was run again on this tree, 58.536 dBc against 58.537 dBc with the buffer before its pull-down. The held gain spreads from -4.76 % (ff_hot) to +1.08 % (ss_cold) against the window's budget of +-1 %, which is listed in signoff/pending.
 
 The power-down figure is taken with the clock running. Run alone at tt in an earlier step, the routed sequencer drew 60.9 nA of the macro's 61.7 nA then while its flip-flops were held in reset, and only 0.4 nA between clock edges, so nearly all of it is switching in its clock buffers and flip-flop clock inputs.
 
 ### CI time
 
-The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 29.6 minutes (1779 s, exit 0) for the whole of .ci/run on commit f499341, and 198 CPU-minutes (user and system time of .ci/run and everything it started). An earlier clean clone of this step, commit b94a120, whose benches differ only in nodes that the function bench no longer saves, took 26.5 minutes and 184 CPU-minutes, commit 4a971cc, which only renames a figure of the late-step post, took 27.4 minutes and 185 CPU-minutes, and the last, commit 489caf4, with the late-step measurement's check on the step's place and the flow's netlist writer on the flow script's runner, took 26.8 minutes and 180 CPU-minutes, so runs of nearly the same tree on this machine differ by about 10 %. All four meet the 30 minutes on 8 cores. Three exceed the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores and the last sits at it, so the budget is not met with margin and stands in signoff/pending. The previous step's clean clones took 195 and 201 CPU-minutes, and the one before 146 CPU-minutes. ``make test`` runs pytest, the core's sign-off (173 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1378 s and its faults 218 s.
+The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 24.4 minutes (1467 s, exit 0) for the whole of .ci/run on commit 1d260ae, and 172 CPU-minutes (user and system time of .ci/run and everything it started). That is under the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores, but the last step's four clean clones of nearly one tree took 180 to 198 CPU-minutes, so runs on this machine differ by about 10 % and one run does not show the margin; the budget stays in signoff/pending. ``make test`` runs pytest, the core's sign-off (119 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1168 s and its faults 166 s.
 
-The rows ran 194 minutes of single-thread runs on commit f499341, read from the run folders under build/signoff/risetrack/spec and build/signoff/core/spec (each run's first and last file). Eight runs shared the 8 cores for nearly all of the time, and each run then takes about twice its time on an idle machine. The rows new in this step cost little: late_step took 2.8 minutes for its five corners, the wakeup bench's longer first enable pulse took it from 60 us to 72 us of record, and the fault bypassed_null runs late_step again at every corner within the faults' time. The slowdown of the previous step against the one before was not traced.
+The rows ran 162.5 minutes of single-thread runs on commit 1d260ae, read from the run folders under build/signoff/risetrack/spec and build/signoff/core/spec (each run's first and last file). Eight runs shared the 8 cores for most of the time, and each run then takes about twice its time on an idle machine. The row new in this step, powerdown_outputs, is measured in the wakeup deck and adds no run. The powerdown bench runs with the sparse solver, 6.4 minutes for its five corners.
 
 | bench | runs | minutes |
 |---|---|---|
-| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 69.0 |
-| wakeup | 5 | 30.6 |
-| undersampled | 5 | 18.8 |
-| function | 5 | 17.5 |
-| offset (30 samples) | 30 | 15.0 |
-| core_sfdr (signoff/core.toml) | 5 | 12.6 |
-| model (two records and block runs, at tt) | 1 | 5.5 |
-| powerdown, settling, power | 11 | 11.1 |
-| late_step | 5 | 2.8 |
-| feedthrough (5 corners, 10 samples) | 15 | 2.7 |
-| flow, noise, mute, stability, switch, headroom, sequencer | 27 | 8.2 |
+| sfdr (5 corners, 10 mismatch samples, 2 window rows) | 17 | 53.9 |
+| wakeup | 5 | 28.6 |
+| undersampled | 5 | 18.3 |
+| function | 5 | 13.1 |
+| offset (30 samples) | 30 | 11.9 |
+| core_sfdr (signoff/core.toml) | 5 | 8.6 |
+| model (two records and block runs, at tt) | 1 | 6.5 |
+| powerdown, settling, power | 11 | 12.1 |
+| late_step | 5 | 1.5 |
+| feedthrough (5 corners, 10 samples) | 15 | 2.0 |
+| flow, noise, mute, stability, switch, headroom, sequencer | 27 | 5.9 |
 
 Most of the time of a record now goes to the clock edges: at tt the sfdr record takes about 400 of its 512 time points a period within 50 ns of the track edge and 20 ns of the hold edge, so a longer maximum step than 100 ns gains little. The function, wakeup, power and powerdown benches carry the routed sequencer's standard cells and cost about four times as much per time point as the sfdr record.
 
