@@ -304,7 +304,7 @@ Attempt 5 (a5_combined) joined the resistive and degenerated bleeds of attempt 2
 Outputs above vdd in power-down
 -------------------------------
 
-Powered down from operation, both outputs rose above vdd and stayed there: the wakeup bench, whose enable falls at 46 us with a held differential output of 0.4 V, read the higher output 0.46 V (ff_hot) to 0.66 V (ss_cold) above vdd through the 10 us of power-down that follow, and 2.51 V at ff_cold (row powerdown_outputs, core extracted, before the fix). In power-down xoff lifts each buffer's stage1 from about 0.75 V to vdd, while the sinks and xdrive turn off and leave the output floating. The Miller capacitor (about 2.45 pF) carried that step of about 1 V onto the output, whose own capacitance is the 1 pF load and some 30 fF of wire, and only junction leakage discharged it, by well under 1 mV/us. The powerdown bench starts from a power-down operating point, where the outputs sit near 0.17 V, and the wakeup post read only the differential output after enable, so no row saw it. Each buffer now has an inverter on bias_en and an nfet_01v8_lvt (1 um by 0.15 um) that pulls its output to vss in power-down. It is stronger than xoff, so the output falls from its held level with no rise and is within 1 mV of vss 0.3 us after the enable fall. The row now reads 142 mV (ss_cold) to 165 mV (ff_hot) below vdd, which is the held output at the enable fall.
+Powered down from operation, both outputs rose above vdd and stayed there: the wakeup bench, whose enable falls at 46 us with a held differential output of 0.4 V, read the higher output 0.46 V (ff_hot) to 0.66 V (ss_cold) above vdd through the 10 us of power-down that follow, and 2.51 V at ff_cold (row powerdown_outputs, core extracted, before the fix). In power-down xoff lifts each buffer's stage1 from about 0.75 V to vdd, while the sinks and xdrive turn off and leave the output floating. The Miller capacitor (about 2.45 pF) carried that step of about 1 V onto the output, whose own capacitance is the 1 pF load and some 30 fF of wire, and only junction leakage discharged it, by well under 1 mV/us. The powerdown bench starts from a power-down operating point, where the outputs sit near 0.17 V, and the wakeup post read only the differential output after enable, so no row saw it. Each buffer now has an inverter on bias_en and an nfet_01v8_lvt (1 um by 0.15 um) that pulls its output to vss in power-down. It is stronger than xoff, so the output rises by at most 0.3 mV (tt, ss_cold, ff_cold, a copy of the wakeup bench cut short to 36 us) before it falls from its held level, and it is within 1 mV of vss 0.3 us after the enable fall. The row now reads 142 mV (ss_cold) to 165 mV (ff_hot) below vdd, within a millivolt of the held output at the enable fall.
 
 The pull-down was first an nfet_01v8 of the same size. With it a copy of the wakeup bench cut short to 36 us had not finished after 10 CPU-minutes at ff_cold, where the old buffer ran it in under 4 minutes, and its first 4 us, in power-down from the operating point, took over 300 s at ss_cold and ff_cold and under 9 s at ss_hot and ff_hot. The nfet_01v8_lvt ran the same 36 us in 100 s to 125 s at every corner. The powerdown bench, which holds the macro in power-down for 30 us with the clock running, then stalled at ff_cold with the KLU solver and was stopped after 7.5 minutes. Its first 5 us at ff_cold took 40 s with KLU on the old buffer and over 300 s on the new one, and 19 s to 20 s with ngspice's own sparse solver on either. A lone pfet holding an unused node at vdd, added to the old buffer, stalled it in the same way, and a 1 MOhm resistor in its place ran faster than the old buffer (17 s), so it is KLU's solution of the floating power-down nodes at the cold corners, where almost no leakage defines them, that fails to converge, and a small change of the netlist can tip it. The powerdown bench now runs with the sparse solver (61 s to 89 s a corner, five runs side by side).
 

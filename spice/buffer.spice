@@ -66,6 +66,6 @@ xoff stage1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0
 * onto the output, which the sinks and xdrive no longer hold, so the output is held at vss instead
 xpdinvp pd bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, high in power-down
 xpdinvn pd bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
-xoutoff out pd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stronger than xoff, so the output falls from its held level without rising; lvt, because an nfet_01v8 here stalled ngspice at the cold corners
+xoutoff out pd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stronger than xoff, so the output rises by under 1 mV before it falls from its held level; lvt, because an nfet_01v8 here stalled ngspice at the cold corners
 
 .ends buffer

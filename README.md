@@ -22,7 +22,7 @@ Every figure of every row is in the datasheet, [doc/datasheet.rst](doc/datasheet
 
 The converter's accuracy and its power-down are judged where their margin lies:
 
-- Powered down from operation, each hold buffer pulls its output to vss. The row powerdown_outputs holds the higher of outp and outn at or below vdd from the enable fall to the next wake, over the wakeup bench's 10 us of power-down between its two wakes. Its least margin, 142 mV at ss_cold, is the held output at the enable fall. The powerdown bench runs with ngspice's sparse solver, because with KLU the floating nodes of the powered-down macro stalled it at ff_cold (doc/failures.rst).
+- Powered down from operation, each hold buffer pulls its output to vss. The row powerdown_outputs holds the higher of outp and outn at or below vdd from the enable fall to the next wake, over the wakeup bench's 10 us of power-down between its two wakes. Its least margin, 142 mV at ss_cold, lies within a millivolt of the held output at the enable fall. The powerdown bench runs with ngspice's sparse solver, because with KLU the floating nodes of the powered-down macro stalled it at ff_cold (doc/failures.rst).
 - The offset's stretch row reads -10.92 mV to 11.16 mV (mean +- 3-sigma of 30 fixed-seed samples at tt, core extracted) against +-10 mV. Every device added to the netlist moves the later mismatch draws of the same seeds: with the buffers' new pull-down disconnected, the same draws give the same figure to 0.01 uV, and the draws before the three power-down devices of each buffer gave -9.06 mV to 9.33 mV. The device breakdown gives 9.86 mV (doc/offset.rst). The row stands in signoff/pending.
 - Late-step settling has an own row: a full-scale differential step 100 ns before the hold edge, so the preamp has not finished tracking and the buffer outputs still move by about 0.27 V in hold (ss_hot), with the error at hold edge + 600 ns in % of the 0.8 V full scale. Every corner meets its 0.05 % with a margin of about forty times, and at tolerances ten times tighter (``signoff sim build/converge/risetrack.toml late_step``, the configuration that ``make converge`` writes) tt and ff_hot read 0.00074 % and 0.00120 %, as in the sign-off run. The planted fault bypassed_null, the Miller capacitor of the hold buffer joined to the first stage's output, reads 0.080 % at ss_hot and is caught.
 - wakeup_ready_valid compares each held output from ready onward with the steady held value of the same input, taken at least 16 us after ready in the same bench, whose first enable pulse is now 42 us long. Against it the landed bias read 0.039 % at tt. The tail master's dip at the clamp release came from the boost fingers drawing charge from vbt as their foot opened. They now sit behind their own switch, which opens with no current flowing, so the release moves vbt by -0.09 mV at tt (doc/wake_dip.rst). The worst output after ready is now 0.025 % (ss_cold), and wake-up is 12.95 us at every corner, because the differential held output is valid before ready rises.
