@@ -34,11 +34,14 @@ let clamp = v(xbench.xdut.clamp)
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt vdiff clk enable ready bias_en clamp
-* each output against vdd through the power-down that the enable fall at 46 us starts from
-* operation, up to the second wake
-meas tran pd_outp_max max v(outp) from=46u to=55.95u
-meas tran pd_outn_max max v(outn) from=46u to=55.95u
-meas tran pd_vdd min v(vdd) from=46u to=55.95u
+* each output against vdd through the power-down that the first enable fall starts from operation,
+* up to the second wake, both edges found on the enable drive itself
+let enable_half = v(vdd)[0] / 2
+meas tran pd_start when v(enable_drive)=$&enable_half fall=1
+meas tran pd_stop when v(enable_drive)=$&enable_half rise=2
+meas tran pd_outp_max max v(outp) from=$&pd_start to=$&pd_stop
+meas tran pd_outn_max max v(outn) from=$&pd_start to=$&pd_stop
+meas tran pd_vdd min v(vdd) from=$&pd_start to=$&pd_stop
 let pd_out_max = pd_outp_max
 if pd_outn_max > pd_outp_max
   let pd_out_max = pd_outn_max
