@@ -35,7 +35,7 @@ The power-down figure is taken with the clock running. Run alone at tt in an ear
 
 ### CI time
 
-The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 24.4 minutes (1467 s, exit 0) for the whole of .ci/run on commit 1d260ae, and 172 CPU-minutes (user and system time of .ci/run and everything it started). That is under the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores, but the last step's four clean clones of nearly one tree took 180 to 198 CPU-minutes, so runs on this machine differ by about 10 % and one run does not show the margin; the budget stays in signoff/pending. ``make test`` runs pytest, the core's sign-off (119 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1168 s and its faults 166 s.
+The clean clone (``git clone``, ../shared beside it without write bits, an empty HOME, ``CI=true bash .ci/run``, nothing else running) on 8 cores took 24.4 minutes (1467 s, exit 0) for the whole of .ci/run on commit 1d260ae, and 172 CPU-minutes (user and system time of .ci/run and everything it started). That is under the budget of about 180 CPU-minutes that keeps CI inside its 120 minutes on 2 cores. A second clean clone, of commit ba5fc0a, whose wakeup bench only finds its power-down window on the enable edges, took 28.1 minutes (1689 s, exit 0) and 201 CPU-minutes, over the budget, and the last step's four clean clones of nearly one tree took 180 to 198 CPU-minutes. Runs on this machine differ by up to about 15 %, so the budget is not met with margin and stays in signoff/pending. ``make test`` runs pytest, the core's sign-off (119 s for its rows) and the sequencer's flow side by side, then the macro's sign-off. The macro's rows took 1168 s and its faults 166 s.
 
 The rows ran 162.5 minutes of single-thread runs on commit 1d260ae, read from the run folders under build/signoff/risetrack/spec and build/signoff/core/spec (each run's first and last file). Eight runs shared the 8 cores for most of the time, and each run then takes about twice its time on an idle machine. The row new in this step, powerdown_outputs, is measured in the wakeup deck and adds no run. The powerdown bench runs with the sparse solver, 6.4 minutes for its five corners.
 
